@@ -1,5 +1,7 @@
 # tafsextram: SCCS 16 x 16 soft-error-hardened SRAM macro on SKY130.
+# make setup     - install what the project uses (apt and pip); needs root, as CI has
 # make netlists  - xschem leaf cells to SPICE, wake_seq synthesised to kit cells
+# make benches   - write the generated decks again (array and upset benches)
 # make test      - pytest over the project's own Python
 # make pattern   - the main job: the pattern bench at typical
 # make signoff   - signoff run on every configuration in signoff/
@@ -12,7 +14,7 @@ BUILD := build
 XSCHEM_CELLS := sccs_cell sense_amp write_driver
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test pattern signoff clean
+.PHONY: all setup netlists benches test pattern signoff clean seq-sim wake-plots
 all: netlists
 
 netlists: $(XSCHEM_NETLISTS) $(BUILD)/wake_seq/wake_seq.spice
@@ -22,6 +24,48 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $< >$(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(BUILD)/xschem/$*.log)"; exit 1; }
+
+# wake_seq: RTL -> yosys (tt Liberty) -> JSON gate netlist -> transistor-level
+# subcircuit of kit cells. The Liberty is linked into build/ so the yosys script
+# needs no absolute kit path. TMPDIR=/tmp: abc hangs where TMPDIR is long.
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+WAKE_SEQ_PORTS := CLK PD READY EN CLAMP SLEEP
+
+$(BUILD)/wake_seq/wake_seq.json: rtl/wake_seq.sv syn/wake_seq.ys
+	@mkdir -p $(@D)
+	ln -sf $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(@D)/tt.lib
+	TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -s syn/wake_seq.ys
+
+$(BUILD)/wake_seq/wake_seq.spice: $(BUILD)/wake_seq/wake_seq.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ \
+	  --top wake_seq --ports "$(WAKE_SEQ_PORTS)" --supply VDD --ground VSS
+
+# RTL self-check in Icarus: prints failures = N, exits non-zero on any failure.
+seq-sim: $(BUILD)/wake_seq/tb.vvp
+	vvp -n $< | tee $(BUILD)/wake_seq/tb.log
+	@grep -q '^failures = 0$$' $(BUILD)/wake_seq/tb.log
+
+$(BUILD)/wake_seq/tb.vvp: rtl/wake_seq.sv benches/wake_seq_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Datasheet plots of the wake path (tt): rerun signoff's own decks with a raw file.
+wake-plots: $(BUILD)/wake_seq/wake_seq.spice
+	@mkdir -p $(BUILD)/plots docs/img
+	@for b in seq header; do \
+	  signoff sim signoff/h3.toml $$b --corner tt >/dev/null || exit 1; \
+	  ( cd $(BUILD)/signoff/h3.sim.$$b/spec/$$b/tt && ngspice -b -r $(abspath $(BUILD))/plots/$$b.raw run.sp >/dev/null 2>&1 ) || exit 1; \
+	  $(PYTHON) scripts/plot_wake.py $$b $(BUILD)/plots/$$b.raw docs/img/$$b.png || exit 1; \
+	done
+
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy
+
+benches:
+	$(PYTHON) scripts/gen_benches.py benches
+	$(PYTHON) scripts/gen_upset_decks.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,106 @@
+* offset: input-referred offset of sense_amp, bisection on the bitline split (mismatch bench)
+* A read leaves the higher bitline at the precharge level and pulls the other down,
+* so the higher input sits at VDD and the lower at VDD - |split| (common mode
+* VDD - |split|/2). split = V(BL) - V(BLN); the offset is the split at which Q flips
+* (Q = 1 above it). Sources are ideal: this is the latch's own offset, kickback on
+* the bitlines is not part of it. One run is one mismatch sample: the search moves
+* only the two source values (alter), so the devices keep their draw throughout.
+.param mc_mm_switch=1
+
+Vdd vdd 0 {vdd}
+* BL = VDD - V(Vdbl), BLN = VDD - V(Vdbln); the search sets one of them to |split|
+Vdbl vdd bl dc 0
+Vdbln vdd bln dc 0
+* SAE: 50 ps edges, high 1.2 ns as in a read; Q is read at the end of the pulse
+Vsae sae 0 pulse(0 {vdd} 0.3n 50p 50p 1.2n 10n)
+Xsa bl bln sae q vdd 0 sense_amp
+Cq q 0 10f
+
+.control
+* decide(split): 1 if Q ends high. Bracket at +-200 mV, then 13 halvings (0.05 mV).
+let lo = -0.2
+let hi = 0.2
+let ok = 1
+let k = 0
+while k < 15
+  if k = 0
+    let s = hi
+  else
+    if k = 1
+      let s = lo
+    else
+      let s = (lo + hi)/2
+    end
+  end
+  if s gt 0
+    alter vdbl dc = 0
+    alter vdbln dc = s
+  else
+    alter vdbl dc = -s
+    alter vdbln dc = 0
+  end
+  tran 5p 1.6n
+  let qend = v(q)[length(v(q)) - 1]
+  let vdv = v(vdd)[0]
+  let dec = qend gt vdv/2
+  set decs = "$&dec"
+  destroy all
+  if k = 0
+    if $decs = 0
+      let ok = 0
+    end
+  else
+    if k = 1
+      if $decs = 1
+        let ok = 0
+      end
+    else
+      if $decs = 1
+        let hi = s
+      else
+        let lo = s
+      end
+    end
+  end
+  let k = k + 1
+end
+* repeat the last two points: both must decide as before, which shows that the
+* sample kept its mismatch through the search
+let rep = 0
+foreach pt 0 1
+  if $pt = 0
+    let s = hi
+  else
+    let s = lo
+  end
+  if s gt 0
+    alter vdbl dc = 0
+    alter vdbln dc = s
+  else
+    alter vdbl dc = -s
+    alter vdbln dc = 0
+  end
+  tran 5p 1.6n
+  let qend = v(q)[length(v(q)) - 1]
+  let vdv = v(vdd)[0]
+  let dec = qend gt vdv/2
+  set decs = "$&dec"
+  destroy all
+  if $pt = 0
+    let rep = rep + $decs
+  else
+    let rep = rep + 1 - $decs
+  end
+end
+let repeat_ok = rep eq 2
+if ok = 1
+  let offset_mv = 1000*(lo + hi)/2
+else
+  * not bracketed by +-200 mV: print a figure far outside every limit
+  let offset_mv = 999
+end
+echo "offset_mv = $&offset_mv"
+echo "offset_bracketed = $&ok"
+echo "offset_repeat_ok = $&repeat_ok"
+.endc
+.end

@@ -1,0 +1,174 @@
+* ctrl: input latches, clock gate and the self-timed access of sccs_sram16x16 (VDDP domain)
+*
+* A, D and WE pass while CLK is low and are held from CLK rise (setup 1 ns).
+* The clock gate latches EN while CLK is low; GCLK = CLK & ENL.
+* ACT = GCLK & !DONEL is the access window: it opens at GCLK rise and closes when
+* DONE sets the SR latch DONEL (reset while GCLK is low).
+*   PRE_B = ACT                     precharge off for the whole access
+*   WLEN  = ACT & !(RDONE & !WE)    a read's wordline ends when the replica trips
+*   SAE   = ACT & !WE & RDONE       sense enable from the replica (design review R6)
+*   WDEN  = ACT & WE                write drivers on for the self-timed pulse
+*   DONE  = SAE delayed (read) or ACT & WE delayed by the write chain (write)
+* CLAMP (always-on, high in sleep and while VDDP ramps) is an asynchronous reset:
+* the clock-gate latch is forced to 0, so GCLK, ACT, WLEN, WDEN and SAE are low and
+* PRE_B is low (precharge on) whatever state the latches power up in (design review R4).
+*
+* Subcircuits of this file carry the prefix ctrl_. Junction areas: ad = as = 0.29 W,
+* pd = ps = 2 (W + 0.29).
+
+.subckt ctrl CLK EN CLAMP WE A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ RDONE PRE_B WLEN WDEN SAE AL0 AL1 AL2 AL3
++ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ VDDP VSS
+
+* latch clocks: CK follows CLK; 21 latches load each with ~42 TG gates (~35 fF)
+Xck1 CLK ckb VDDP VSS ctrl_inv2
+Xck2 ckb ck VDDP VSS ctrl_inv2
+
+* input latches, transparent while CLK is low
+XlWE WE ck ckb WEL VDDP VSS ctrl_latch
+XlA0 A0 ck ckb AL0 VDDP VSS ctrl_latch
+XlA1 A1 ck ckb AL1 VDDP VSS ctrl_latch
+XlA2 A2 ck ckb AL2 VDDP VSS ctrl_latch
+XlA3 A3 ck ckb AL3 VDDP VSS ctrl_latch
+XlD0 D0 ck ckb DL0 VDDP VSS ctrl_latch
+XlD1 D1 ck ckb DL1 VDDP VSS ctrl_latch
+XlD2 D2 ck ckb DL2 VDDP VSS ctrl_latch
+XlD3 D3 ck ckb DL3 VDDP VSS ctrl_latch
+XlD4 D4 ck ckb DL4 VDDP VSS ctrl_latch
+XlD5 D5 ck ckb DL5 VDDP VSS ctrl_latch
+XlD6 D6 ck ckb DL6 VDDP VSS ctrl_latch
+XlD7 D7 ck ckb DL7 VDDP VSS ctrl_latch
+XlD8 D8 ck ckb DL8 VDDP VSS ctrl_latch
+XlD9 D9 ck ckb DL9 VDDP VSS ctrl_latch
+XlD10 D10 ck ckb DL10 VDDP VSS ctrl_latch
+XlD11 D11 ck ckb DL11 VDDP VSS ctrl_latch
+XlD12 D12 ck ckb DL12 VDDP VSS ctrl_latch
+XlD13 D13 ck ckb DL13 VDDP VSS ctrl_latch
+XlD14 D14 ck ckb DL14 VDDP VSS ctrl_latch
+XlD15 D15 ck ckb DL15 VDDP VSS ctrl_latch
+Xweb WEL welb VDDP VSS ctrl_inv1
+
+* clock gate: enb -> X while CLK low; ENL = NOR(X, CLAMP) = EN & !CLAMP
+Xen1 EN enb VDDP VSS ctrl_inv1
+XgN1 enb ckb ix VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XgP1 enb ck ix VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xenl ix CLAMP enl VDDP VSS ctrl_nor2
+Xenf enl ifb VDDP VSS ctrl_inv1
+XgN2 ifb ck ix VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XgP2 ifb ckb ix VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* GCLKB = NAND(CLK, ENL)
+Xgck CLK enl gclkb VDDP VSS ctrl_nand2
+
+* DONEL: NOR SR latch, reset by GCLKB (GCLK low), set by DONE
+Xdl1 gclkb donelb donel VDDP VSS ctrl_nor2
+Xdl2 done donel donelb VDDP VSS ctrl_nor2
+* ACT = GCLK & !DONEL = NOR(GCLKB, DONEL)
+Xact gclkb donel act VDDP VSS ctrl_nor2
+Xactb act actb VDDP VSS ctrl_inv2
+
+* PRE_B: 16 precharges (3.75 um of PMOS gate each) and the replica's, ~120 fF
+Xpb1 actb pb1 VDDP VSS ctrl_inv2
+Xpb2 pb1 pb2 VDDP VSS ctrl_inv4
+Xpb3 pb2 PRE_B VDDP VSS ctrl_inv8
+
+* read: rd = RDONE & !WE & ACT. WLEN = ACT & !rd
+Xrd RDONE welb act rdb VDDP VSS ctrl_nand3
+Xrdi rdb rd VDDP VSS ctrl_inv1
+Xwlb act rdb wlenb VDDP VSS ctrl_nand2
+Xwl1 wlenb WLEN VDDP VSS ctrl_inv4
+
+* SAE: 16 sense amplifiers, ~100 fF
+Xsa1 rdb sa1 VDDP VSS ctrl_inv2
+Xsa2 sa1 sa2 VDDP VSS ctrl_inv4
+Xsa3 sa2 SAE VDDP VSS ctrl_inv8
+* read DONE: SAE delayed by about the sense amplifier's resolve and latch time
+Xrdd1 SAE rdd1 VDDP VSS ctrl_invd
+Xrdd2 rdd1 rdd2 VDDP VSS ctrl_invd
+Xrdd3 rdd2 rdd3 VDDP VSS ctrl_invd
+Xrdd4 rdd3 doner VDDP VSS ctrl_invd
+
+* write: WDEN = ACT & WE (16 write drivers, ~100 fF)
+Xwa act WEL wab VDDP VSS ctrl_nand2
+Xwd1 wab wd1 VDDP VSS ctrl_inv2
+Xwd2 wd1 wd2 VDDP VSS ctrl_inv4
+Xwd3 wd2 WDEN VDDP VSS ctrl_inv8
+* write DONE: a chain of slow inverters, longer than the worst write (budget 1.5 ns
+* for the cell, 3 ns locked from wordline rise) with the decoder's delay added
+Xwc1 wd1 wc1 VDDP VSS ctrl_invd
+Xwc2 wc1 wc2 VDDP VSS ctrl_invd
+Xwc3 wc2 wc3 VDDP VSS ctrl_invd
+Xwc4 wc3 wc4 VDDP VSS ctrl_invd
+Xwc5 wc4 wc5 VDDP VSS ctrl_invd
+Xwc6 wc5 wc6 VDDP VSS ctrl_invd
+Xwc7 wc6 wc7 VDDP VSS ctrl_invd
+Xwc8 wc7 wc8 VDDP VSS ctrl_invd
+Xwc9 wc8 wc9 VDDP VSS ctrl_invd
+Xwc10 wc9 wc10 VDDP VSS ctrl_invd
+Xwc11 wc10 wc11 VDDP VSS ctrl_invd
+Xwc12 wc11 donew VDDP VSS ctrl_invd
+* DONE = doner | donew (both active high: an even number of inversions)
+Xdn doner donew doneb VDDP VSS ctrl_nor2
+Xdi doneb done VDDP VSS ctrl_inv1
+.ends
+
+* ---- gates of ctrl -----------------------------------------------------------
+* minimum inverter: PMOS twice the NMOS for equal edges
+.subckt ctrl_inv1 A Y VDDP VSS
+XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+.subckt ctrl_inv2 A Y VDDP VSS
+XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
+.subckt ctrl_inv4 A Y VDDP VSS
+XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends
+* final drivers of PRE_B, SAE, WDEN: fan-out ~4 from inv4 into ~120 fF
+.subckt ctrl_inv8 A Y VDDP VSS
+XP1 Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XP2 Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN2 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends
+* delay inverter: long channels (L = 0.5 um) set ~0.2 ns a stage with its own load;
+* the delay tracks the logic's corner, as the write and sense timing need
+.subckt ctrl_invd A Y VDDP VSS
+XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+* two-input NAND: series NMOS doubled
+.subckt ctrl_nand2 A B Y VDDP VSS
+XP1 Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 Y B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 Y A m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 m B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
+.subckt ctrl_nand3 A B C Y VDDP VSS
+XP1 Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 Y B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP3 Y C VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 Y A m1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XN2 m1 B m2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XN3 m2 C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends
+* two-input NOR: series PMOS at four times the NMOS
+.subckt ctrl_nor2 A B Y VDDP VSS
+XP1 m A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP2 Y B m VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+* static latch, transparent while CK is low: input TG, two inverters, feedback TG
+.subckt ctrl_latch D CK CKB Q VDDP VSS
+XN1 D CKB x VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 D CK x VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xi1 x xb VDDP VSS ctrl_inv1
+Xi2 xb f VDDP VSS ctrl_inv1
+XN2 f CK x VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 f CKB x VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xo xb Q VDDP VSS ctrl_inv1
+.ends

@@ -1,0 +1,63 @@
+* sccs_sram16x16_live: sccs_sram16x16 for the corner benches (design review R10): column 15
+* (the live column) is whole, columns 0-14 are column_stub, whose only transistor cell is on
+* row 15 (the live row); the other cells are their capacitance. Same ports as the macro, and VDDP
+* brought out so that a bench can collapse the gated rail as a long sleep would and
+* measure its current.
+.subckt sccs_sram16x16_live CLK PD WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY VDD VSS VDDP
+* always-on: wake-up sequencer, header, wordline clamps (and the array, in the columns)
+Xseq CLK PD READY en clamp sleep VDD VSS wake_seq
+Xhdr VDD VDDP sleep pd_header
+Xcl0 WL0 clamp VSS wl_clamp
+Xcl1 WL1 clamp VSS wl_clamp
+Xcl2 WL2 clamp VSS wl_clamp
+Xcl3 WL3 clamp VSS wl_clamp
+Xcl4 WL4 clamp VSS wl_clamp
+Xcl5 WL5 clamp VSS wl_clamp
+Xcl6 WL6 clamp VSS wl_clamp
+Xcl7 WL7 clamp VSS wl_clamp
+Xcl8 WL8 clamp VSS wl_clamp
+Xcl9 WL9 clamp VSS wl_clamp
+Xcl10 WL10 clamp VSS wl_clamp
+Xcl11 WL11 clamp VSS wl_clamp
+Xcl12 WL12 clamp VSS wl_clamp
+Xcl13 WL13 clamp VSS wl_clamp
+Xcl14 WL14 clamp VSS wl_clamp
+Xcl15 WL15 clamp VSS wl_clamp
+* gated periphery on VDDP
+Xctrl CLK en clamp WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 rdone pre_b wlen wden sae al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 VDDP VSS ctrl
+Xdec al0 al1 al2 al3 wlen WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS row_decoder
+Xrep rbl wlen pre_b rdone VDDP VSS replica
+* wordline metal until the array is drawn: 16 cells x 6 um pitch x 0.2 fF/um
+Cwwl0 WL0 VSS 19f
+Cwwl1 WL1 VSS 19f
+Cwwl2 WL2 VSS 19f
+Cwwl3 WL3 VSS 19f
+Cwwl4 WL4 VSS 19f
+Cwwl5 WL5 VSS 19f
+Cwwl6 WL6 VSS 19f
+Cwwl7 WL7 VSS 19f
+Cwwl8 WL8 VSS 19f
+Cwwl9 WL9 VSS 19f
+Cwwl10 WL10 VSS 19f
+Cwwl11 WL11 VSS 19f
+Cwwl12 WL12 VSS 19f
+Cwwl13 WL13 VSS 19f
+Cwwl14 WL14 VSS 19f
+Cwwl15 WL15 VSS 19f
+Xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl0 Q0 VDD VDDP VSS column_stub
+Xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl1 Q1 VDD VDDP VSS column_stub
+Xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl2 Q2 VDD VDDP VSS column_stub
+Xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl3 Q3 VDD VDDP VSS column_stub
+Xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl4 Q4 VDD VDDP VSS column_stub
+Xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl5 Q5 VDD VDDP VSS column_stub
+Xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl6 Q6 VDD VDDP VSS column_stub
+Xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl7 Q7 VDD VDDP VSS column_stub
+Xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl8 Q8 VDD VDDP VSS column_stub
+Xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl9 Q9 VDD VDDP VSS column_stub
+Xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl10 Q10 VDD VDDP VSS column_stub
+Xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl11 Q11 VDD VDDP VSS column_stub
+Xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl12 Q12 VDD VDDP VSS column_stub
+Xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl13 Q13 VDD VDDP VSS column_stub
+Xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl14 Q14 VDD VDDP VSS column_stub
+Xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl15 Q15 VDD VDDP VSS column
+.ends

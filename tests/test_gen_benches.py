@@ -1,0 +1,61 @@
+"""The array benches: committed decks equal the generator's, and the sequences are the ones
+the specification's rows describe."""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_benches as gb  # noqa: E402
+
+DECKS = ("read", "write", "pattern", "wake", "leak", "power")
+
+
+def test_committed_decks_are_the_generators(tmp_path):
+    gb.main(tmp_path)
+    for name in DECKS:
+        assert (tmp_path / f"{name}.sp").read_text() == (ROOT / "benches" / f"{name}.sp").read_text(), name
+    assert (tmp_path / "wake.json").read_text() == (ROOT / "benches" / "wake.json").read_text()
+
+
+def test_checkerboard_and_inverse():
+    assert gb.checkerboard(0) == 0xAAAA
+    assert gb.checkerboard(15) == 0x5555
+    assert gb.checkerboard(15, inverse=True) == 0xAAAA
+    for row in range(16):
+        assert gb.checkerboard(row) ^ gb.checkerboard(row, True) == 0xFFFF
+
+
+def test_pattern_checks_62_reads_of_the_live_cells():
+    bench, _ = gb.pattern_bench()
+    checks = [line for line in bench.lines if re.match(r"\.meas tran q\d+_\d+ find", line)]
+    assert len(checks) == 62
+    # every read checks the live column; the read of the live row checks all 16 bits
+    cols = [int(re.match(r"\.meas tran q\d+_(\d+)", line)[1]) for line in checks]
+    assert cols.count(gb.LIVE_COL) == 32
+    assert sorted(set(cols)) == list(range(16))
+    # 64 accesses after the wake edge, at 50 MHz
+    assert len(bench.cycles) == 1 + 64 + 1
+    assert gb.TPER == 20e-9
+
+
+def test_every_checked_read_expects_what_was_written():
+    bench, _ = gb.pattern_bench()
+    text = "\n".join(bench.lines)
+    # row 3 of the checkerboard: bit 15 is (3 + 15) mod 2 = 0, so Q15 is an error when high
+    k = 1 + 16 + 3 + 1          # the wake edge, 16 writes, then rows 0..3 read
+    assert f"(q{k}_15 > vdd/2)" in text
+    # the inverse pass reads row 3 as 1
+    k_inv = 1 + 32 + 16 + 3 + 1
+    assert f"(q{k_inv}_15 < vdd/2)" in text
+
+
+def test_wake_reads_after_the_edge_that_samples_pd_low():
+    bench, _, meta = gb.wake_bench()
+    k = gb.WAKE_EDGE
+    assert bench.cycles[k - 2].pd == 1 and bench.cycles[k - 1].pd == 0
+    assert bench.cycles[k].we == 0 and bench.cycles[k].addr == gb.LIVE_ROW
+    assert abs(meta["t_edge_k1"] - meta["t_edge_k"] - gb.TPER) < 1e-15
+    # the word read after wake is the complement of the last Q before sleep
+    assert bench.cycles[1].data == meta["expected"] ^ 0xFFFF

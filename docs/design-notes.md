@@ -1,0 +1,128 @@
+# Design notes
+
+Each design failure met, with its cause and fix. Figures name the run that made them
+(`signoff sim CONFIG BENCH --corner C` on the schematic, unless a note says otherwise).
+
+## sccs_cell and its upset benches
+
+**Strike on a 0-node never recovered (I2 stuck high, I1 at 0.35-0.4 V).**
+Seen with P 1.2/0.15 against N 0.42/0.15 under the short pulse (0.1 ps /
+3 ps), every corner. Cause: 30 fC in 3 ps drives the struck 0-node to about
+3.7 V; the only clamp is the PMOS drain diode, which at -40 C stops
+conducting near VDD + 0.6 V, so N1's gate stays overdriven and N1 beats P1.
+I1 falls under N2's threshold and I2 floats high. The rule "P out-drives N"
+must hold with the NMOS gate at VDD + 0.6 V, not VDD. Fix: P 2.7/0.2 and
+pull-downs 0.42/0.5 (a long NMOS loses more current than a wide PMOS gains).
+
+**The worst corner for that strike is ss, -40 C, not fs.** With P at L 0.2
+and N at W 0.42, the PMOS/NMOS current ratio is lowest at ss cold (P 65 uA/um
+against N 124 uA at ss; 96 against 131 at fs). P 3.0/0.2 with N 0.42/0.15
+recovered at fs in 0.83 ns and never at ss. Fix: size at ss as well as fs;
+the strike bench runs every corner anyway.
+
+**PMOS at minimum length broke the leakage budget.** pfet_01v8 at L 0.15 leaks
+116 nA/um off at ff, 1.98 V, 105 C (0.42 nA/um at L 0.2): a cell with three
+off 1.2 um pull-ups drew 0.38 uA against 30 nA. Fix: L 0.2 on P1..P6
+(1.0 nA a cell at ff 105 C in a scratch run).
+
+**Write and read disturb share one mechanism in this cell.** The write pulls
+a 1-node down through one access device against a 2.7 um PMOS and does not
+flip on that alone; it flips because the other bitline lifts the 0-nodes
+through their access devices, which turns on N1/N3/N5 and weakens P1/P3/P5.
+That lift is the read-disturb level. P 3.5/0.2 failed to write at ff and at
+ss 105 C with a 0.42/0.35 access; access 0.42/0.5 failed at sf, tt, ff and ss 105 C. Kept: access 0.42/0.3 (write
+within 0.4 ns of WL at sf, ff, ss 105 C; 0-node during a read with both
+bitlines held at VDD 0.43 V at sf, 0.55 V at ff 1.98 V, over the ~0.45 V aim).
+
+**The transient stepped over the short pulse.** With only TMAX = 5 ps,
+ngspice took a 4 ps step right after the strike and placed the nodes up to
+1 V off a 0.01 ps fixed-step run (and turned a lost case into a recovered
+one). Fix: a zero PWL source in the decks breaks at 0.1 ps ... 1 ns after the
+strike; the nodes then agree with the fine run within 5 mV. Breakpoints at
+0.01-0.05 ps stopped the 60-cell dnu run ("timestep too small") at tt and sf;
+they are left out.
+
+**Linearized data showed the strike before it happened.** `linearize` before
+`wrdata` interpolates across the 0.1 ps edge, so samples before the strike
+moved and every short-pulse case read as void. Fix: write the simulator's own
+time points (no linearize).
+
+**wrdata in .control needs the analysis there too.** In `ngspice -b`, a
+.control block runs before a `.tran` card's analysis, so wrdata finds no
+vectors; `run` in .control runs the analysis twice. Fix: no `.tran` card; the
+decks call `tran` in .control and then `wrdata` into the run's folder, read by
+scripts/upset.py.
+
+
+## wake_seq, pd_header, wl_clamp (first cut)
+
+**SLEEP driver too weak for the header at ss.** The sequence bench, strobing
+4-5 ns after each CLK edge, counted SLEEP low after the sleep edge at ss (2) and
+sf (1). Cause: abc maps SLEEP = p1 & CLAMP to and2_0, which raises the gate of
+the header's 160 um PMOS (~0.35 pF) 6 ns after CLAMP at ss, -40 C; with the strobe
+moved to just before the next edge, SLEEP still reached 90% only 0.14 ns before
+the next CLK rise. An and2_4 raised it in 1.3 ns but turned the header on so hard
+that the wake inrush on the always-on VDD reached 25 mA at ff (VDDP at 95% in
+0.34 ns, against an 8 ns budget: the speed buys nothing). Fix: syn/wake_seq.ys
+changes SLEEP's driver to and2_1 and asserts it: 3.5 ns of margin at ss, inrush
+13.5 mA at ff, VDDP at 95% 0.5-1.2 ns after SLEEP falls. A staged header (a small
+trickle finger first) would cut the inrush further; not done.
+
+**Header leakage at L = 0.15 um.** At ff, 1.98 V, 105 C the pfet_01v8 leaks
+92 nA/um at L = 0.15 um against 0.46 nA/um at 0.18 um and 0.025 nA/um at 0.2 um.
+160 um at L = 0.15 would leak ~15 uA, fifteen times the whole gated periphery's
+budget. Fix: L = 0.18 um (73 nA measured with VDDP held at 0 V). At 50 mV and
+ss it gives 9.9 uA/um against 11.7 (L = 0.15) and 8.9 (L = 0.2): 160 um keeps the
+IR drop at 14 mV for 0.5 mA.
+
+**Bench and tool traps met on the way** (no design change):
+- ngspice .meas has no round(): use floor(x+0.5).
+- `.meas ... when ... rise=2` counted an edge of the operating point settling
+  just after t = 0 (no reset: the flops start anywhere). Use `rise=1 td=...`.
+- Yosys `%ci` selects nothing on mapped cells (their ports have no direction in
+  the design): select SLEEP's driver with `w:SLEEP %x1:+[X,Y]`.
+- Icarus 13's `$isunknown` on a concatenation flagged known outputs; the reset
+  test uses `(^{...}) === 1'bx`.
+
+
+## sense_amp and write_driver (first cut)
+
+**Offset 36 mV sigma at ss in the first sizing.** Cause: the StrongARM's
+cross-coupled NMOS at W 1 L 0.15 (kit sigma(dVt) ~20 mV each: the NMOS mismatch
+term is scaled up ~2.4x at minimum L and W) and the input pair at W 4 L 0.3. With
+the inputs at VDD the pair runs at high overdrive and gives little gain ahead of
+the latch, so the latch's own dVt reaches the input almost unscaled (per-group
+runs: pair 5.0, latch NMOS 11.5, latch PMOS 5.3, precharge 3.1, output stage
+2.2 mV). Fix: latch NMOS W 6 L 0.3, PMOS W 2 L 0.3, pair W 8 L 0.3, tail W 2
+(a narrow tail lowers the pair's overdrive): 9.4 mV at ss, 11.9 mV at ff.
+
+**Offset highest at the fast, hot corner.** Cause: higher VDD means higher
+overdrive on the pair (same mechanism). With tail W 3, ff gave |mean| + 4 sigma =
+50.7 mV, over the 50 mV budget. Fix: tail W 2 (47.8 mV at ff), for 35 ps more
+resolve time at ss.
+
+**Resolve 420 ps at ss, falling Q slower than rising.** Cause: Q fell through
+four stages, the last a NOR's series PMOS pull-up. Fix: direct PMOS pull-ups from
+R1B/R0B onto the latch nodes (one stage), the NOR pair kept as minimum keepers.
+
+**700 nA idle leakage per sense amplifier at ff 105 C.** Cause: pfet_01v8 at
+L 0.15 leaks ~116 nA/um at ff 105 C (nfet ~0.1 nA/um); the set/reset inverters,
+direct pull-ups and Q buffer hold ~7 um of PMOS off while SAE is low. Fix: L 0.18
+on every PMOS that is off at idle (3.6 nA/um, 8% less drive): 19 nA per sense
+amplifier. The same rule in the write driver's logic.
+
+**Write bench: the held bitline collapsed.** Cause: the bench opened static
+stored-0 nodes on the held line together with WDEN; they pull it like a read
+(~70 uA each at ss) before the cross-coupled PMOS engage, the low-side PMOS then
+turns on, drags the shared source PH into the low line, and both lines end low.
+sky130's PMOS (|Vt| ~1 V cold) cannot hold three always-on 0-nodes at any
+reasonable width. Fix (bench): the held line is tested against 6T stand-ins that
+flip as they are written, which is what a cell does; with WL 0.5 ns after WDEN
+the held line droops 0.10-0.20 V, and with WL together with WDEN it dips to
+0.5-0.8 V and recovers, all cells written. Interface note for ctrl: raise WDEN
+no later than the wordline.
+
+**ngspice control loop: `let dec = qend > vdv/2` wrote a file.** Cause: `>` is
+output redirection in control lines. Fix: `gt`, `eq`. Vectors made after a `tran`
+live in its plot and die with `destroy all`: carry the decision in a `set`
+variable.
