@@ -1,4 +1,5 @@
-"""wake_time.py on a hand-made waveform (tests/cases/wake_waves.txt, wake_meta.json).
+"""wake_time.py on a hand-made waveform (tests/cases/wake_waves.txt, wake_meta.json,
+written by tests/cases/make_wake_case.py).
 
 The case: edge k at 125 ns, read edge k+1 at 145 ns, SAE rises at 147 ns, the 1-bits of
 0x5555 rise through VDD/2 at 147.6 ns, and bit 3 (expected 0) glitches high from 126 to
