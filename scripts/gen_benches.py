@@ -54,6 +54,11 @@ class Bench:
     lines: list = field(default_factory=list)   # measures and other cards
 
 
+def ns(t):
+    """A time for the deck, in ns to 0.1 ps (the edges lie beyond 1 us in the pattern)."""
+    return f"{t * 1e9:.4f}n"
+
+
 def edge(k):
     """Time of rising edge k (1-based)."""
     return T0 + (k - 1) * TPER
@@ -80,7 +85,7 @@ def pwl(levels):
     points, last = ["0", volts[levels[0][1]]], levels[0][1]
     for start, level in levels[1:]:
         if level != last:
-            points += [f"{start:.4g}", volts[last], f"{start + TBUS:.4g}", volts[level]]
+            points += [ns(start), volts[last], ns(start + TBUS), volts[level]]
             last = level
     return " ".join(points)
 
@@ -91,7 +96,7 @@ def clock(edges):
     for k in range(1, edges + 1):
         rise = edge(k) - TEDGE / 2
         fall = rise + TPER / 2
-        points += [f"{rise:.4g}", "0", f"{rise + TEDGE:.4g}", "{vdd}", f"{fall:.4g}", "{vdd}", f"{fall + TEDGE:.4g}", "0"]
+        points += [ns(rise), "0", ns(rise + TEDGE), "{vdd}", ns(fall), "{vdd}", ns(fall + TEDGE), "0"]
     return " ".join(points)
 
 
@@ -146,7 +151,7 @@ def read_checks(bench):
             for col in cols:
                 bit = (word >> col) & 1
                 name = f"q{k}_{col}"
-                bench.lines.append(f".meas tran {name} find v(Q{col}) at={edge(k) + TPER - 1e-9:.4g}")
+                bench.lines.append(f".meas tran {name} find v(Q{col}) at={ns(edge(k) + TPER - 1e-9)}")
                 terms.append(f"({name} {'<' if bit else '>'} vdd/2)")
         if cycle.we == 1 and not cycle.pd_blocks:
             words[cycle.addr] = cycle.data
@@ -166,7 +171,7 @@ def error_sum(bench, name, terms):
 def deck(bench, analysis):
     """The whole deck text."""
     top_ports = " ".join(["CLK PD WE A0 A1 A2 A3", *(f"D{c}" for c in range(COLS)), *(f"Q{c}" for c in range(COLS)), "READY VDD 0 VDDP"])
-    text = [bench.title, HEADER, *INCLUDES, f".param tper={TPER:.4g}", ".option method=gear",
+    text = [bench.title, HEADER, *INCLUDES, f".param tper={ns(TPER)}", ".option method=gear",
             "Vdd VDD 0 {vdd}", *stimulus(bench),
             f"Xtop {top_ports} sccs_sram16x16_live",
             *(f"Cq{c} Q{c} 0 10f" for c in range(COLS)),
@@ -175,7 +180,9 @@ def deck(bench, analysis):
 
 
 def tran(bench):
-    return [f".tran 20p {bench.end:.4g} uic"]
+    # TSTEP also caps the step (ngspice takes TMAX = TSTEP when none is given): 100 ps lets the
+    # idle half of each cycle go in large steps; against 20 ps, read access moved by <1%.
+    return [f".tran 100p {ns(bench.end)} uic"]
 
 
 # ---- the benches ---------------------------------------------------------------
@@ -194,13 +201,13 @@ def read_bench():
     for col in range(COLS):
         name = f"ta{col}"
         sense = "rise" if (word >> col) & 1 else "fall"
-        bench.lines.append(f".meas tran {name} trig v(CLK) val='vdd/2' rise=1 td={t4 - 1e-9:.4g} targ v(Q{col}) val='vdd/2' {sense}=1 td={t4:.4g}")
+        bench.lines.append(f".meas tran {name} trig v(CLK) val='vdd/2' rise=1 td={ns(t4 - 1e-9)} targ v(Q{col}) val='vdd/2' {sense}=1 td={ns(t4)}")
         names.append(name)
     bench.lines.append(f".meas tran t_access param='{nested('max', names)}'")
     bench.lines.append(".meas tran t_access_ns param='t_access*1e9'")
     for k in (2, 4):
         for line, net in (("bl", "bl"), ("bln", "bln")):
-            bench.lines.append(f".meas tran v{line}{k} find v(xtop.xcol{LIVE_COL}.{net}) when v(xtop.sae)='vdd/2' rise=1 td={edge(k):.4g}")
+            bench.lines.append(f".meas tran v{line}{k} find v(xtop.xcol{LIVE_COL}.{net}) when v(xtop.sae)='vdd/2' rise=1 td={ns(edge(k))}")
         bench.lines.append(f".meas tran split{k} param='abs(vbl{k} - vbln{k})*1000'")
     bench.lines.append(".meas tran split_mv param='min(split2, split4)'")
     return bench, tran(bench)
@@ -220,8 +227,8 @@ def write_bench():
         bit = (word >> col) & 1
         for node, value in zip(NODES, [bit, 1 - bit] * 3):
             name = f"tw{col}_{node}"
-            bench.lines.append(f".meas tran {name} trig v(xtop.wl{LIVE_ROW}) val='vdd/2' rise=1 td={t2:.4g} "
-                               f"targ {cell_node(LIVE_ROW, col, node)} val='vdd/2' {'rise' if value else 'fall'}=1 td={t2:.4g}")
+            bench.lines.append(f".meas tran {name} trig v(xtop.wl{LIVE_ROW}) val='vdd/2' rise=1 td={ns(t2)} "
+                               f"targ {cell_node(LIVE_ROW, col, node)} val='vdd/2' {'rise' if value else 'fall'}=1 td={ns(t2)}")
             names.append(name)
     bench.lines.append(f".meas tran t_write param='{nested('max', names)}'")
     bench.lines.append(".meas tran t_write_ns param='t_write*1e9'")
@@ -256,7 +263,7 @@ COLLAPSE = (edge(WAKE_SLEEP_EDGE) + 15e-9, edge(WAKE_EDGE) - 3e-9)
 def collapse_switch(start, stop):
     """A bench element, not part of the macro: it holds VDDP at 0 V from start to stop, as the
     leakage of a long sleep would leave it (design review R5: 0 V is the harsh bound)."""
-    return [f"Vcol col 0 pwl(0 0 {start:.4g} 0 {start + 1e-10:.4g} 1 {stop:.4g} 1 {stop + 1e-10:.4g} 0)",
+    return [f"Vcol col 0 pwl(0 0 {ns(start)} 0 {ns(start + 1e-10)} 1 {ns(stop)} 1 {ns(stop + 1e-10)} 0)",
             "Scol VDDP 0 col 0 collapse",
             ".model collapse sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
 
@@ -267,41 +274,49 @@ def wake_bench():
     access during the ramp would corrupt the word), and read at edge k+1."""
     word = checkerboard(LIVE_ROW)
     cells = {rc: 0 for rc in live_cells()}
+    asleep = Cycle(1, LIVE_ROW, 0xFFFF, pd=1, pd_blocks=True)   # bus held high while asleep
     cycles = [Cycle(), Cycle(1, LIVE_ROW, word ^ 0xFFFF), Cycle(0, LIVE_ROW, check=True),
-              Cycle(1, LIVE_ROW, word, pd=1), Cycle(pd=1), Cycle(pd=1),
+              Cycle(1, LIVE_ROW, word, pd=1), asleep, asleep,
               Cycle(1, LIVE_ROW, word ^ 0xFFFF, pd=0, pd_blocks=True), Cycle(0, LIVE_ROW), Cycle()]
     assert cycles[WAKE_EDGE - 1].pd == 0 and cycles[WAKE_EDGE - 2].pd == 1
     bench = Bench("wake", "* wake: CLK edge sampling PD low to the first correct read, from a collapsed periphery",
                   cycles, cells, end=edge(len(cycles)))
     bench.lines += collapse_switch(*COLLAPSE)
-    terms = read_checks(bench)
-    error_sum(bench, "pre_sleep_errors", terms)
+    # No .meas param here: with `tran` run from .control, ngspice evaluates those cards a
+    # second time and fails them; wake_time.py makes the checks from the waveforms.
     waves = ["v(CLK)", "v(xtop.sae)", "v(VDDP)", *(f"v(Q{c})" for c in range(COLS))]
     bench.lines.append(".save " + " ".join(waves))
-    control = [".control", f"tran 20p {bench.end:.4g} uic", "wrdata wake.txt " + " ".join(waves), ".endc"]
+    control = [".control", f"tran 100p {ns(bench.end)} uic", "wrdata wake.txt " + " ".join(waves), ".endc"]
     meta = {"t_edge_k": edge(WAKE_EDGE), "t_edge_k1": edge(WAKE_EDGE + 1), "expected": word,
+            "pre_sleep_checks": [[edge(3) + TPER - 1e-9, word ^ 0xFFFF]],
             "columns": ["time", "clk", "sae", "vddp", *(f"q{c}" for c in range(COLS))]}
     return bench, control, meta
 
 
 def leak_bench():
-    """PD high from the start: wake_seq enters sleep at edges 1-2, the clock then stops, the
+    """PD high from the start, the bus held high: wake_seq enters sleep at edges 1-2, the clock then stops, the
     collapse switch holds VDDP at 0 V until 40 ns and lets it go; the supply current is averaged
     from 60 to 120 ns. With VDDP starting from 0 V the header sees its full drain voltage, so
     its leakage is the upper bound of the settled one. One reference cell, stored 1, with its
     bitlines at 0 V (the collapsed level), stands for the 225 cells that the live netlist
     carries as capacitance."""
     cells = {rc: (rc[0] + rc[1]) % 2 for rc in live_cells()}
-    cycles = [Cycle(pd=1), Cycle(pd=1), Cycle(pd=1)]
+    # the bus held high while asleep: an input that met a diffusion in the gated domain would
+    # back-power VDDP from it (docs/design-notes.md); the inputs' current is counted too
+    cycles = [Cycle(1, LIVE_ROW, 0xFFFF, pd=1, pd_blocks=True) for _ in range(3)]
     bench = Bench("leak", "* leak: supply current with PD high, periphery collapsed, 256 cells",
                   cycles, cells, end=120e-9, clock_edges=2)
     bench.lines += collapse_switch(1e-9, 40e-9)
+    BUS = ["we", *(f"a{b}" for b in range(4)), *(f"d{b}" for b in range(COLS))]
     bench.lines += ["Vcell VCELL 0 {vdd}", "Vrbl RBL 0 0", "Vrbln RBLN 0 0",
                     "Xref RBL RBLN 0 VCELL 0 ref_i1 ref_i2 ref_i3 ref_i4 ref_i5 ref_i6 sccs_cell",
                     ".ic v(ref_i1)={vdd} v(ref_i2)=0 v(ref_i3)={vdd} v(ref_i4)=0 v(ref_i5)={vdd} v(ref_i6)=0",
                     ".meas tran i_top avg i(Vdd) from=60n to=120n",
                     ".meas tran i_cell avg i(Vcell) from=60n to=120n",
-                    f".meas tran i_pd_ua param='-(i_top + {ROWS * COLS - len(live_cells())}*i_cell)*1e6'",
+                    *(f".meas tran iin_{name} avg i(V{name}) from=60n to=120n" for name in BUS),
+                    f".meas tran i_inputs param='{' + '.join(f'iin_{name}' for name in BUS)}'",
+                    ".meas tran i_inputs_na param='-i_inputs*1e9'",
+                    f".meas tran i_pd_ua param='-(i_top + {ROWS * COLS - len(live_cells())}*i_cell + i_inputs)*1e6'",
                     ".meas tran i_cell_na param='-i_cell*1e9'",
                     ".meas tran v_vddp find v(VDDP) at=120n",
                     ".meas tran v_vddp_mv param='v_vddp*1000'"]
@@ -324,7 +339,7 @@ def power_bench():
     terms = read_checks(bench)
     error_sum(bench, "power_read_errors", terms)
     start, stop = edge(2) - TPER / 2, edge(10) - TPER / 2
-    bench.lines += [f".meas tran i_avg avg i(Vdd) from={start:.4g} to={stop:.4g}",
+    bench.lines += [f".meas tran i_avg avg i(Vdd) from={ns(start)} to={ns(stop)}",
                     ".meas tran p_active_mw param='-i_avg*vdd*1e3'",
                     ".meas tran e_cycle_pj param='-i_avg*vdd*tper*1e12'"]
     return bench, tran(bench)

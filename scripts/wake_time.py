@@ -8,8 +8,9 @@ the read edge k+1 and the word that read must return.
 A bit of Q is valid from the later of two times: its last crossing of VDD/2 in the run,
 and the rise of SAE after edge k+1 (a Q that came up right by chance while VDDP ramped is
 not yet a read). The wake time is from edge k to the last bit valid. It is printed only
-when every bit ends at its expected value; otherwise wake_errors counts the wrong bits and
-no wake time is printed, so the row fails as unmeasured.
+when every bit ends at its expected value and the read before the sleep was right
+(pre_sleep_errors, Q sampled at the times in pre_sleep_checks); otherwise wake_errors
+counts the wrong bits and no wake time is printed, so the row fails as unmeasured.
 
 Usage: wake_time.py META.json [WAVES.txt]   (default: $SIGNOFF_DIR/wake.txt)
 """
@@ -50,6 +51,15 @@ def wake_figures(t, clk, sae, qs, meta, vdd):
     return max(valid) - t_k, 0
 
 
+def pre_sleep_errors(t, qs, meta, vdd):
+    """Wrong bits of the reads made before the sleep: Q sampled at each check's time."""
+    errors = 0
+    for when, word in meta.get("pre_sleep_checks", []):
+        for bit, q in enumerate(qs):
+            errors += (np.interp(when, t, q) > vdd / 2) != bool((word >> bit) & 1)
+    return int(errors)
+
+
 def main(meta_path, waves_path=None):
     meta = json.loads(open(meta_path).read())
     waves_path = waves_path or os.path.join(os.environ["SIGNOFF_DIR"], "wake.txt")
@@ -59,8 +69,13 @@ def main(meta_path, waves_path=None):
     named = dict(zip(meta["columns"][1:], columns.T))
     vdd = float(os.environ.get("SIGNOFF_VDD", named["clk"].max()))
     qs = [named[f"q{c}"] for c in range(16)]
+    before = pre_sleep_errors(t, qs, meta, vdd)
+    print(f"pre_sleep_errors = {before}")
     t_wake, errors = wake_figures(t, named["clk"], named["sae"], qs, meta, vdd)
     print(f"wake_errors = {errors}")
+    if before:
+        print("wake: the read before the sleep was wrong, so the wake is not judged", file=sys.stderr)
+        return 1
     if t_wake is None:
         print("wake: no correct read after wake, so no wake time", file=sys.stderr)
         return 1

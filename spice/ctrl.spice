@@ -162,13 +162,18 @@ XP2 Y B m VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94
 XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
-* static latch, transparent while CK is low: input TG, two inverters, feedback TG
+* static latch, transparent while CK is low. The input D comes from the always-on side and
+* must meet only a gate: on a transmission gate's diffusion it would forward-bias the PMOS
+* drain into the n-well (VDDP) and back-power the collapsed periphery from the bus. So D
+* enters through an inverter (dn = !D), then the TG, two inverters and the feedback TG;
+* Q = !x = D.
 .subckt ctrl_latch D CK CKB Q VDDP VSS
-XN1 D CKB x VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 D CK x VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xin D dn VDDP VSS ctrl_inv1
+XN1 dn CKB x VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 dn CK x VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xi1 x xb VDDP VSS ctrl_inv1
 Xi2 xb f VDDP VSS ctrl_inv1
 XN2 f CK x VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2 f CKB x VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xo xb Q VDDP VSS ctrl_inv1
+Xo x Q VDDP VSS ctrl_inv1
 .ends

@@ -56,3 +56,11 @@ def test_command_prints_figures(tmp_path):
     assert out.returncode == 0, out.stderr
     assert "wake_errors = 0" in out.stdout
     assert "t_wake_ns = 22.6" in out.stdout
+
+
+def test_pre_sleep_check_samples_q():
+    t, named, meta = load()
+    qs = [named[f"q{c}"] for c in range(16)]
+    # at 148.9 ns the case's Q holds 0x5555
+    assert wake_time.pre_sleep_errors(t, qs, {"pre_sleep_checks": [[148.9e-9, 0x5555]]}, 1.8) == 0
+    assert wake_time.pre_sleep_errors(t, qs, {"pre_sleep_checks": [[148.9e-9, 0xAAAA]]}, 1.8) == 16

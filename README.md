@@ -78,7 +78,20 @@ script (install, build, `make test`, `signoff run`, the pending list, each bench
 
 Each finding of the plan's review ("Design review of the plan") and what answers it now.
 
-REVIEW_TABLE
+| finding | answered by | state |
+|---|---|---|
+| R1 header gate polarity | the net is SLEEP (1 = header off) in rtl/wake_seq.sv and spice/pd_header.spice; row `seq_transistors` (bench seq: SLEEP, CLAMP, EN, READY on the synthesised netlist at every corner); bench leak (VDDP stays near 0 V with PD high, `v_vddp_mv`); bench wake (VDDP up when awake) | answered |
+| R2 cell sizing rule | P 2.7/0.2 over N 0.42/0.5, access 0.42/0.3 (sizes and reasons in xschem/sccs_cell.sch); rows `snu_recovery` (bench strike: 6 nodes x 2 values x 2 pulse shapes, every corner), `write_time` (bench write, every corner, sf included), `pattern` (every corner) | answered; see the results table for the corners met |
+| R3 per-value double-node claim | bench dnu prints the 15-pair table for both values; row `dnu_pairs_stretch` takes the smaller count; the layout's separation test | dnu answered; the layout test is pending (nothing drawn yet) |
+| R4 reset of the gated domain at wake | CLAMP resets ctrl's clock gate, so ACT, WLEN, WDEN, SAE stay low and PRE_B low (spice/ctrl.spice); row `clamp_holds_wl` (bench clamp: the clamp against a wordline driver that is on, every corner); bench wake drives a destructive write on the bus at the waking edge and reads the word back | answered, except ctrl's latches set to their worst states by .ic in the wake bench: pending (see signoff/pending) |
+| R5 warm periphery in the wake bench | bench wake collapses VDDP to 0 V during the sleep (a bench switch, the harsh bound) and reads the complement of the last Q before sleep; bench leak measures from VDDP at 0 V, the header's worst | answered |
+| R6 sense enable tracking the cell | the replica column fires SAE and ends the read wordline (spice/replica.spice); rows `bitline_split` (ss, locked) and `bitline_split_all` (every corner, own); goals `sense_margin_mv` and `sense_margin_with_mean_mv` | answered |
+| R7 systematic offset | bench offset prints the signed offset; row `sa_offset_mean` (50 samples at ss); goal `sense_margin_with_mean_mv`; the planted unequal-pair fault | offset rows answered; the sense-amplifier fault is pending |
+| R8 read power at a small swing | the replica ends the read wordline; row `active_power` (bench power, all 16 columns live) | measured; the swing at SAE is ~1.3 V, not the planned 0.2-0.3 V (docs/design-notes.md) |
+| R9 model's read mechanism | the model (issue 3): access = t(CLK to SAE) + t_sa + t_out from block runs | pending: no model yet |
+| R10 CI time | sccs_sram16x16_live (live row and column as transistors, the other 225 cells as their measured capacitance, bench cell_loads); `.save` of Q only in the pattern bench; .ci/run prints each bench's time | answered; times in the table below |
+| R11 corners | the locked five corners and rows `read_access_slow_hot`, `wake_time_slow_hot`, run by signoff | answered |
+| R12 layout fault with no check | a project test that reads the drawn cell's islands, and the merged-island fault on it | pending (nothing drawn yet) |
 
 ## Benches and run time
 

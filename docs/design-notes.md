@@ -126,3 +126,38 @@ no later than the wordline.
 output redirection in control lines. Fix: `gt`, `eq`. Vectors made after a `tran`
 live in its plot and die with `destroy all`: carry the decision in a `set`
 variable.
+
+## ctrl, row_decoder, replica, column and the array benches (first cut)
+
+**The read bitline swings ~1.3 V before SAE, not the planned 0.2-0.3 V.** Seen in the
+read bench at tt (`signoff sim signoff/sram.toml read --corner tt`: split_mv = 1264 at
+SAE's 50% point). Cause: an SCCS cell reads through three access/pull-down stacks at once
+into a light bitline (16 cells x 0.85 fF, 56 um of metal, the column's periphery: ~30 fF),
+so the bitline falls at ~3 V/ns; the replica (12 stacks) trips only about twice as fast,
+and the trip-to-SAE path (NAND3, three drivers into the 16 sense amplifiers) takes
+~0.25 ns, during which the bitline falls another ~0.7 V. The sense margin is ample; the
+cost is read energy (design review R8). Not fixed in the first cut; the ways out are a
+replica with more stacks or a lower trip point, and a shorter SAE path.
+
+**The pattern bench is slow.** 66 clock edges (1.32 us) of sccs_sram16x16_live (about
+1,700 transistors) did not finish in 16.5 minutes on one thread at tt (stand-in sense
+amplifier and write driver, scratch run). KLU instead of Sparse 1.3 gave the same time
+(the device models, not the matrix, take it) and the trapezoidal method was slower than
+gear. Kept as is for the first cut: the CI runs the five corners in parallel.
+
+**ngspice -b runs a .control block before the netlist's analysis.** A `wrdata` in
+.control found no vectors, and a `run` there ran the analysis twice (once for .control,
+once in batch). Decks that write data for a post script (wake, strike, dnu) carry no
+`.tran` card and run `tran` inside .control; the others are plain `.tran` and `.meas`.
+
+**The bus back-powered the collapsed periphery through ctrl's input latches.** Seen in the
+wake bench at tt (`signoff sim signoff/sram.toml wake --corner tt`, VDDP saved): when the
+bus changed for the waking edge while VDDP was held at 0 V, VDDP rose to 0.11 V against the
+bench's 10-ohm collapse switch (about 11 mA from the input sources) and to 0.9 V once the
+switch let go, 3 ns before the wake. Cause: A, D and WE entered their latches through a
+transmission gate, so an input at VDD met the PMOS drain, whose n-well is VDDP: the
+junction forward-biases and the always-on bus powers the gated domain. Fix: every latch
+input now meets only a gate (an inverter ahead of the transmission gate, the latch keeps
+its polarity); CLK, EN and CLAMP already met only gates. The leak bench now holds the bus
+high during the sleep and counts the inputs' current (69 pA each at ff, 105 C after the
+fix), and the wake bench holds it high while asleep.
