@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""The README's table of results, from a signoff run's own output.
+
+Reads the rows and their limits from the configuration (signoff/sram.toml and the locked
+limits it includes), each row's worst figure and status from build/signoff/NAME/report.json,
+the corner of that worst figure from spec/values.csv, and the reasons of open rows from
+signoff/pending. Prints a Markdown table: row, limit, worst, corner, state.
+
+Usage: results_table.py signoff/sram.toml [build/signoff/sram]
+"""
+
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+
+def rows_of(config):
+    """The [[spec]] rows of a configuration and of the files it includes, in order."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = []
+    for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += rows_of(name)
+    return rows + data.get("spec", [])
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = " and ".join(parts) or "no limit"
+    stat = f" ({row['statistic']} of {row['samples']} samples)" if row.get("statistic") else ""
+    return f"{text} {unit}".strip() + stat + (" (stretch)" if row.get("stretch") else "")
+
+
+def worst_places(values_csv):
+    """{row: [(where, value), ...]} from spec/values.csv."""
+    places = {}
+    if Path(values_csv).exists():
+        with open(values_csv, newline="") as handle:
+            for line in csv.DictReader(handle):
+                try:
+                    places.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+                except (KeyError, ValueError):
+                    continue
+    return places
+
+
+def pending_reasons(path):
+    reasons = {}
+    if Path(path).exists():
+        for line in Path(path).read_text().splitlines():
+            if line.strip() and not line.startswith("#"):
+                key, _, reason = line.partition(" ")
+                reasons[key] = reason.strip()
+    return reasons
+
+
+def state_of(row, item, reasons, name):
+    status = (item or {}).get("status", "")
+    key = f"{name}:spec:{row['name']}"
+    if status == "pass":
+        return "met (schematic)"
+    if key in reasons:
+        return "pending: " + reasons[key]
+    if row.get("stretch"):
+        return f"stretch, {(item or {}).get('text', 'not measured')}"
+    return (item or {}).get("text", "not run") or status
+
+
+def table(config, out):
+    name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
+    report = json.loads((Path(out) / "report.json").read_text())
+    figures = report.get("figures", {})
+    items = {item["name"]: item for item in report.get("checks", {}).get("spec", {}).get("items", [])}
+    places = worst_places(Path(out) / "spec" / "values.csv")
+    reasons = pending_reasons(Path(config).parent / "pending")
+    lines = ["| row | limit | worst | corner | state |", "|---|---|---|---|---|"]
+    for row in rows_of(config):
+        value = figures.get(f"spec.{row['name']}")
+        where = ""
+        if value is not None:
+            where = next((w for w, v in places.get(row["name"], []) if abs(v - value) <= 1e-9 * max(1, abs(value))), "")
+        worst = "" if value is None else f"{value:.4g} {row.get('unit', '')}".strip()
+        lines.append(f"| {row['name']} | {limit_text(row)} | {worst} | {where} | {state_of(row, items.get(row['name']), reasons, name)} |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    config = sys.argv[1]
+    out = sys.argv[2] if len(sys.argv) > 2 else f"build/signoff/{Path(config).stem}"
+    print(table(config, out))

@@ -1,0 +1,24 @@
+"""results_table.py on a hand-made run (tests/cases/results: a configuration including a
+limits file, report.json, spec/values.csv and a pending list)."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import results_table  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "results"
+
+
+def test_table_rows(monkeypatch):
+    monkeypatch.chdir(CASE)       # included paths are relative to the project's root
+    lines = results_table.table("case.toml", ".").splitlines()
+    assert lines[0] == "| row | limit | worst | corner | state |"
+    body = {line.split(" | ")[0].strip("| "): line for line in lines[2:]}
+    assert list(body) == ["t_access", "margin", "pairs", "offset_mean"]   # included rows first
+    assert body["t_access"] == "| t_access | <= 6 ns | 1.42 ns | ss | met (schematic) |"
+    assert "| margin | >= 60 mV | 41 mV | sf | pending: the replica trips late at sf |" == body["margin"]
+    assert "(stretch)" in body["pairs"] and "| pairs | >= 9 pairs (stretch) |  |  |" in body["pairs"]
+    assert ">= -10 and <= 10 mV (mean of 50 samples)" in body["offset_mean"]
