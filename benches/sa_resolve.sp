@@ -39,6 +39,12 @@ Cqpu qpu 0 10f
 * VDDP leakage with SAE low: a third instance on its own supply, latch set by .ic
 .meas tran iidle avg i(vid) from=1n to=12n
 .meas tran i_idle_na param='abs(iidle)*1e9'
+* energy per read from VDDP: read 1 (3.9-6.9 ns, Q rises) and read 0 (6.9-9.9 ns,
+* Q falls), each window holding the evaluate, the reset after SAE falls, and the
+* input swap; the mean of the two is one read with Q toggling (10 fF on Q)
+.meas tran qr1 integ i(vdd) from=3.9n to=6.9n
+.meas tran qr0 integ i(vdd) from=6.9n to=9.9n
+.meas tran e_read_fj param='-vdd*(qr1+qr0)/2*1e15'
 * power-up: Q after VDDP settles, and its highest value on the way
 .meas tran qpu_end find v(qpu) at=12n
 .meas tran q_powerup_v param='qpu_end'

@@ -4,7 +4,9 @@
 * The clock gate latches EN while CLK is low; GCLK = CLK & ENL.
 * ACT = GCLK & !DONEL is the access window: it opens at GCLK rise and closes when
 * DONE sets the SR latch DONEL (reset while GCLK is low).
-*   PRE_B = ACT                     precharge off for the whole access
+*   PRE_B = ACT | ACT delayed       precharge off for the access and ~1 ns after it, so that
+*                                   the wordline and the write drivers are off before it starts
+*   RWLEN = WLEN & !WE              the replica's wordline enable: reads only
 *   WLEN  = ACT & !(RDONE & !WE)    a read's wordline ends when the replica trips
 *   SAE   = ACT & !WE & RDONE       sense enable from the replica (design review R6)
 *   WDEN  = ACT & WE                write drivers on for the self-timed pulse
@@ -18,7 +20,7 @@
 
 .subckt ctrl CLK EN CLAMP WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ RDONE PRE_B WLEN WDEN SAE AL0 AL1 AL2 AL3
++ RDONE PRE_B WLEN RWLEN WDEN SAE AL0 AL1 AL2 AL3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + VDDP VSS
 
@@ -66,10 +68,19 @@ Xdl1 gclkb donelb donel VDDP VSS ctrl_nor2
 Xdl2 done donel donelb VDDP VSS ctrl_nor2
 * ACT = GCLK & !DONEL = NOR(GCLKB, DONEL)
 Xact gclkb donel act VDDP VSS ctrl_nor2
-Xactb act actb VDDP VSS ctrl_inv2
 
-* PRE_B: 16 precharges (3.75 um of PMOS gate each) and the replica's, ~120 fF
-Xpb1 actb pb1 VDDP VSS ctrl_inv2
+* PRE_B: 16 precharges (2.1 um of PMOS gate each) and the replica's, ~70 fF.
+* It rises with ACT and falls ~1.2 ns after it (six delay stages), once the decoder has taken
+* the wordline down and WDEN is off: precharging while a write driver still pulls its
+* bitline down, or while the row is still open, wasted ~0.2 pJ a column a write.
+Xad1 act ad1 VDDP VSS ctrl_invd
+Xad2 ad1 ad2 VDDP VSS ctrl_invd
+Xad3 ad2 ad3 VDDP VSS ctrl_invd
+Xad4 ad3 ad4 VDDP VSS ctrl_invd
+Xad5 ad4 ad5 VDDP VSS ctrl_invd
+Xad6 ad5 actd VDDP VSS ctrl_invd
+Xpbn act actd pbn VDDP VSS ctrl_nor2
+Xpb1 pbn pb1 VDDP VSS ctrl_inv2
 Xpb2 pb1 pb2 VDDP VSS ctrl_inv4
 Xpb3 pb2 PRE_B VDDP VSS ctrl_inv8
 
@@ -78,6 +89,8 @@ Xrd RDONE welb act rdb VDDP VSS ctrl_nand3
 Xrdi rdb rd VDDP VSS ctrl_inv1
 Xwlb act rdb wlenb VDDP VSS ctrl_nand2
 Xwl1 wlenb WLEN VDDP VSS ctrl_inv4
+* RWLEN = WLEN & !WE: the replica fires on reads only (on a write it cost ~0.6 pJ for nothing)
+Xrwl wlenb WEL RWLEN VDDP VSS ctrl_nor2
 
 * SAE: 16 sense amplifiers, ~100 fF
 Xsa1 rdb sa1 VDDP VSS ctrl_inv2

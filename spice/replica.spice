@@ -1,5 +1,5 @@
 * replica: dummy column that times sense enable and the end of a read wordline (VDDP domain)
-* RWL follows WLEN through the same gates as a decoded wordline (NAND3, NOR2, two inverters)
+* RWL follows WLEN (ctrl's RWLEN: reads only) through the same gates as a decoded wordline (NAND3, NOR2, two inverters)
 * and the same load, so RBL starts to fall when a real wordline rises. RBL is a bitline's
 * capacitance discharged by KR = 12 stacks of the cell's access and pull-down devices
 * (a cell reads with 3 stacks): RBL falls 4x faster than a read bitline, so when it crosses
@@ -25,7 +25,7 @@ XN7 RWL n3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps
 * below bring ~9 fF of it, this estimate the rest
 Crwl RWL VSS 80f
 * RBL precharge, as a column's pull-up
-XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RBL load: a bitline is ~35 fF (48 access drains, 56 um of metal at 0.2 fF/um, the column's
 * precharge, write driver and sense amplifier); the stacks below bring ~5 fF of it
 Crbl RBL VSS 30f

@@ -7,7 +7,9 @@ S {}
 E {}
 T {sense_amp: StrongARM latch on the bitlines, NOR SR output latch with direct set/reset pull-ups, Q buffer (VDDP domain)} -40 -1000 0 0 0.5 0.5 {}
 T {SAE low: R1B, R0B, DI1, DI2 precharged to VDDP, tail off, S1 = S0 = 0, the SR latch holds Q. SAE high: R1B falls if V(BL) > V(BLN), and Q = 1.} -40 -960 0 0 0.3 0.3 {}
-T {Sizes from the offset bench (ss, fixed-seed mismatch) and sa_resolve (SAE 50% to Q 50%, 100 mV split, 10 fF); see docs/design-notes.md.} -40 -930 0 0 0.3 0.3 {}
+T {Sized for energy: the macro splits the bitlines by ~1 V at SAE, so the offset may reach 100 mV (|mean| + 4 sigma, ss).
+Every node of the latch swings rail to rail each read: energy follows gate area. Figures: offset bench (ss, 50 samples),
+sa_resolve (SAE 50% to Q 50%, 100 mV split, 10 fF; e_read_fj); see docs/design-notes.md.} -40 -930 0 0 0.3 0.3 {}
 C {ipin.sym} 60 -860 0 0 {name=p1 lab=BL}
 C {ipin.sym} 60 -820 0 0 {name=p2 lab=BLN}
 C {ipin.sym} 60 -780 0 0 {name=p3 lab=SAE}
@@ -17,13 +19,13 @@ C {iopin.sym} 60 -660 0 0 {name=p6 lab=VSS}
 T {StrongARM latch} 140 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -520 0 0 {name=M7
 L=0.15
-W=0.6
+W=0.42
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -37,18 +39,18 @@ N 180 -520 160 -520 {lab=SAE}
 C {lab_pin.sym} 160 -520 0 0 {name=l9 sig_type=std_logic lab=SAE}
 N 220 -520 240 -520 {lab=VDDP}
 C {lab_pin.sym} 240 -520 0 1 {name=l10 sig_type=std_logic lab=VDDP}
-T {precharge R1B while SAE is low: 0.6 um
-restores it well inside the cycle;
-wider only loads the latch} 270 -545 0 0 0.2 0.2 {}
+T {precharge R1B while SAE is low: minimum
+W 0.42; R1B is back at VDDP 0.3 ns after
+SAE falls, wider only adds charge per read} 270 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -520 0 0 {name=M5
-L=0.3
-W=2
+L=0.15
+W=0.42
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -62,18 +64,18 @@ N 800 -520 780 -520 {lab=R0B}
 C {lab_pin.sym} 780 -520 0 0 {name=l13 sig_type=std_logic lab=R0B}
 N 840 -520 860 -520 {lab=VDDP}
 C {lab_pin.sym} 860 -520 0 1 {name=l14 sig_type=std_logic lab=VDDP}
-T {latch PMOS: W 2 L 0.3 (sigma dVt 7.6 mV);
-it engages last, ~5 mV of input offset;
-W 4 gains ~0.3 mV and costs 30 ps} 890 -545 0 0 0.2 0.2 {}
+T {latch PMOS: W 0.42 L 0.15, minimum; against
+L 0.3: -1.4 fJ and -15 ps at ss 105 C for
++0.8 mV of sigma (NMOS side dominates)} 890 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -520 0 0 {name=M6
-L=0.3
-W=2
+L=0.15
+W=0.42
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -90,13 +92,13 @@ C {lab_pin.sym} 1480 -520 0 1 {name=l18 sig_type=std_logic lab=VDDP}
 T {latch PMOS, twin of M5} 1510 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2060 -520 0 0 {name=M8
 L=0.15
-W=0.6
+W=0.42
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -113,13 +115,13 @@ C {lab_pin.sym} 2100 -520 0 1 {name=l22 sig_type=std_logic lab=VDDP}
 T {precharge R0B, twin of M7} 2130 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=M9
 L=0.15
-W=0.6
+W=0.42
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -134,16 +136,16 @@ C {lab_pin.sym} 160 -260 0 0 {name=l25 sig_type=std_logic lab=SAE}
 N 220 -260 240 -260 {lab=VDDP}
 C {lab_pin.sym} 240 -260 0 1 {name=l26 sig_type=std_logic lab=VDDP}
 T {precharge the pair's drain: no memory
-of the last decision} 270 -285 0 0 0.2 0.2 {}
+of the last decision; minimum W 0.42} 270 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -260 0 0 {name=M3
 L=0.3
-W=6
+W=1.5
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
+ad=0.435
+pd=3.58
+as=0.435
+ps=3.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -157,18 +159,18 @@ N 800 -260 780 -260 {lab=R0B}
 C {lab_pin.sym} 780 -260 0 0 {name=l29 sig_type=std_logic lab=R0B}
 N 840 -260 860 -260 {lab=VSS}
 C {lab_pin.sym} 860 -260 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {latch NMOS: the largest offset term
-(11 mV alone at W 2); W 6 L 0.3 brings
-the total sigma to 9.6 mV for +20 ps} 890 -285 0 0 0.2 0.2 {}
+T {latch NMOS: the largest offset term; W 1.5
+L 0.3 for sigma 23 mV at ss; W 1.2 saves
+4 fJ but gives 25.8 mV (4 sigma over 100)} 890 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -260 0 0 {name=M4
 L=0.3
-W=6
+W=1.5
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
+ad=0.435
+pd=3.58
+as=0.435
+ps=3.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -185,13 +187,13 @@ C {lab_pin.sym} 1480 -260 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {latch NMOS, twin of M3} 1510 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2060 -260 0 0 {name=M10
 L=0.15
-W=0.6
+W=0.42
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -208,13 +210,13 @@ C {lab_pin.sym} 2100 -260 0 1 {name=l38 sig_type=std_logic lab=VDDP}
 T {precharge DI2, twin of M9} 2130 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 0 {name=M1
 L=0.3
-W=8
+W=1
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -228,19 +230,20 @@ N 800 0 780 0 {lab=BL}
 C {lab_pin.sym} 780 0 0 0 {name=l41 sig_type=std_logic lab=BL}
 N 840 0 860 0 {lab=VSS}
 C {lab_pin.sym} 860 0 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {input pair on the bitlines: W 8 L 0.3
-(2.4 um2, sigma dVt 4.4 mV for the pair);
-L 0.3 because the kit's NMOS mismatch
-grows ~1.4x at minimum L} 890 -25 0 0 0.2 0.2 {}
+T {input pair on the bitlines: W 1 L 0.3
+(0.93 fF per bitline); its term is small
+beside the latch NMOS (W 2 -> 1.5 moved
+sigma < 1 mV); L 0.3: the kit NMOS
+mismatch grows ~1.4x at minimum L} 890 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M2
 L=0.3
-W=8
+W=1
 nf=1
 mult=1
-ad=2.32
-pd=16.58
-as=2.32
-ps=16.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -259,13 +262,13 @@ precharge level: NMOS input suits a
 common mode at VDDP} 1510 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1130 260 0 0 {name=MT
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -279,20 +282,19 @@ N 1110 260 1090 260 {lab=SAE}
 C {lab_pin.sym} 1090 260 0 0 {name=l49 sig_type=std_logic lab=SAE}
 N 1150 260 1170 260 {lab=VSS}
 C {lab_pin.sym} 1170 260 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {tail: W 2, a quarter of the pair, so the
-pair runs at low overdrive and gains more
-ahead of the latch (ff sigma 12.6 -> 11.9 mV
-against W 3, +35 ps at ss); min L} 1200 235 0 0 0.2 0.2 {}
+T {tail: W 1, as the pair: W 1.26 is 10 ps
+faster at ss 105 C for +1 fJ and a higher
+pair overdrive (offset rises with it); min L} 1200 235 0 0 0.2 0.2 {}
 T {set / reset inverters, SR output latch, Q buffer} 2720 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 -520 0 0 {name=M12
 L=0.18
-W=1.5
+W=0.84
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -306,19 +308,21 @@ N 2760 -520 2740 -520 {lab=R1B}
 C {lab_pin.sym} 2740 -520 0 0 {name=l53 sig_type=std_logic lab=R1B}
 N 2800 -520 2820 -520 {lab=VDDP}
 C {lab_pin.sym} 2820 -520 0 1 {name=l54 sig_type=std_logic lab=VDDP}
-T {S1 = not R1B (set): P 1.5 for a fast
-rising edge into the set NMOS M19;
+T {S1 = not R1B (set): P 0.84 for the rising
+edge into the set NMOS M19 (P 0.55: +8 ps,
+no energy saved);
 L 0.18 on every PMOS that is off while
-SAE is low: 30x less leakage at ff 105 C} 2850 -545 0 0 0.2 0.2 {}
+SAE is low (W 0.84 at ff 105 C: 5 nA, 76
+at L 0.15)} 2850 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 -260 0 0 {name=M11
 L=0.15
-W=0.6
+W=0.42
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -332,16 +336,16 @@ N 2760 -260 2740 -260 {lab=R1B}
 C {lab_pin.sym} 2740 -260 0 0 {name=l57 sig_type=std_logic lab=R1B}
 N 2800 -260 2820 -260 {lab=VSS}
 C {lab_pin.sym} 2820 -260 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {N 0.6: holds S1 low while SAE is low} 2850 -285 0 0 0.2 0.2 {}
+T {N 0.42: holds S1 low while SAE is low} 2850 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -520 0 0 {name=M14
 L=0.18
-W=1.5
+W=0.84
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -358,13 +362,13 @@ C {lab_pin.sym} 3440 -520 0 1 {name=l62 sig_type=std_logic lab=VDDP}
 T {S0 = not R0B (reset), twin of M12} 3470 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -260 0 0 {name=M13
 L=0.15
-W=0.6
+W=0.42
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -380,7 +384,7 @@ N 3420 -260 3440 -260 {lab=VSS}
 C {lab_pin.sym} 3440 -260 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {twin of M11} 3470 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 104 0 0 {name=M17
-L=0.18
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -401,10 +405,11 @@ N 2760 104 2740 104 {lab=S0}
 C {lab_pin.sym} 2740 104 0 0 {name=l69 sig_type=std_logic lab=S0}
 N 2800 104 2820 104 {lab=VDDP}
 C {lab_pin.sym} 2820 104 0 1 {name=l70 sig_type=std_logic lab=VDDP}
-T {keeper QI = NOR(S0, QBI): minimum
-size, it only holds QI between reads} 2850 79 0 0 0.2 0.2 {}
+T {keeper QI = NOR(S0, QBI): minimum W;
+L 0.25: 0.14 nA off at ff 105 C (1.6 nA
+at L 0.18), speed not needed here} 2850 79 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 364 0 0 {name=M18
-L=0.18
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -428,13 +433,13 @@ C {lab_pin.sym} 2820 364 0 1 {name=l74 sig_type=std_logic lab=VDDP}
 T {keeper stack, second PMOS} 2850 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 364 0 0 {name=M25
 L=0.18
-W=1.5
+W=0.65
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=0.1885
+pd=1.88
+as=0.1885
+ps=1.88
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -449,17 +454,17 @@ C {lab_pin.sym} 3360 364 0 0 {name=l77 sig_type=std_logic lab=R1B}
 N 3420 364 3440 364 {lab=VDDP}
 C {lab_pin.sym} 3440 364 0 1 {name=l78 sig_type=std_logic lab=VDDP}
 T {direct set: R1B low pulls QI high, one
-stage ahead of S1; W 1.5 beats the
-0.42 keeper NMOS M16 until QBI falls} 3470 339 0 0 0.2 0.2 {}
+stage ahead of S1; W 0.65 (W 0.42: +26 ps
+at ss 105 C; W 1.26: +7 fJ a read)} 3470 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 624 0 0 {name=M15
 L=0.15
-W=1
+W=0.55
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -473,7 +478,9 @@ N 2760 624 2740 624 {lab=S0}
 C {lab_pin.sym} 2740 624 0 0 {name=l81 sig_type=std_logic lab=S0}
 N 2800 624 2820 624 {lab=VSS}
 C {lab_pin.sym} 2820 624 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {reset: S0 pulls QI low on a read of 0} 2850 599 0 0 0.2 0.2 {}
+T {reset: S0 pulls QI low on a read of 0;
+W 0.55 (W 0.84: +3 ps and +2 fJ, the
+load on S0 grows as fast as the drive)} 2850 599 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 624 0 0 {name=M16
 L=0.15
 W=0.42
@@ -498,7 +505,7 @@ N 3420 624 3440 624 {lab=VSS}
 C {lab_pin.sym} 3440 624 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {keeper NMOS, minimum size} 3470 599 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4020 104 0 0 {name=M21
-L=0.18
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -521,7 +528,7 @@ N 4040 104 4060 104 {lab=VDDP}
 C {lab_pin.sym} 4060 104 0 1 {name=l90 sig_type=std_logic lab=VDDP}
 T {keeper QBI = NOR(S1, QI), minimum size} 4090 79 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4020 364 0 0 {name=M22
-L=0.18
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -545,13 +552,13 @@ C {lab_pin.sym} 4060 364 0 1 {name=l94 sig_type=std_logic lab=VDDP}
 T {keeper stack, second PMOS} 4090 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4640 364 0 0 {name=M26
 L=0.18
-W=1.5
+W=0.65
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=0.1885
+pd=1.88
+as=0.1885
+ps=1.88
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -569,13 +576,13 @@ T {direct reset: R0B low pulls QBI high,
 twin of M25} 4710 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4020 624 0 0 {name=M19
 L=0.15
-W=1
+W=0.55
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -590,7 +597,7 @@ C {lab_pin.sym} 3980 624 0 0 {name=l101 sig_type=std_logic lab=S1}
 N 4040 624 4060 624 {lab=VSS}
 C {lab_pin.sym} 4060 624 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {set: S1 pulls QBI low on a read of 1;
-W 1 drives the Q buffer's 3.5 um gate} 4090 599 0 0 0.2 0.2 {}
+twin of M15} 4090 599 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4640 624 0 0 {name=M20
 L=0.15
 W=0.42
@@ -616,13 +623,13 @@ C {lab_pin.sym} 4680 624 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {keeper NMOS, minimum size} 4710 599 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5260 104 0 0 {name=M24
 L=0.18
-W=2.5
+W=1.26
 nf=1
 mult=1
-ad=0.725
-pd=5.58
-as=0.725
-ps=5.58
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -636,17 +643,19 @@ N 5240 104 5220 104 {lab=QBI}
 C {lab_pin.sym} 5220 104 0 0 {name=l109 sig_type=std_logic lab=QBI}
 N 5280 104 5300 104 {lab=VDDP}
 C {lab_pin.sym} 5300 104 0 1 {name=l110 sig_type=std_logic lab=VDDP}
-T {Q buffer: drives 10 fF in ~0.1 ns at ss;
-P 2.5 against N 1 for like edges} 5330 79 0 0 0.2 0.2 {}
+T {Q buffer: 10 fF in ~0.1 ns; P 1.26 L 0.18
+(W 1.0 leaks 5.8 nA at ff 105 C, W 1.26
+4.9: the kit bins), N 0.65 for the falling
+edge, the slower one at ss 105 C} 5330 79 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5260 364 0 0 {name=M23
 L=0.15
-W=1
+W=0.65
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.1885
+pd=1.88
+as=0.1885
+ps=1.88
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8

@@ -161,3 +161,84 @@ input now meets only a gate (an inverter ahead of the transmission gate, the lat
 its polarity); CLK, EN and CLAMP already met only gates. The leak bench now holds the bus
 high during the sleep and counts the inputs' current (69 pA each at ff, 105 C after the
 fix), and the wake bench holds it high while asleep.
+
+**Active power over the limit: 0.561 mW at tt against 0.35 (11.2 pJ a cycle against 7).**
+Seen in the first whole signoff run (bench power: 15.1 pJ a write, 8.2 pJ a read, every bit
+flipping on each write). A run with each block fed through its own 0 V source (same deck)
+split it: a write spent 4.6 pJ in the cells (VDD), 4.8 pJ in the 16 precharges, 3.3 pJ in
+the write drivers, 1.5 pJ in ctrl; a read 4.0 pJ in the 16 sense amplifiers, 2.0 pJ in the
+precharges, 1.5 pJ in ctrl, 0.5 pJ in the replica. Causes and the attempts so far (each
+measured with `signoff sim signoff/sram.toml power --corner tt`):
+1. PRE_B fell with ACT, so at the end of a write the precharge fought the write drivers and
+   the open row was read through bitlines being restored; and the replica fired on writes
+   too. Fix: PRE_B falls six delay stages (~1.2 ns) after ACT, once the wordline and WDEN
+   are off; the replica's wordline enable RWLEN is high on reads only. 0.561 -> 0.485 mW
+   (a write 15.1 -> 12.1 pJ; a column's precharge after a write 0.30 -> 0.13 pJ, about
+   C V^2 of its bitline).
+2. The sense amplifier was sized for a 10 mV offset sigma (input pair 8/0.3), right for the
+   planned 0.2-0.3 V swing, but the bitlines split by about 1 V at sense enable (first
+   note above). Resized for energy: see the next note.
+3. The precharge devices (1.5 um pull-ups, 0.75 um equaliser) loaded PRE_B with 0.45 pJ a
+   cycle of ctrl's drive. Fix: 0.84 um and 0.42 um, still several time constants inside
+   the 2 ns restore budget. 0.485 -> 0.472 mW.
+What stays: a bit that flips on a write costs ~0.4 pJ of contention, half from VDD through
+its 2.7 um pull-ups fighting the access devices for ~0.6 ns (~300 uA a cell), half from the
+write driver's held-high bitline feeding the rising node against its pull-down. That
+is the price of the pull-ups that the strike recovery needs (the cell's notes above): 16
+flipping bits spend ~6.4 pJ, nearly the whole 7 pJ budget of a cycle.
+
+## sense_amp resized for read energy
+
+**Each sense amplifier drew 0.25 pJ a read (4 of the macro's 8.2 pJ, budget 7).**
+Cause: sized for the 0.2-0.3 V bitline split of the plan (offset |mean| + 4 sigma
+<= 50 mV), but the macro splits the bitlines by ~1 V at SAE at every corner (1.0 V
+worst, ss 105 C), so the offset has room. Every StrongARM node swings rail to rail
+each read and the pair and latch channels are inverted and emptied, so the energy
+follows the core's gate area (9.6 um2 before): 225 of the 324 fJ came through the
+precharge devices. Fix: pair W 1 L 0.3, latch NMOS W 1.5 L 0.3, latch PMOS and the
+four precharge devices W 0.42 L 0.15, tail W 1; output stage S inverters P 0.84 /
+N 0.42, direct pull-ups W 0.65, set/reset NMOS W 0.55, keeper PMOS L 0.25, Q buffer
+P 1.26 / N 0.65. The latch NMOS sets the offset (pair W 2 -> 1.5: no change in
+sigma; latch NMOS W 1.5 -> 1.2: 23.1 -> 25.8 mV at ss), so the pair went to W 1.
+The output stage is now about half the energy (Q's 10 fF alone is 16 fJ a read)
+and two thirds of the resolve time.
+
+| figure | before | after |
+|---|---|---|
+| energy per read, tt (fJ) | 324 | 107 (99 at a 1 V split) |
+| offset ss: mean, sigma, abs(mean)+4 sigma (mV) | 0.35, 9.39, 37.9 | -0.43, 23.1, 92.7 |
+| offset tt (mV) | 0.24, 10.6, 42.6 | 0.40, 26.1, 104.7 |
+| offset ff (mV) | 0.30, 11.9, 47.8 | 1.18, 29.3, 118.2 |
+| resolve tt / ss / ff / sf / fs / ss 105 C (ps) | 298 / 402 / 244 / 379 / 351 / 449 | 327 / 467 / 254 / 413 / 381 / 490 |
+| idle current ff 105 C (nA) | 19.0 | 18.7 |
+| bitline capacitance, SAE low, tt (fF) | 6.8 | 0.93 |
+
+Commands: `make build/xschem/sense_amp.spice`; `signoff sim signoff/sram.toml
+sa_resolve --corner C` (C in tt ss ff sf fs, and ss `--at temp=105`; figure
+e_read_fj: VDDP charge over a read of 1 and a read of 0, each with its reset, 10 fF
+on Q toggling); `signoff sim signoff/sram.toml offset --corner C --samples 50 -j 3`.
+Bitline capacitance: a scratch deck (not kept), BL ramped 0.5 V in 1 ns on an
+instance with SAE low, charge / 0.5 V.
+
+Margins are thin: energy 107.1 against 107.8 (one third of 324), resolve 490 ps
+against 500 at ss 105 C, offset 92.7 mV against 100 at ss; at tt and ff it is over
+100 mV (105, 118), well inside the 1 V split. The slow edge is Q falling: the direct
+pull-up M26 cannot lift QBI past the keeper M20 until S0 and M15 pull QI down, so
+QBI follows QI; a weaker keeper (L 0.5 or 1) adds gate load and was slower.
+
+**Narrow pfet_01v8 at L 0.18 leaks more than wide (the kit's bins).** At ff 105 C,
+V(DS) = 1.98 V: W 1.0 leaks 5.8 nA, W 0.84 5.0, W 1.26 4.9, W 1.5 4.4, W 0.42 1.6;
+at L 0.25 every width leaks 0.01-0.14 nA, but drive drops (all output PMOS at L 0.25:
++60 ps at ss 105 C, 558 ps). Fix: L 0.18 on the PMOS in the read path, at widths
+away from the worst bin (Q buffer W 1.26, not 1.0); L 0.25 on the keepers, which
+need no speed.
+
+**Active power after the three attempts: 0.398 mW at tt, still over 0.35.** With the
+resized sense amplifier (above), `signoff sim signoff/sram.toml power --corner tt` gives
+7.96 pJ a cycle (0.472 mW before it). The row stays unmet and pending. What is left is set by
+the cell and by the read's timing, not by a block's sizing: each of the 16 bits that flip on a
+write costs ~0.4 pJ of contention (see above), and a read swings its bitlines by ~1 V because
+the wordline cannot end sooner than the decoder's ~0.5 ns after the replica trips. The ways
+out are a cell whose write fights less (weaker pull-ups against the strike-recovery row, or a
+stronger access against read disturb) and a read path that ends the wordline closer to the
+trip; both change more than this first cut does.

@@ -1,5 +1,8 @@
 # Datasheet: sense_amp and write_driver (schematic, first cut)
 
+> The sense amplifier was resized for read energy after this page's figures were made (input pair W 1 L 0.3, latch NMOS W 1.5 L 0.3): its present figures are in docs/design-notes.md, section "sense_amp resized for read energy", and the results table of the README. The sizes and figures of the sense amplifier below are those of the first sizing; the write driver's stand.
+
+
 Leaf cells of the SCCS 16 x 16 SRAM periphery, VDDP domain, sky130 nfet_01v8 and
 pfet_01v8. Sources `xschem/sense_amp.sch`, `xschem/write_driver.sch`; netlists by
 `make build/xschem/sense_amp.spice build/xschem/write_driver.spice`. Figures from
