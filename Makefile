@@ -14,7 +14,7 @@ BUILD := build
 XSCHEM_CELLS := sccs_cell sense_amp write_driver
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists benches test pattern signoff clean seq-sim wake-plots
+.PHONY: all setup netlists benches test pattern signoff plots clean seq-sim wake-plots
 all: netlists
 
 netlists: $(XSCHEM_NETLISTS) $(BUILD)/wake_seq/wake_seq.spice
@@ -40,6 +40,11 @@ $(BUILD)/wake_seq/wake_seq.spice: $(BUILD)/wake_seq/wake_seq.json scripts/netlis
 	$(PYTHON) scripts/netlist_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ \
 	  --top wake_seq --ports "$(WAKE_SEQ_PORTS)" --supply VDD --ground VSS
 
+# Datasheet plot of the macro's wake (tt), from the wake bench's own waveforms.
+plots: netlists
+	signoff sim signoff/sram.toml wake --corner tt >/dev/null
+	$(PYTHON) scripts/plot_wake_macro.py $(BUILD)/signoff/sram.sim.wake/spec/wake/tt/wake.txt benches/wake.json docs/img/wake_macro.png
+
 # RTL self-check in Icarus: prints failures = N, exits non-zero on any failure.
 seq-sim: $(BUILD)/wake_seq/tb.vvp
 	vvp -n $< | tee $(BUILD)/wake_seq/tb.log
@@ -53,15 +58,15 @@ $(BUILD)/wake_seq/tb.vvp: rtl/wake_seq.sv benches/wake_seq_tb.sv
 wake-plots: $(BUILD)/wake_seq/wake_seq.spice
 	@mkdir -p $(BUILD)/plots docs/img
 	@for b in seq header; do \
-	  signoff sim signoff/h3.toml $$b --corner tt >/dev/null || exit 1; \
-	  ( cd $(BUILD)/signoff/h3.sim.$$b/spec/$$b/tt && ngspice -b -r $(abspath $(BUILD))/plots/$$b.raw run.sp >/dev/null 2>&1 ) || exit 1; \
+	  signoff sim signoff/sram.toml $$b --corner tt >/dev/null || exit 1; \
+	  ( cd $(BUILD)/signoff/sram.sim.$$b/spec/$$b/tt && ngspice -b -r $(abspath $(BUILD))/plots/$$b.raw run.sp >/dev/null 2>&1 ) || exit 1; \
 	  $(PYTHON) scripts/plot_wake.py $$b $(BUILD)/plots/$$b.raw docs/img/$$b.png || exit 1; \
 	done
 
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy matplotlib
 
 benches:
 	$(PYTHON) scripts/gen_benches.py benches

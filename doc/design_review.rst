@@ -29,9 +29,11 @@ Case 2: three node pairs treated as recoverable without proof
 -------------------------------------------------------------
 
 Held for the plan, which exempted I1/I2, I3/I4 and I5/I6 from separation before any
-simulation. The dnu bench now prints the 15-pair table for both stored values at every
-corner: all three pairs recover for both values at every corner measured (the table in
-the bench's log). The rule for the layout, not drawn yet, stands in the pending list: a
+simulation. The dnu bench now prints the 15-pair table for both stored values at each of
+the five corners (ss at -40 C only, as the row asks no 105 C run): all three pairs recover
+for both values at each of them, the slowest in 1.32 ns at ss (``signoff run
+signoff/sram.toml``, the dnu bench's post.log at each corner). Nine pairs recover for each
+value at tt, ss, sf and fs, twelve at ff. The rule for the layout, not drawn yet, stands in the pending list: a
 pair shares a diffusion only where the dnu table shows recovery for both values at every
 corner, and the layout test reads that table.
 

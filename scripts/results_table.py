@@ -32,9 +32,9 @@ def limit_text(row):
         parts.append(f">= {row['min']:g}")
     if "max" in row:
         parts.append(f"<= {row['max']:g}")
-    text = " and ".join(parts) or "no limit"
+    text = f"{' and '.join(parts)} {unit}".strip() if parts else "no limit"
     stat = f" ({row['statistic']} of {row['samples']} samples)" if row.get("statistic") else ""
-    return f"{text} {unit}".strip() + stat + (" (stretch)" if row.get("stretch") else "")
+    return text + stat + (" (stretch)" if row.get("stretch") else "")
 
 
 def worst_places(values_csv):
@@ -60,7 +60,16 @@ def pending_reasons(path):
     return reasons
 
 
-def state_of(row, item, reasons, name):
+def stretch_state(row, notes):
+    """A stretch row's state, from the spec check's note 'stretch row NAME, STATE: ...'."""
+    prefix = f"stretch row {row['name']}, "
+    for note in notes:
+        if note.startswith(prefix):
+            return "stretch, " + note[len(prefix):].split(":")[0]
+    return "stretch, not measured"
+
+
+def state_of(row, item, reasons, name, notes=()):
     status = (item or {}).get("status", "")
     key = f"{name}:spec:{row['name']}"
     if status == "pass":
@@ -68,7 +77,7 @@ def state_of(row, item, reasons, name):
     if key in reasons:
         return "pending: " + reasons[key]
     if row.get("stretch"):
-        return f"stretch, {(item or {}).get('text', 'not measured')}"
+        return stretch_state(row, notes)
     return (item or {}).get("text", "not run") or status
 
 
@@ -76,7 +85,9 @@ def table(config, out):
     name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
     report = json.loads((Path(out) / "report.json").read_text())
     figures = report.get("figures", {})
-    items = {item["name"]: item for item in report.get("checks", {}).get("spec", {}).get("items", [])}
+    spec = report.get("checks", {}).get("spec", {})
+    items = {item["name"]: item for item in spec.get("items", [])}
+    notes = spec.get("notes", [])
     places = worst_places(Path(out) / "spec" / "values.csv")
     reasons = pending_reasons(Path(config).parent / "pending")
     lines = ["| row | limit | worst | corner | state |", "|---|---|---|---|---|"]
@@ -86,7 +97,7 @@ def table(config, out):
         if value is not None:
             where = next((w for w, v in places.get(row["name"], []) if abs(v - value) <= 1e-9 * max(1, abs(value))), "")
         worst = "" if value is None else f"{value:.4g} {row.get('unit', '')}".strip()
-        lines.append(f"| {row['name']} | {limit_text(row)} | {worst} | {where} | {state_of(row, items.get(row['name']), reasons, name)} |")
+        lines.append(f"| {row['name']} | {limit_text(row)} | {worst} | {where} | {state_of(row, items.get(row['name']), reasons, name, notes)} |")
     return "\n".join(lines)
 
 

@@ -20,5 +20,10 @@ def test_table_rows(monkeypatch):
     assert list(body) == ["t_access", "margin", "pairs", "offset_mean"]   # included rows first
     assert body["t_access"] == "| t_access | <= 6 ns | 1.42 ns | ss | met (schematic) |"
     assert "| margin | >= 60 mV | 41 mV | sf | pending: the replica trips late at sf |" == body["margin"]
-    assert "(stretch)" in body["pairs"] and "| pairs | >= 9 pairs (stretch) |  |  |" in body["pairs"]
+    assert body["pairs"] == "| pairs | >= 9 pairs (stretch) | 9 pairs |  | stretch, met on the schematic |"
     assert ">= -10 and <= 10 mV (mean of 50 samples)" in body["offset_mean"]
+
+
+def test_limit_text_without_a_limit():
+    assert results_table.limit_text({"unit": "mV", "statistic": "sigma", "samples": 50, "stretch": True}) == \
+        "no limit (sigma of 50 samples) (stretch)"

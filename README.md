@@ -24,7 +24,53 @@ schematic, nothing drawn yet.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/sram.toml` on 2026-12-24 at commit 8b8d92f
+(SIGNOFF OPEN; written into this page by `python3 scripts/results_table.py signoff/sram.toml`
+from that run's report). Everything is on the schematic: no block is drawn yet, so rows
+whose condition is the extracted slice (read access) are schematic figures, with estimated
+wire loads. "worst" is the worst corner's figure; the rows below the specification's own
+are the project's (budgets of the plan and answers to its reviews).
+
+| row | limit | worst | corner | state |
+|---|---|---|---|---|
+| read_access | <= 6 ns | 2.264 ns | ss | met (schematic) |
+| read_access_slow_hot | <= 6 ns | 2.124 ns | ss temp=105 | met (schematic) |
+| write_time | <= 3 ns | 0.8684 ns | ff | met (schematic) |
+| snu_recovery | <= 2 ns | 0.5575 ns | sf | met (schematic) |
+| pattern | <= 0 bits | 0 bits | tt | met (schematic) |
+| wake_time | <= 30 ns | 22.24 ns | ss | met (schematic) |
+| wake_time_slow_hot | <= 30 ns | 22.12 ns | ss temp=105 | met (schematic) |
+| pd_leakage | <= 10 uA | 0.3136 uA | ff | met (schematic) |
+| active_power | <= 0.35 mW | 0.398 mW | tt | pending: 0.398 mW at tt against 0.35 (signoff sim signoff/sram.toml power --corner tt: 7.96 pJ a cycle, every bit flipping on each write); unmet after three recorded attempts (0.561, 0.485, 0.472, 0.398 mW: docs/design-notes.md). What stays is the cell's write contention, ~0.4 pJ a flipping bit (its 2.7 um pull-ups, kept for strike recovery), and a read's ~1 V bitline swing |
+| bitline_split | >= 60 mV | 1399 mV | ss | met (schematic) |
+| sa_offset_sigma | no limit (sigma of 50 samples) (stretch) | 23.08 mV | ss, sigma of 50 samples | stretch, measured on the schematic |
+| model_read_access | <= 15 % |  |  | pending: not built yet: the real-number model of the macro (model/sccs_sram16x16.sv) and its command bench are the model issue's work |
+| logic_bench | <= 0 checks |  |  | pending: not built yet: the self-checking Icarus bench around the model and the reset test come with the model; the RTL's own bench (make seq-sim) is not a signoff bench yet |
+| logic_route | <= 0 violations |  |  | pending: not built yet: the stock OpenROAD flow script for wake_seq |
+| logic_setup_slack | >= 0 ns |  |  | pending: not built yet: the stock OpenROAD flow script for wake_seq |
+| logic_hold_slack | >= 0 ns |  |  | pending: not built yet: the stock OpenROAD flow script for wake_seq |
+| read_access_slow_stretch | <= 4 ns (stretch) | 2.264 ns | ss | stretch, met on the schematic |
+| dnu_pairs_stretch | >= 9 pairs (stretch) | 9 pairs | tt | stretch, met on the schematic |
+| bitline_split_all | >= 60 mV | 1221 mV | sf | met (schematic) |
+| strike_skew_recovery | <= 2 ns | 0.5825 ns | sf | met (schematic) |
+| sa_offset_mean | >= -10 and <= 10 mV (mean of 50 samples) | -0.4277 mV | ss, mean of 50 samples | met (schematic) |
+| sa_resolve | <= 500 ps | 467.1 ps | ss | met (schematic) |
+| wd_fall | <= 500 ps | 316.1 ps | ss | met (schematic) |
+| seq_transistors | <= 0 errors | 0 errors | tt | met (schematic) |
+| header_ramp | <= 8 ns | 1.198 ns | ss | met (schematic) |
+| header_ir_drop | <= 50 mV | 14 mV | sf | met (schematic) |
+| clamp_holds_wl | <= 300 mV | 117 mV | ff | met (schematic) |
+
+Headline: a wake from the edge that samples PD low to a correct read takes 22.2 ns at worst
+(ss); the pattern reads all 62 checked bits right at all five corners; every strike of 30 fC
+on one node recovers within 0.56 ns; nine node pairs of fifteen recover from double strikes
+at every corner. Active power, 0.398 mW against 0.35 mW, is the one row of the specification
+that is built and unmet (signoff/pending; docs/design-notes.md says why).
+
+![wake at tt](docs/img/wake_macro.png)
+
+The wake path's blocks have a page of their own (docs/datasheet-wake.md), and so do the
+sense amplifier and write driver (docs/sa_wd_datasheet.md).
 
 ## Interface
 
@@ -95,4 +141,28 @@ Each finding of the plan's review ("Design review of the plan") and what answers
 
 ## Benches and run time
 
-BENCH_TIMES
+`.ci/run` prints this for its own run. From the run above (8 cores, 14 min 43 s wall time
+for `signoff run`; each run a single ngspice thread; `python3 scripts/bench_times.py
+build/signoff/sram/report.json`):
+
+```
+bench           runs  longest s   total s  longest run
+clamp              5          0         2  sf
+dnu                5         25        99  fs
+header             5          2         7  tt
+leak               1         48        48  ff
+offset            50          2        61  ss_sample_18
+pattern            5        820      3906  ff
+power              1        119       119  tt
+read               6         52       305  tt
+sa_resolve         5          4        15  tt
+seq                5         24        97  tt
+strike             5          5        23  ss
+strike_skew        3          6        17  ss
+wake               6         99       566  ss
+wd_drive           5          2        10  fs
+write              5         41       199  fs
+```
+
+The pattern bench (sccs_sram16x16_live, about 1,700 transistors, 66 clock edges) is the
+longest run, about 13 minutes a corner with all eight cores busy.
