@@ -84,15 +84,14 @@ Xpb1 pbn pb1 VDDP VSS ctrl_inv2
 Xpb2 pb1 pb2 VDDP VSS ctrl_inv4
 Xpb3 pb2 PRE_B VDDP VSS ctrl_inv8
 
-* read: rd = RDONE & !WE & ACT. WLEN = ACT & !rd
+* read: rdb = !(RDONE & !WE & ACT), low once the replica trips. WLEN = ACT & rdb
 Xrd RDONE welb act rdb VDDP VSS ctrl_nand3
-Xrdi rdb rd VDDP VSS ctrl_inv1
 Xwlb act rdb wlenb VDDP VSS ctrl_nand2
 Xwl1 wlenb WLEN VDDP VSS ctrl_inv4
 * RWLEN = WLEN & !WE: the replica fires on reads only (on a write it cost ~0.6 pJ for nothing)
 Xrwl wlenb WEL RWLEN VDDP VSS ctrl_nor2
 
-* SAE: 16 sense amplifiers, ~100 fF
+* SAE: 16 sense amplifiers (tail and four reset devices, ~2.7 um of gate each) and the metal, ~75 fF
 Xsa1 rdb sa1 VDDP VSS ctrl_inv2
 Xsa2 sa1 sa2 VDDP VSS ctrl_inv4
 Xsa3 sa2 SAE VDDP VSS ctrl_inv8

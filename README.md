@@ -74,7 +74,9 @@ sense amplifier and write driver (docs/sa_wd_datasheet.md).
 
 ## Interface
 
-- Inputs are sampled at CLK rise: A[3:0], WE, D[15:0] (setup 1 ns, hold 0.5 ns) and PD.
+- Inputs are sampled at CLK rise: A[3:0], WE, D[15:0] and PD. The plan's setup and hold
+  (1 ns and 0.5 ns) are not checked by any bench yet: every bench changes the bus at the CLK
+  fall, 10 ns from the sampling edge.
   At an edge where the macro is awake, WE = 1 writes D to word A, WE = 0 reads word A to
   Q[15:0], which holds until the next read (Q drives 10 fF). There is no chip select: every
   awake edge is an access, so an idle bus must hold WE low.
