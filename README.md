@@ -24,8 +24,8 @@ schematic, nothing drawn yet.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/sram.toml` on 2026-12-24 at commit 8b8d92f
-(SIGNOFF OPEN; written into this page by `python3 scripts/results_table.py signoff/sram.toml`
+Every figure below is from one `signoff run signoff/sram.toml` on 2026-12-24 at commit 373af4e
+(CI's script on a clean clone, SIGNOFF OPEN; written into this page by `python3 scripts/results_table.py signoff/sram.toml`
 from that run's report). Everything is on the schematic: no block is drawn yet, so rows
 whose condition is the extracted slice (read access) are schematic figures, with estimated
 wire loads. "worst" is the worst corner's figure; the rows below the specification's own
@@ -33,25 +33,25 @@ are the project's (budgets of the plan and answers to its reviews).
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
-| read_access | <= 6 ns | 2.264 ns | ss | met (schematic) |
-| read_access_slow_hot | <= 6 ns | 2.124 ns | ss temp=105 | met (schematic) |
+| read_access | <= 6 ns | 2.252 ns | ss | met (schematic) |
+| read_access_slow_hot | <= 6 ns | 2.112 ns | ss temp=105 | met (schematic) |
 | write_time | <= 3 ns | 0.8684 ns | ff | met (schematic) |
 | snu_recovery | <= 2 ns | 0.5575 ns | sf | met (schematic) |
 | pattern | <= 0 bits | 0 bits | tt | met (schematic) |
-| wake_time | <= 30 ns | 22.24 ns | ss | met (schematic) |
+| wake_time | <= 30 ns | 22.22 ns | ss | met (schematic) |
 | wake_time_slow_hot | <= 30 ns | 22.12 ns | ss temp=105 | met (schematic) |
 | pd_leakage | <= 10 uA | 0.3136 uA | ff | met (schematic) |
-| active_power | <= 0.35 mW | 0.398 mW | tt | pending: 0.398 mW at tt against 0.35 (signoff sim signoff/sram.toml power --corner tt: 7.96 pJ a cycle, every bit flipping on each write); unmet after three recorded attempts (0.561, 0.485, 0.472, 0.398 mW: docs/design-notes.md). What stays is the cell's write contention, ~0.4 pJ a flipping bit (its 2.7 um pull-ups, kept for strike recovery), and a read's ~1 V bitline swing |
-| bitline_split | >= 60 mV | 1399 mV | ss | met (schematic) |
+| active_power | <= 0.35 mW | 0.3976 mW | tt | pending: 0.398 mW at tt against 0.35 (signoff sim signoff/sram.toml power --corner tt: 7.96 pJ a cycle, every bit flipping on each write); unmet after three recorded attempts (0.561, 0.485, 0.472, 0.398 mW: docs/design-notes.md). What stays is the cell's write contention, ~0.4 pJ a flipping bit (its 2.7 um pull-ups, kept for strike recovery), and a read's ~1 V bitline swing |
+| bitline_split | >= 60 mV | 1388 mV | ss | met (schematic) |
 | sa_offset_sigma | no limit (sigma of 50 samples) (stretch) | 23.08 mV | ss, sigma of 50 samples | stretch, measured on the schematic |
 | model_read_access | <= 15 % |  |  | pending: not built yet: the real-number model of the macro (model/sccs_sram16x16.sv) and its command bench are the model issue's work |
 | logic_bench | <= 0 checks |  |  | pending: not built yet: the self-checking Icarus bench around the model and the reset test come with the model; the RTL's own bench (make seq-sim) is not a signoff bench yet |
 | logic_route | <= 0 violations |  |  | pending: not built yet: the stock OpenROAD flow script for wake_seq |
 | logic_setup_slack | >= 0 ns |  |  | pending: not built yet: the stock OpenROAD flow script for wake_seq |
 | logic_hold_slack | >= 0 ns |  |  | pending: not built yet: the stock OpenROAD flow script for wake_seq |
-| read_access_slow_stretch | <= 4 ns (stretch) | 2.264 ns | ss | stretch, met on the schematic |
+| read_access_slow_stretch | <= 4 ns (stretch) | 2.252 ns | ss | stretch, met on the schematic |
 | dnu_pairs_stretch | >= 9 pairs (stretch) | 9 pairs | tt | stretch, met on the schematic |
-| bitline_split_all | >= 60 mV | 1221 mV | sf | met (schematic) |
+| bitline_split_all | >= 60 mV | 1197 mV | sf | met (schematic) |
 | strike_skew_recovery | <= 2 ns | 0.5825 ns | sf | met (schematic) |
 | sa_offset_mean | >= -10 and <= 10 mV (mean of 50 samples) | -0.4277 mV | ss, mean of 50 samples | met (schematic) |
 | sa_resolve | <= 500 ps | 467.1 ps | ss | met (schematic) |
@@ -143,27 +143,27 @@ Each finding of the plan's review ("Design review of the plan") and what answers
 
 ## Benches and run time
 
-`.ci/run` prints this for its own run. From the run above (8 cores, 14 min 43 s wall time
-for `signoff run`; each run a single ngspice thread; `python3 scripts/bench_times.py
+`.ci/run` prints this for its own run. From the run above (8 cores, 897 s for the whole of
+`.ci/run`: install, build, tests and `signoff run`; each run a single ngspice thread; `python3 scripts/bench_times.py
 build/signoff/sram/report.json`):
 
 ```
 bench           runs  longest s   total s  longest run
-clamp              5          0         2  sf
-dnu                5         25        99  fs
-header             5          2         7  tt
-leak               1         48        48  ff
-offset            50          2        61  ss_sample_18
-pattern            5        820      3906  ff
-power              1        119       119  tt
-read               6         52       305  tt
-sa_resolve         5          4        15  tt
-seq                5         24        97  tt
-strike             5          5        23  ss
-strike_skew        3          6        17  ss
-wake               6         99       566  ss
-wd_drive           5          2        10  fs
-write              5         41       199  fs
+clamp              5          0         2  tt
+dnu                5         23        82  ss
+header             5          2         9  sf
+leak               1         40        40  ff
+offset            50          2        58  ss_sample_15
+pattern            5        818      3932  tt
+power              1        124       124  tt
+read               6         62       338  fs
+sa_resolve         5          4        17  sf
+seq                5         28       126  ff
+strike             5          6        23  tt
+strike_skew        3          6        15  sf
+wake               6         88       498  ff
+wd_drive           5          4        14  tt
+write              5         46       217  tt
 ```
 
 The pattern bench (sccs_sram16x16_live, about 1,700 transistors, 66 clock edges) is the
