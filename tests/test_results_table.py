@@ -1,7 +1,6 @@
 """results_table.py on a hand-made run (tests/cases/results: a configuration including a
 limits file, report.json, spec/values.csv and a pending list)."""
 
-import os
 import sys
 from pathlib import Path
 
