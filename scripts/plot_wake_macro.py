@@ -4,21 +4,19 @@ PD low, from the wake bench's waveforms (wake.txt, ngspice wrdata) and benches/w
 
 Usage: plot_wake_macro.py WAKE.txt benches/wake.json OUT.png
 """
-import json
 import sys
 
-import numpy as np
 import matplotlib
+
+from wake_time import load_waves
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main(waves, meta_path, out):
-    meta = json.loads(open(meta_path).read())
-    data = np.loadtxt(waves)
-    t = data[:, 0] * 1e9
-    named = dict(zip(meta["columns"][1:], data[:, 1::2].T))
+    t, named, meta = load_waves(meta_path, waves)
+    t = t * 1e9
     t_k = meta["t_edge_k"] * 1e9
     keep = (t > t_k - 45) & (t < t_k + 35)
     fig, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True)

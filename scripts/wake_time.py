@@ -60,13 +60,17 @@ def pre_sleep_errors(t, qs, meta, vdd):
     return int(errors)
 
 
-def main(meta_path, waves_path=None):
+def load_waves(meta_path, waves_path):
+    """(times, {column name: values}, meta) of the wake bench's wrdata file, whose columns
+    are time, value, time, value, ... in the order of meta["columns"]."""
     meta = json.loads(open(meta_path).read())
-    waves_path = waves_path or os.path.join(os.environ["SIGNOFF_DIR"], "wake.txt")
     data = np.loadtxt(waves_path)
-    columns = data[:, 1::2]                       # wrdata: time, value, time, value, ...
-    t = data[:, 0]
-    named = dict(zip(meta["columns"][1:], columns.T))
+    return data[:, 0], dict(zip(meta["columns"][1:], data[:, 1::2].T)), meta
+
+
+def main(meta_path, waves_path=None):
+    waves_path = waves_path or os.path.join(os.environ["SIGNOFF_DIR"], "wake.txt")
+    t, named, meta = load_waves(meta_path, waves_path)
     vdd = float(os.environ.get("SIGNOFF_VDD", named["clk"].max()))
     qs = [named[f"q{c}"] for c in range(16)]
     before = pre_sleep_errors(t, qs, meta, vdd)

@@ -5,7 +5,6 @@ The case: edge k at 125 ns, read edge k+1 at 145 ns, SAE rises at 147 ns, the 1-
 0x5555 rise through VDD/2 at 147.6 ns, and bit 3 (expected 0) glitches high from 126 to
 130 ns while VDDP ramps. The wake time is 147.6 - 125 = 22.6 ns."""
 
-import json
 import subprocess
 import sys
 from pathlib import Path
@@ -21,10 +20,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def load():
-    meta = json.loads((CASES / "wake_meta.json").read_text())
-    data = np.loadtxt(CASES / "wake_waves.txt")
-    named = dict(zip(meta["columns"][1:], data[:, 1::2].T))
-    return data[:, 0], named, meta
+    return wake_time.load_waves(CASES / "wake_meta.json", CASES / "wake_waves.txt")
 
 
 def test_wake_time_of_the_case():
