@@ -41,9 +41,13 @@ def high(value: int, node: int) -> bool:
     return (node % 2 == 1) == (value == 1)
 
 
+def prefix(shape: str, value: int, struck: tuple[int, ...]) -> str:
+    """SV_TAG, the start of each net name of a case (and of its instance, after X)."""
+    return f"{shape}{value}_{''.join(str(k) for k in struck)}"
+
+
 def case(shape: str, value: int, struck: tuple[int, ...]) -> tuple[list[str], list[str]]:
-    tag = "".join(str(k) for k in struck)
-    pre = f"{shape}{value}_{tag}"
+    pre = prefix(shape, value, struck)
     nets = [f"{pre}_{k}" for k in range(1, 7)]
     tr, tf = SHAPES[shape]
     ipk = f"{{{Q}/({tf}-{tr})}}"
@@ -103,7 +107,7 @@ def skew(cases: list[tuple[str, int, tuple[int, ...]]], nsigma: float) -> list[s
     an NMOS). The access devices are off in these benches and stay nominal."""
     out = []
     for shape, value, struck in cases:
-        cell = f"x{shape}{value}_{''.join(str(k) for k in struck)}"
+        cell = f"x{prefix(shape, value, struck)}"
         for kind, dev in [("pfet", f"xp{k}") for k in range(1, 7)] + \
                          [("nfet", f"xn{k}") for k in range(1, 7)]:
             m = f"@m.{cell}.{dev}.msky130_fd_pr__{kind}_01v8"

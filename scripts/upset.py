@@ -25,6 +25,8 @@ from collections import defaultdict
 
 import numpy as np
 
+from gen_upset_decks import high   # the stored-value rule the decks' .ic cards follow
+
 BAND = 0.10          # share of VDD around the rail
 DNU_LIMIT_NS = 2.0   # a pair counts as recovered within this time
 
@@ -38,11 +40,6 @@ def load(path):
     if data.shape[1] != len(names):
         raise ValueError(f"{path}: {len(names)} names but {data.shape[1]} columns")
     return names, data
-
-
-def is_high(value, node):
-    """Stored 1 is I1 = I3 = I5 = 1, I2 = I4 = I6 = 0."""
-    return (node % 2 == 1) == (value == 1)
 
 
 def cells(names):
@@ -81,13 +78,13 @@ def recovery_ns(t, v, highs, vdd, t0):
 def evaluate(names, data, t0):
     """{(shape, value, tag): (time_ns, recovered)} for every cell of the file."""
     t = data[:, 0]
-    vdd = data[:, names.index("vdd")] if "vdd" in names else None
-    if vdd is None:
+    if "vdd" not in names:
         raise ValueError("the data has no vdd column")
+    vdd = data[:, names.index("vdd")]
     out = {}
     for (shape, value, tag), cols in sorted(cells(names).items()):
         v = np.stack([data[:, cols[k]] for k in range(1, 7)])
-        highs = [is_high(value, k) for k in range(1, 7)]
+        highs = [high(value, k) for k in range(1, 7)]
         out[(shape, value, tag)] = recovery_ns(t, v, highs, vdd, t0)
     return out
 
