@@ -47,6 +47,11 @@ def spice_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
+def bit_net(name, width, i):
+    """Net name of bit i of a signal `width` bits wide: the name itself for one bit."""
+    return spice_name(name) if width == 1 else f"{spice_name(name)}_{i}"
+
+
 def bit_names(module, supply, ground):
     """Map each signal bit of the module to one net name: port names first, then
     named wires, then n<bit> for yosys's hidden nets. Constants go to the rails."""
@@ -65,7 +70,7 @@ def bit_names(module, supply, ground):
     for pname, port in module["ports"].items():
         bits = port["bits"]
         for i, bit in enumerate(bits):
-            give(bit, spice_name(pname) if len(bits) == 1 else f"{spice_name(pname)}_{i}")
+            give(bit, bit_net(pname, len(bits), i))
     for visible in (True, False):
         for nname, net in sorted(module["netnames"].items()):
             if bool(net.get("hide_name", 0)) == visible:
@@ -73,7 +78,7 @@ def bit_names(module, supply, ground):
             bits = net["bits"]
             for i, bit in enumerate(bits):
                 if visible:
-                    give(bit, spice_name(nname) if len(bits) == 1 else f"{spice_name(nname)}_{i}")
+                    give(bit, bit_net(nname, len(bits), i))
                 else:
                     give(bit, f"n{bit}")
     return names
@@ -84,20 +89,18 @@ def convert(netlist, kit_ports, top, order=None, supply="VDD", ground="VSS"):
     module = netlist["modules"][top]
     names = bit_names(module, supply, ground)
     ports = order or list(module["ports"])
-    missing = [p for p in ports if p not in module["ports"]]
-    if missing or set(ports) != set(module["ports"]):
+    if set(ports) != set(module["ports"]):
         raise ValueError(f"port list {ports} does not match module ports {list(module['ports'])}")
-    pins = []
-    for p in ports:
-        bits = module["ports"][p]["bits"]
-        pins += [spice_name(p)] if len(bits) == 1 else [f"{spice_name(p)}_{i}" for i in range(len(bits))]
+    pins = [bit_net(p, len(module["ports"][p]["bits"]), i)
+            for p in ports for i in range(len(module["ports"][p]["bits"]))]
 
     lines = [f"* {top}: yosys gate netlist as sky130_fd_sc_hd cells (written by scripts/netlist_to_spice.py)",
              f".subckt {top} {' '.join(pins)} {supply} {ground}"]
     # A port bit that shares its net with another port (an assign) needs a 0 V link.
     for p in ports:
-        for i, bit in enumerate(module["ports"][p]["bits"]):
-            own = spice_name(p) if len(module["ports"][p]["bits"]) == 1 else f"{spice_name(p)}_{i}"
+        bits = module["ports"][p]["bits"]
+        for i, bit in enumerate(bits):
+            own = bit_net(p, len(bits), i)
             if names[bit] != own:
                 lines.append(f"V_{own} {own} {names[bit]} 0")
     for cname, cell in sorted(module["cells"].items(), key=lambda kv: spice_name(kv[0])):
