@@ -76,6 +76,11 @@ def live_cells():
     return [(r, LIVE_COL) for r in range(ROWS)] + [(LIVE_ROW, c) for c in range(COLS - 1)]
 
 
+def live_row_holding(word):
+    """Stored bits of every live cell: the live row holds `word`, every other cell 0."""
+    return {(r, c): (word >> c) & 1 if r == LIVE_ROW else 0 for r, c in live_cells()}
+
+
 def cell_node(row, col, node):
     return f"v(xtop.xcol{col}.c{row}_{node})"
 
@@ -191,7 +196,7 @@ def read_bench():
     """Row 15 holds the inverse checkerboard: read it (Q = inverse), write the checkerboard,
     read it again, so that every Q toggles at edge 4 and both values are read in every column."""
     word = checkerboard(LIVE_ROW)
-    cells = {rc: ((~word >> rc[1]) & 1) if rc[0] == LIVE_ROW else 0 for rc in live_cells()}
+    cells = live_row_holding(word ^ 0xFFFF)
     cycles = [Cycle(), Cycle(0, LIVE_ROW, check=True), Cycle(1, LIVE_ROW, word), Cycle(0, LIVE_ROW, check=True), Cycle()]
     bench = Bench("read", "* read: clock to Q at the live row, and the bitline split at sense enable", cycles, cells, end=edge(5))
     terms = read_checks(bench)
@@ -217,7 +222,7 @@ def write_bench():
     """Row 15 holds the inverse checkerboard; edge 2 writes the checkerboard, so every cell of
     the row flips, columns 15 and 14 in opposite directions; edge 3 reads it back."""
     word = checkerboard(LIVE_ROW)
-    cells = {rc: ((~word >> rc[1]) & 1) if rc[0] == LIVE_ROW else 0 for rc in live_cells()}
+    cells = live_row_holding(word ^ 0xFFFF)
     cycles = [Cycle(), Cycle(1, LIVE_ROW, word), Cycle(0, LIVE_ROW, check=True), Cycle()]
     bench = Bench("write", "* write: wordline rise to the last storage node flipped, both values", cycles, cells, end=edge(4))
     terms = read_checks(bench)
