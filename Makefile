@@ -1,6 +1,7 @@
 # tafsextram: SCCS 16 x 16 soft-error-hardened SRAM macro on SKY130.
 # make setup     - install what the project uses (apt and pip); needs root, as CI has
 # make netlists  - xschem leaf cells to SPICE, wake_seq synthesised to kit cells
+# make layout    - Magic Tcl scripts to .mag and GDS in build/layout
 # make benches   - write the generated decks again (array and upset benches)
 # make test      - pytest over the project's own Python
 # make pattern   - the main job: the pattern bench at typical
@@ -14,8 +15,8 @@ BUILD := build
 XSCHEM_CELLS := sccs_cell sense_amp write_driver
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists benches test pattern signoff plots clean seq-sim wake-plots
-all: netlists
+.PHONY: all setup netlists layout benches test pattern signoff plots clean seq-sim wake-plots
+all: netlists layout
 
 netlists: $(XSCHEM_NETLISTS) $(BUILD)/wake_seq/wake_seq.spice
 
@@ -39,6 +40,22 @@ $(BUILD)/wake_seq/wake_seq.json: rtl/wake_seq.sv syn/wake_seq.ys
 $(BUILD)/wake_seq/wake_seq.spice: $(BUILD)/wake_seq/wake_seq.json scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@ \
 	  --top wake_seq --ports "$(WAKE_SEQ_PORTS)" --supply VDD --ground VSS
+
+# Layout: one Magic Tcl script a cell, run in build/layout, which writes CELL.mag
+# and CELL.gds there. The slice reads the leaves' .mag files from the same folder.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAF_LAYOUTS := sccs_cell precharge write_driver sense_amp
+LAYOUTS := $(LEAF_LAYOUTS) column_slice
+
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.mag)
+
+$(BUILD)/layout/%.mag: layout/%.tcl layout/pitch.tcl layout/wrap.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && MAGIC_SCRIPT=$(abspath $<) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/wrap.tcl) </dev/null >$*.log 2>&1 \
+	  || { tail -n 20 $*.log; exit 1; }
+	@test -s $@ && test -s $(@D)/$*.gds || { echo "layout/$*.tcl wrote no $*.mag and $*.gds"; exit 1; }
+
+$(BUILD)/layout/column_slice.mag: $(LEAF_LAYOUTS:%=$(BUILD)/layout/%.mag)
 
 # Datasheet plot of the macro's wake (tt), from the wake bench's own waveforms.
 plots: netlists

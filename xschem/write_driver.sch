@@ -7,7 +7,7 @@ S {}
 E {}
 T {write_driver: NMOS pull-downs gated by NOR(D, WENB) and NOR(DB, WENB), cross-coupled PMOS holding the high side (VDDP domain)} -40 -1000 0 0 0.5 0.5 {}
 T {WDEN high: D = 1 pulls BLN to VSS and holds BL at VDDP; D = 0 pulls BL to VSS and holds BLN at VDDP.} -40 -960 0 0 0.3 0.3 {}
-T {WDEN low: both NOR outputs low (pull-downs off) and MPE off (PH floats), so the bitlines see only junctions and leakage.} -40 -930 0 0 0.3 0.3 {}
+T {WDEN low: both NOR outputs low (pull-downs off); MPL and MPR stay on VDDP as a keeper of the high bitline during a read.} -40 -930 0 0 0.3 0.3 {}
 C {iopin.sym} 60 -860 0 0 {name=p1 lab=BL}
 C {iopin.sym} 60 -820 0 0 {name=p2 lab=BLN}
 C {ipin.sym} 60 -780 0 0 {name=p3 lab=D}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 780 -520 0 0 {name=l17 sig_type=std_logic lab=WDEN}
 N 840 -520 860 -520 {lab=VDDP}
 C {lab_pin.sym} 860 -520 0 1 {name=l18 sig_type=std_logic lab=VDDP}
 T {WENB = not WDEN: 2x inverter, it drives
-two NOR gates and the 3 um MPE gate} 890 -545 0 0 0.2 0.2 {}
+two NOR gates} 890 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -260 0 0 {name=MI2N
 L=0.15
 W=0.84
@@ -290,31 +290,6 @@ C {lab_pin.sym} 2020 546 0 0 {name=l53 sig_type=std_logic lab=WENB}
 N 2080 546 2100 546 {lab=VSS}
 C {lab_pin.sym} 2100 546 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {bitline devices} 2720 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3090 -520 0 0 {name=MPE
-L=0.18
-W=3
-nf=1
-mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 3110 -550 3110 -570 {lab=VDDP}
-C {lab_pin.sym} 3110 -570 0 1 {name=l55 sig_type=std_logic lab=VDDP}
-N 3110 -490 3110 -470 {lab=PH}
-C {lab_pin.sym} 3110 -470 0 1 {name=l56 sig_type=std_logic lab=PH}
-N 3070 -520 3050 -520 {lab=WENB}
-C {lab_pin.sym} 3050 -520 0 0 {name=l57 sig_type=std_logic lab=WENB}
-N 3110 -520 3130 -520 {lab=VDDP}
-C {lab_pin.sym} 3130 -520 0 1 {name=l58 sig_type=std_logic lab=VDDP}
-T {enable: on only while WDEN is high; W 3
-so the series pair holds the high line
-within 0.2 V while the cell flips} 3160 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 -260 0 0 {name=MPL
 L=0.15
 W=1.5
@@ -329,8 +304,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 2800 -290 2800 -310 {lab=PH}
-C {lab_pin.sym} 2800 -310 0 1 {name=l59 sig_type=std_logic lab=PH}
+N 2800 -290 2800 -310 {lab=VDDP}
+C {lab_pin.sym} 2800 -310 0 1 {name=l59 sig_type=std_logic lab=VDDP}
 N 2800 -230 2800 -210 {lab=BL}
 C {lab_pin.sym} 2800 -210 0 1 {name=l60 sig_type=std_logic lab=BL}
 N 2760 -260 2740 -260 {lab=BLN}
@@ -354,8 +329,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 3420 -290 3420 -310 {lab=PH}
-C {lab_pin.sym} 3420 -310 0 1 {name=l63 sig_type=std_logic lab=PH}
+N 3420 -290 3420 -310 {lab=VDDP}
+C {lab_pin.sym} 3420 -310 0 1 {name=l63 sig_type=std_logic lab=VDDP}
 N 3420 -230 3420 -210 {lab=BLN}
 C {lab_pin.sym} 3420 -210 0 1 {name=l64 sig_type=std_logic lab=BLN}
 N 3380 -260 3360 -260 {lab=BL}
