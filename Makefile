@@ -60,7 +60,7 @@ $(BUILD)/layout/column_slice.mag: $(LEAF_LAYOUTS:%=$(BUILD)/layout/%.mag)
 # Datasheet plot of the macro's wake (tt), from the wake bench's own waveforms.
 plots: netlists
 	signoff sim signoff/sram.toml wake --corner tt >/dev/null
-	$(PYTHON) scripts/plot_wake_macro.py $(BUILD)/signoff/sram.sim.wake/spec/wake/tt/wake.txt benches/wake.json docs/img/wake_macro.png
+	$(PYTHON) scripts/plot_wake_macro.py $(BUILD)/signoff/sram.sim.wake/spec/wake/tt/wake.txt benches/wake.json doc/img/wake_macro.png
 
 # RTL self-check in Icarus: prints failures = N, exits non-zero on any failure.
 seq-sim: $(BUILD)/wake_seq/tb.vvp
@@ -73,17 +73,17 @@ $(BUILD)/wake_seq/tb.vvp: rtl/wake_seq.sv benches/wake_seq_tb.sv
 
 # Datasheet plots of the wake path (tt): rerun signoff's own decks with a raw file.
 wake-plots: $(BUILD)/wake_seq/wake_seq.spice
-	@mkdir -p $(BUILD)/plots docs/img
+	@mkdir -p $(BUILD)/plots doc/img
 	@for b in seq header; do \
 	  signoff sim signoff/sram.toml $$b --corner tt >/dev/null || exit 1; \
 	  ( cd $(BUILD)/signoff/sram.sim.$$b/spec/$$b/tt && ngspice -b -r $(abspath $(BUILD))/plots/$$b.raw run.sp >/dev/null 2>&1 ) || exit 1; \
-	  $(PYTHON) scripts/plot_wake.py $$b $(BUILD)/plots/$$b.raw docs/img/$$b.png || exit 1; \
+	  $(PYTHON) scripts/plot_wake.py $$b $(BUILD)/plots/$$b.raw doc/img/$$b.png || exit 1; \
 	done
 
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy matplotlib klayout
 
 benches:
 	$(PYTHON) scripts/gen_benches.py benches

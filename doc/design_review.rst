@@ -1,48 +1,188 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-Three cases found by reading the plan and the specification (no simulation). Each is
-checked here against the design as built; the first-cut figures come from
-``signoff sim signoff/sram.toml BENCH --corner C`` on the schematic (the README's results
-table names the run of every figure).
+The plan was reviewed three times by reading it against the specification: once before
+design work (findings R1 to R12), once more for three cases that the first round missed
+(cases 1 to 3), and after the first cut was built and simulated (F1 to F5), with a last
+reading of the revised read timing and layout plan (G1 to G5). Each finding is listed
+below with its failing case, its severity, the fix or the reason for none, and the bench,
+row or test that covers it. Rows are those of ``signoff/sram.toml`` and
+``signoff/slice.toml``; figures are in the README's results table, which names its run.
 
-Case 1: drive ratios never checked with mismatch
-------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
 
-Held for the plan. The cell's recovery rests on each storage PMOS out-driving the NMOS on
-its node, its write on the access device beating that PMOS; the plan's benches used
-nominal devices only, so a bit whose local threshold shift eats the margin would pass
-sign-off. Three of the macro's 1,536 nodes beyond 2 sigma is the expected count, not the
-exception.
-
-Answer: the bench ``strike_skew`` runs the strike bench with every device of the cell
-skewed 4 sigma in the direction that hurts recovery: each pull-up weaker and each
-pull-down stronger, by ``alter delvto`` on each device. Sigma is the kit's own local
-threshold mismatch: ``models_fet.spice`` adds ``sw_mm_vth0 / sqrt(l w mult)`` to each
-threshold and ``models_global.spice`` sets ``sw_mm_vth0`` to 3.356e-3 V um (nfet) and
-5.856e-3 V um (pfet): 7.3 mV on the 0.42/0.5 pull-downs, 8.0 mV on the 2.7/0.2 pull-ups,
-so 29 and 32 mV at 4 sigma. The project's row ``strike_skew_recovery`` holds it to the
-locked 2 ns at fs (cold, weakest PMOS), sf (hot) and ss. The write side with the opposite
-skew and read disturb are not built yet and stand in the pending list.
-
-Case 2: three node pairs treated as recoverable without proof
--------------------------------------------------------------
-
-Held for the plan, which exempted I1/I2, I3/I4 and I5/I6 from separation before any
-simulation. The dnu bench now prints the 15-pair table for both stored values at each of
-the five corners (ss at -40 C only, as the row asks no 105 C run): all three pairs recover
-for both values at each of them, the slowest in 1.32 ns at ss (``signoff run
-signoff/sram.toml``, the dnu bench's post.log at each corner). Nine pairs recover for each
-value at tt, ss, sf and fs, twelve at ff. The rule for the layout, not drawn yet, stands in the pending list: a
-pair shares a diffusion only where the dnu table shows recovery for both values at every
-corner, and the layout test reads that table.
-
-Case 3: the first access after wake happens while READY still reads low
------------------------------------------------------------------------
-
-Held for the plan: edge k+1 is an access although a synchronous CPU samples READY low
-there. The interface in the README now states it: at the edge after the one that
-samples PD low, A, D and WE must be valid, with WE low unless a write is meant; READY
-rises at that edge and is not a wait signal for it. The wake bench drives a destructive
-write on the bus at edge k itself (which is not an access) and checks that the word
-survives.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - wake_seq drove SLEEP_B onto a PMOS header: the header is off when awake and on
+       in sleep.
+     - high
+     - The net is SLEEP (1 = header off) in wake_seq and pd_header alike.
+     - Row seq_transistors (SLEEP, CLAMP, EN, READY on the synthesised netlist, every
+       corner); leak bench (v_vddp_mv near 0 V with PD high); wake bench.
+   * - R2
+     - The sizing rule asked for N stronger than P on the same node: a strike on a
+       0-node turns on its neighbour's NMOS, which wins, and the node floats high for
+       microseconds.
+     - high
+     - Every storage PMOS out-drives the NMOS on its node at fs and ss cold (P 2.7/0.2,
+       N 0.42/0.5); the access device (0.42/0.3) beats the PMOS at sf hot.
+     - Rows snu_recovery (6 nodes, 2 values, 2 pulse shapes, every corner), write_time,
+       pattern.
+   * - R3
+     - The double-node claim counted a pair once for both values, but the cell's
+       symmetry maps stored 1 onto stored 0, so at most three pairs recover for both.
+     - medium
+     - The stretch row counts the smaller of the two per-value counts; the layout
+       separates the twelve other pairs.
+     - dnu bench (15-pair table for both values), stretch row dnu_pairs_stretch, own row
+       dnu_exempt_lost; separation rows of the drawn cell.
+   * - R4
+     - VDDP ramps while CLK is high, ctrl's clock gate and latches come up at random, a
+       phantom access raises a wordline against a clamp sized for a dead driver.
+     - high
+     - CLAMP resets ctrl (clock gate closed, WLEN, WDEN, SAE low, precharge on); the
+       clamp beats a driver that is on, at ff.
+     - Row clamp_holds_wl; wake bench (a destructive write on the bus at the waking
+       edge, word read back). Latches set to their worst states by .ic: pending
+       (wake_latch_worst_state).
+   * - R5
+     - A bench-length sleep leaves VDDP warm, so the read after wake is an ordinary
+       read and Q may already hold the expected word.
+     - medium
+     - The sleep collapses VDDP to 0 V (the harsh bound); the read after wake returns
+       the complement of the last Q.
+     - Wake bench; leak bench from VDDP at 0 V.
+   * - R6
+     - SAE from an inverter chain fires before a slow-NMOS bitline has split at sf.
+     - high
+     - A replica column fires SAE and ends the read wordline; the split is held at every
+       corner.
+     - Rows bitline_split (ss, locked) and bitline_split_all (every corner, own).
+   * - R7
+     - An input pair unequal in W moves the offset's mean, which the locked sigma row
+       cannot see.
+     - medium
+     - The offset bench prints the signed offset; an own row bounds the mean.
+     - Row sa_offset_mean; goal sense_margin_with_mean_mv. The planted sense-amplifier
+       fault comes with the model's work (pending fault_sense_amp_pair).
+   * - R8
+     - The read power was counted at a 0.2-0.3 V swing that the timing did not make.
+     - medium
+     - The replica ends the read wordline; every item of the budget is counted.
+     - Row active_power (bench power, all 16 columns live) and the read bench's split
+       and low-bitline level.
+   * - R9
+     - The model timed the read by C V / I, leaving out the chain that fires SAE.
+     - medium
+     - Access = t(CLK to SAE) + t_sa + t_out from block runs.
+     - Row model_read_access (pending: the model is later work).
+   * - R10
+     - Pattern and wake on the whole array as transistors take hours at five corners.
+     - medium
+     - Live row and column as transistors, the other cells as their measured
+       capacitance; only Q saved.
+     - .ci/run prints each bench's time (README, Benches and run time).
+   * - R11
+     - fs at 1.98 V, -40 C was the mildest point for PMOS against NMOS; no slow point
+       at 105 C.
+     - medium
+     - fs at 1.62 V, -40 C; read access and wake also held at ss, 105 C.
+     - Locked rows read_access_slow_hot and wake_time_slow_hot.
+   * - R12
+     - Merging a pair's drains onto one island moves no figure, so the planned layout
+       fault had nothing to fail.
+     - medium
+     - A command reads the drawn cell and counts merged non-exempt pairs.
+     - Rows separation_merged and separation_distance (slice.toml); the fault
+       merged_island.
+   * - Case 1
+     - Drive ratios were checked on nominal devices only; a bit whose local threshold
+       shift eats the margin passes.
+     - high
+     - Each cell device skewed 4 sigma (the kit's local Vth mismatch) the way that hurts
+       recovery, write and read disturb.
+     - Rows strike_skew_recovery and the skewed write and read-disturb rows.
+   * - Case 2
+     - I1/I2, I3/I4 and I5/I6 were exempted from separation before any simulation.
+     - medium
+     - The dnu tables show the three pairs recover for both values at every corner; the
+       exempt list lives in one place and the dnu bench counts lost exempt pairs.
+     - Own row dnu_exempt_lost (every corner); separation rows.
+   * - Case 3
+     - Edge k+1 after a wake is an access although a synchronous CPU samples READY low
+       there.
+     - medium
+     - The README's interface says so: A, D and WE valid at edge k+1, WE low unless a
+       write is meant.
+     - Wake bench (a destructive write on the bus at edge k; the word survives).
+   * - F1
+     - SAE fired at a 1.33-1.43 V split and every read swung its low bitline to ground.
+     - high
+     - The replica trips sooner, SAE is one stage from the trip, and the wordline ends
+       with SAE.
+     - Read bench: split_mv and the low bitline's level after the read at every corner;
+       row bitline_split_all at the sense margin; row active_power measured again.
+   * - F2
+     - The write driver's pull-ups floated at ~1.05 V and dragged the high bitline down
+       by 95-191 mV during reads.
+     - high
+     - The cross-coupled pull-ups sit on VDDP (no enable device), a keeper of the high
+       line.
+     - Read bench: droop_mv with its own row at every corner.
+   * - F3
+     - The write driver's bench wrote 6T stand-ins, not the cell.
+     - medium
+     - wd_drive writes real sccs_cell instances.
+     - Row wd_fall and the held line's droop from that bench.
+   * - F4
+     - CLK and the bus came from ideal sources with sharp edges; setup and hold were
+       untested; the sense amplifier's benches had no bitline capacitance.
+     - medium
+     - A kit buffer on VDD drives CLK and the bus; a setup-and-hold bench; bitline loads
+       on the sense amplifier's benches.
+     - Setup and hold rows (ss, ff); offset and resolve rows with loaded bitlines.
+   * - F5
+     - Texts no longer true: the replica's comment, the "~1 V swing", datasheet pages
+       citing configurations that do not exist, the review as prose.
+     - low
+     - One documentation folder, doc/; texts corrected; this table.
+     - Reading.
+   * - G1
+     - No single split ceiling holds at all five corners.
+     - high
+     - Only the lower bound (the sense margin) gates at every corner; the swing is an
+       aim at tt.
+     - Read bench's split at every corner; the low bitline's level printed.
+   * - G2
+     - Dropping estimated wire loads loses the stub columns' bitline metal from the
+       power row.
+     - medium
+     - Only a drawn block loses its estimates; the loads for cells not simulated come
+       from cell_loads on the extracted cell.
+     - Bench cell_loads on the extracted cell; the power figure before and after, in the
+       design notes.
+   * - G3
+     - The read-access row's condition, the extracted slice, was never simulated.
+     - medium
+     - sram.toml lists the slice with its layout; the live column is the extracted slice
+       plus twelve extracted cells.
+     - Row read_access, marked extracted.
+   * - G4
+     - The separation rule could not fail for opposite-parity pairs and missed the
+       access devices.
+     - medium
+     - Every diffusion on a node counts, access devices included; distances n+ to n+,
+       p+ to p+ and n+ to p+.
+     - Separation rows; the fault merged_island.
+   * - G5
+     - "Nothing floats" allowed PH tied to VSS, which drags the high line to
+       V(low) + abs(Vtp).
+     - low
+     - PH idles at VDDP.
+     - Read bench's droop_mv.

@@ -14,6 +14,9 @@ so a lost cell always gives a large figure and never a missing one.
     python3 scripts/upset.py dnu      prints pairs_recovered (smaller of the
                                       two stored values' counts of pairs that
                                       recover within 2 ns under every shape)
+                                      and exempt_lost (exempt pairs of
+                                      scripts/cell_pairs.py that do not recover
+                                      for both values, or were not simulated)
 
 Reads $SIGNOFF_DIR/<bench>.dat (or --file NAME there, or --data PATH). Only the figures are printed
 as "name = number"; the per-case lines and tables have no "=".
@@ -25,6 +28,7 @@ from collections import defaultdict
 
 import numpy as np
 
+from cell_pairs import EXEMPT, pair_name
 from gen_upset_decks import high   # the stored-value rule the decks' .ic cards follow
 
 BAND = 0.10          # share of VDD around the rail
@@ -105,6 +109,7 @@ def report_strike(res):
 def report_dnu(res):
     shapes = sorted({s for s, _, _ in res})
     counts = {}
+    recovered = {}
     for value in (1, 0):
         tags = sorted({tag for s, v, tag in res if v == value})
         print(f"pairs, stored {value}: recovery in ns for shape(s) {', '.join(shapes)}; "
@@ -118,11 +123,28 @@ def report_dnu(res):
             if ok:
                 good.append(nodes(tag))
         counts[value] = len(good)
+        recovered[value] = set(good)
         print(f"  count stored {value}: {len(good)} of {len(tags)} ({' '.join(good)})")
     print("  (* the cell did not recover within the run)")
     n = min(counts.values())
     print(f"pairs_recovered = {n}")
-    return n
+
+    # An exempt pair missing from the run counts as lost, so a short deck cannot pass.
+    lost = 0
+    for pair in EXEMPT:
+        simulated = all(any(v == value and tag == "".join(map(str, pair)) for _, v, tag in res)
+                        for value in (1, 0))
+        kept = [value for value in (1, 0) if pair_name(pair) in recovered[value]]
+        if not simulated:
+            state = "not simulated for both values"
+        elif len(kept) == 2:
+            state = "recovered for both values"
+        else:
+            state = "lost for stored " + " and ".join(str(v) for v in (1, 0) if v not in kept)
+        lost += state != "recovered for both values"
+        print(f"exempt pair {pair_name(pair)}: {state}")
+    print(f"exempt_lost = {lost}")
+    return n, lost
 
 
 def main(argv=None):

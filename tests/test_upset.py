@@ -44,7 +44,8 @@ def test_strike_figure(capsys):
 def test_dnu_figure(capsys):
     upset.main(["dnu", "--data", str(CASES / "upset_dnu.dat")])
     out = capsys.readouterr().out.splitlines()
-    assert [line for line in out if "=" in line] == ["pairs_recovered = 1"]
+    # the file holds only I1/I2 and I1/I4, so I3/I4 and I5/I6 count as lost
+    assert [line for line in out if "=" in line] == ["pairs_recovered = 1", "exempt_lost = 2"]
     # stored 1: both pairs recover under both shapes; stored 0: I1/I4 takes
     # 2.25 ns under shape a, while I1/I2's 2.0 ns under shape b still counts
     assert "  count stored 1: 2 of 2 (I1/I2 I1/I4)" in out
@@ -76,3 +77,43 @@ def test_committed_upset_decks_are_the_generators(tmp_path):
     root = Path(__file__).resolve().parents[1]
     for name in ("strike.sp", "dnu.sp", "strike_skew.sp"):
         assert (tmp_path / "benches" / name).read_text() == (root / "benches" / name).read_text(), name
+
+
+def write_dnu(path, lost):
+    """Every pair, both values, shape a; the cases in lost (value, tag) keep
+    their first struck node on the wrong rail from the strike to the end."""
+    from itertools import combinations
+    from gen_upset_decks import high
+    t = np.arange(0, 5.01e-9, 0.25e-9)
+    names, columns = ["time", "vdd"], [t, np.full(t.size, 1.8)]
+    for value in (1, 0):
+        for pair in combinations(range(1, 7), 2):
+            tag = "".join(map(str, pair))
+            for k in range(1, 7):
+                v = np.full(t.size, 1.8 if high(value, k) else 0.0)
+                if (value, tag) in lost and k == pair[0]:
+                    v[t >= 1e-9] = 1.8 - v[0]
+                names.append(f"a{value}_{tag}_{k}")
+                columns.append(v)
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        np.savetxt(f, np.stack(columns, axis=1), fmt="%.6e")
+    return path
+
+
+@pytest.mark.parametrize("value", [1, 0])
+def test_exempt_pair_lost_for_one_value(tmp_path, capsys, value):
+    # I3/I4 lost for one stored value only, and a non-exempt pair lost for the other
+    other = 1 - value
+    path = write_dnu(tmp_path / "dnu.dat", {(value, "34"), (other, "15")})
+    upset.main(["dnu", "--data", str(path)])
+    out = capsys.readouterr().out.splitlines()
+    assert [line for line in out if "=" in line] == ["pairs_recovered = 14", "exempt_lost = 1"]
+    assert f"exempt pair I3/I4: lost for stored {value}" in out
+    assert "exempt pair I1/I2: recovered for both values" in out
+
+
+def test_no_exempt_pair_lost(tmp_path, capsys):
+    upset.main(["dnu", "--data", str(write_dnu(tmp_path / "dnu.dat", {(1, "13"), (0, "24")}))])
+    out = capsys.readouterr().out.splitlines()
+    assert [line for line in out if "=" in line] == ["pairs_recovered = 14", "exempt_lost = 0"]
