@@ -242,3 +242,27 @@ the wordline cannot end sooner than the decoder's ~0.5 ns after the replica trip
 out are a cell whose write fights less (weaker pull-ups against the strike-recovery row, or a
 stronger access against read disturb) and a read path that ends the wordline closer to the
 trip; both change more than this first cut does.
+
+## sccs_cell drawn (layout/sccs_cell.tcl)
+
+The cell is three columns, one for each exempt pair: a vertical NMOS strip
+BL|N7|I1|N1|VSS|N2|I2|N8|BLN under a PMOS strip I1|P1|VDD|P2|I2. The access devices of a
+column share one horizontal poly line with those of the other columns, node wires are
+local interconnect, and the six cross-column gate connections run on five metal1 tracks
+above the n-well. 8.00 x 9.45 um (75.6 um2, signoff's lvs figure). The least distance
+between diffusions of a non-exempt pair is 1.17 um (p+ to p+ between the PMOS strips of
+neighbouring columns) against the stated 1.0 um (`python3 scripts/separation.py
+build/layout/sccs_cell.gds`).
+
+**Via1 drawn as a 0.15 um cut failed Magic's DRC (via.1a + 2 via.4a).** Magic's via1
+contact type is drawn with its metal enclosure included. Fix: via1 drawn 0.26 um square.
+
+**The separation command found no diffusion at all.** The implant regions were klayout
+Regions that read their Layout lazily, and that Layout was gone once the function that
+owned it returned. Fix: flat merged copies.
+
+**signoff refused the separation bench ("never read $SIGNOFF_NETLIST") and judged it at
+five corners.** A command bench must read the circuit it judges. Fix: the command reads the
+extracted netlist and checks each node's device count there against the channels drawn
+beside its diffusions (three each), so a label on the wrong net fails; its rows carry
+corners = ["tt"] with a reason.
