@@ -266,3 +266,41 @@ five corners.** A command bench must read the circuit it judges. Fix: the comman
 extracted netlist and checks each node's device count there against the channels drawn
 beside its diffusions (three each), so a label on the wrong net fails; its rows carry
 corners = ["tt"] with a reason.
+
+## precharge, write_driver, sense_amp and the column slice drawn
+
+Each periphery leaf is 8.0 um wide with BL and BLN on metal2 through it; from the bottom
+up the column is sense amplifier (8 x 12.1 um), write driver (8 x 11.0), precharge
+(8 x 3.6), then the cells. SAE, WDEN, PRE_B, VDDP and VSS cross the full width. D and Q
+are one per column, so they run vertically on metal2 (a horizontal line reaching both
+edges would short neighbouring columns). The slice joins VDD of its four cells, VSS of the
+cells and the periphery, and VDDP of the periphery on three metal3 straps: 8 x 64.5 um,
+118 devices.
+
+**`load write_driver` read the kit's SRAM macro cell of that name.** The kit's
+sky130_sram_macros folder is on Magic's search path and holds cells named write_driver and
+sense_amp, and `gds write` then copied that macro's GDS. Fix: the search path is set to
+the build folder before any `load`.
+
+**A rerun painted over the previous run's shapes.** `load` reads back the .mag that the last
+run wrote, so shapes moved in the script stayed in the cell (a D/WDEN short in LVS). Fix:
+the cell's .mag and .gds are deleted before `load`.
+
+**The sense amplifier's QBI drains extracted on a net of their own.** Two diffusion strips
+drew overlapping contact areas where their widths step; Magic's own extraction of the .mag
+matched, but signoff judges the GDS, whose contact cuts generated over the union left that
+diffusion uncontacted. Fix: one strip draws the shared contact, the other a bare diffusion
+piece.
+
+**Rules met on the way.** poly.4 where a shared contact region stepped width exactly at a
+gate's edge (the step sits 0.1 um into the contact region); poly.7 where a strip stepped
+0.1 um before a wider gate (at least 0.25 um from the wider gate and 0.075 um from the
+narrower); li.3 between gate contacts and bitline contacts (gate contacts moved up); via1's
+metal1 pad 0.32 um tall broke metal1 spacing between tracks 0.44 um apart (the metal1 pad is
+wide along x, the metal2 pad along y).
+
+**The drawn sense amplifier resolved in 840 ps at ss against 500 (467 on the schematic).**
+`signoff run signoff/slice.toml --only spec`: tt 567, ss 840, ff 456, sf 708, fs 652 ps.
+R1B and R0B carried 4.9 and 4.6 fF of wiring (their parallel cross-coupling bars 0.94 fF,
+the R1B riser 0.16 um from Q's metal2 0.64 fF, the R1B track beside QBI's 0.64 fF): SAE to
+R1B took 223 ps (115 on the schematic) and R1B to S1 another 340 ps (128).
