@@ -1,8 +1,9 @@
 # Wake path: wake_seq, pd_header, wl_clamp (first cut)
 
 Always-on blocks that put the periphery to sleep and wake it. Figures are
-schematic (no layout yet), from `signoff sim signoff/h3.toml BENCH --corner C`;
-ss is held at -40 C and again at 105 C (`--at temp=105`).
+schematic (these blocks are not drawn), from `signoff sim signoff/sram.toml BENCH`
+at every corner on 2026-12-24 (commit a3cfbde's netlists of these blocks); ss is held
+at -40 C and again at 105 C (`--corner ss --at temp=105`).
 
 ## wake_seq (rtl/wake_seq.sv, 7 kit cells, 77.6 um2 at tt)
 
@@ -18,8 +19,8 @@ Ports CLK PD READY EN CLAMP SLEEP (VDD VSS in SPICE). PD is sampled at CLK rise.
 
 No reset pin: two cycles of PD high leave every flop known (asleep). READY is
 low for one cycle after the edge that samples PD low. Q is invalid while READY
-is low. SLEEP's driver is an and2_1 (chosen for the header's gate load; see
-`docs/design-notes.md`).
+is low. SLEEP's driver is an and2_1, chosen for the header's gate load (design notes,
+section wake_seq).
 
 ![wake_seq at tt](img/seq.png)
 
@@ -61,4 +62,4 @@ One nfet_01v8 W = 3 um, L = 0.15 um a wordline, gate on CLAMP.
 | CLAMP fall to WL 90% (ps, 100 fF) | 643 | 974 | 796 | 531 | 791 | 710 |
 
 Driver: PMOS W = 2 um, L = 0.15 on VDDP = VDD, input low. At ff over 20
-mismatch samples: 114.5 to 119.7 mV (limit ~300 mV).
+mismatch samples (`--corner ff --samples 20`): 114.5 to 119.7 mV (row limit 300 mV).
