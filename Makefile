@@ -49,7 +49,7 @@ LAYOUTS := $(LEAF_LAYOUTS) column_slice
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.mag)
 
-$(BUILD)/layout/%.mag: layout/%.tcl layout/pitch.tcl layout/wrap.tcl
+$(BUILD)/layout/%.mag: layout/%.tcl layout/pitch.tcl layout/devices.tcl layout/wrap.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && MAGIC_SCRIPT=$(abspath $<) magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/wrap.tcl) </dev/null >$*.log 2>&1 \
 	  || { tail -n 20 $*.log; exit 1; }

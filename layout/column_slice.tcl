@@ -2,40 +2,7 @@
 # column_slice.tcl: four SCCS cells above their column's periphery
 # ============================================================================
 source [file join [file dirname [info script]] pitch.tcl]
-units microns
-# The kit's search path holds SRAM macro cells of the leaves' names: read the
-# leaves built beside this cell only.
-path search .
-# Start from an empty cell: load would read a previous run's column_slice.mag.
-file delete -force column_slice.mag column_slice.gds
-load column_slice
-
-# ---- drawing helpers ---------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Metal1 to metal3 on a rail: the metal1 pad stays inside a 0.28 um rail.
-proc stack {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    rect m3contact [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
-
-proc place {cell name x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.1 0 0 0 c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] devices.tcl]
 
 # ---- floorplan ---------------------------------------------------------------
 # Bottom to top: sense amplifier, write driver, precharge, then the cells,
@@ -52,6 +19,39 @@ for {set k 0} {$k < 4} {incr k} {
     place sccs_cell xc$k 0 [expr {$y_cell + $k * $cell_height}]
 }
 set top [expr {$y_cell + 4 * $cell_height}]
+
+# ---- storage nodes -----------------------------------------------------------
+# A plain label on each cell's I1..I6 track names the node (c0_i1 .. c3_i6) in
+# the extracted netlist, so a testbench can set it by .ic. The tracks are read
+# from the port labels in sccs_cell.mag, because findlabel needs a window.
+proc label_boxes {cell names} {
+    set file [open $cell.mag]
+    set lines [split [read $file] "\n"]
+    close $file
+    set scale 0.01
+    set boxes {}
+    foreach line $lines {
+        if {[lindex $line 0] eq "magscale"} {
+            set scale [expr {0.01 * [lindex $line 1] / [lindex $line 2]}]
+        }
+        if {[lindex $line 0] eq "flabel" && [lindex $line end] in $names} {
+            dict set boxes [lindex $line end] [lmap v [lrange $line 2 5] {expr {$v * $scale}}]
+        }
+    }
+    return $boxes
+}
+
+set node_names {I1 I2 I3 I4 I5 I6}
+set node_boxes [label_boxes sccs_cell $node_names]
+for {set k 0} {$k < 4} {incr k} {
+    set y0 [expr {$y_cell + $k * $cell_height}]
+    foreach name $node_names {
+        lassign [dict get $node_boxes $name] x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        name_net c${k}_[string tolower $name] metal1 \
+            [expr {$xc - 0.1}] [expr {$y0 + $y1}] [expr {$xc + 0.1}] [expr {$y0 + $y2}]
+    }
+}
 
 # ---- supply straps on metal3 -------------------------------------------------
 # Every cell's VDD rail, every VSS rail of the cells, the write driver and the

@@ -2,77 +2,7 @@
 # precharge.tcl: bitline pull-ups and equaliser, one column
 # ============================================================================
 source [file join [file dirname [info script]] pitch.tcl]
-units microns
-# The kit's search path holds SRAM macro cells of the same names: read none.
-path search .
-# Start from an empty cell: load would read a previous run's precharge.mag.
-file delete -force precharge.mag precharge.gds
-load precharge
-
-# ---- drawing helpers ---------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Diffusion strip along x from x0. A piece is a contact region ("c", or
-# "c0.33" for a given length), bare diffusion ("d0.3") or a gate length.
-# Returns the centre of every piece.
-proc strip {type x0 y w pieces} {
-    set x $x0
-    set centres {}
-    foreach piece $pieces {
-        set kind [string index $piece 0]
-        if {$kind eq "c" || $kind eq "d"} {
-            set length [expr {$piece eq "c" ? 0.3 : [string range $piece 1 end]}]
-        } else {
-            set length $piece
-        }
-        set xc [expr {$x + $length / 2}]
-        if {$kind eq "c"} {
-            rect ${type}c [expr {$xc - 0.085}] [expr {$y + 0.06}] [expr {$xc + 0.085}] [expr {$y + $w - 0.06}]
-            rect locali [expr {$xc - 0.085}] [expr {$y - 0.02}] [expr {$xc + 0.085}] [expr {$y + $w + 0.02}]
-        } elseif {$kind ne "d"} {
-            rect poly $x [expr {$y - 0.13}] [expr {$x + $length}] [expr {$y + $w + 0.13}]
-        }
-        lappend centres $xc
-        set x [expr {$x + $length}]
-    }
-    rect $type $x0 $y $x [expr {$y + $w}]
-    return $centres
-}
-
-proc mcon {x y} {
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# Metal1 runs wide along x and metal2 along y, as tracks and bars do.
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.145}] [expr {$x + 0.16}] [expr {$y + 0.145}]
-    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
-    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc pcon {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc tap {type x y} {
-    rect $type [expr {$x - 0.25}] [expr {$y - 0.17}] [expr {$x + 0.25}] [expr {$y + 0.17}]
-    rect ${type}cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    mcon $x $y
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values $x1 $y1 $x2 $y2
-    label $name FreeSans 0.1 0 0 0 c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] devices.tcl]
 
 # ---- well, rails and bitlines ------------------------------------------------
 # The n-well reaches the bottom edge, so it merges with the write driver's.

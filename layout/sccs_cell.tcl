@@ -8,30 +8,8 @@
 # share a diffusion island, and their diffusions stay apart by at least the
 # distance in scripts/cell_pairs.py (checked by scripts/separation.py).
 # Cells stack in a column by translation, with no mirroring.
-source [file join [file dirname $env(MAGIC_SCRIPT)] pitch.tcl]
-
-# ---- helpers -----------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3f $v}]
-    paint $layer
-}
-
-# a contact centred on x y, 0.17 um unless given (Magic draws via1 at 0.26)
-proc cut {layer x y {size 0.17}} {
-    set h [expr {$size / 2}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# a contact cut with local interconnect 0.08 past it above and below
-proc li_cut {layer x y} {
-    cut $layer $x $y
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-}
-
-proc poly_cut {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    li_cut polycont $x $y
-}
+source [file join [file dirname [info script]] pitch.tcl]
+source [file join [file dirname [info script]] devices.tcl]
 
 # ---- floorplan -----------------------------------------------------------------
 set height     9.45
@@ -65,10 +43,6 @@ set track_y      [list 7.75 8.12 8.49 8.86 9.23]
 set node_track   [dict create 3 0 5 0 4 1 6 2 1 3 2 4]
 set gated_pmos   [dict create 4 1 3 2 6 3 5 4 2 5 1 6]
 
-file delete -force sccs_cell.mag
-units microns
-load sccs_cell
-
 # ---- rails and bitlines --------------------------------------------------------
 foreach y [list $wl_y $vss_y $vdd_y] {
     rect metal1 0 [expr {$y - 0.14}] $column_pitch [expr {$y + 0.14}]
@@ -95,7 +69,7 @@ rect poly [expr {$wl_x - 0.09}] [expr {$wl_y - 0.165}] [expr {$wl_x + 0.09}] [li
 foreach span [list $n7_y $n8_y] {
     rect poly [expr {$wl_x - 0.09}] [lindex $span 0] [expr {$last + 0.34}] [lindex $span 1]
 }
-poly_cut $wl_x $wl_y
+pcon $wl_x $wl_y
 cut viali $wl_x $wl_y
 
 # ---- body ties -----------------------------------------------------------------
@@ -127,9 +101,9 @@ foreach c $columns {
 
     # pull-downs, cross-coupled on local interconnect
     rect poly [expr {$c - 0.34}] [lindex $n1_y 0] [expr {$right + 0.135}] [lindex $n1_y 1]
-    poly_cut $right [expr {([lindex $n1_y 0] + [lindex $n1_y 1]) / 2}]
+    pcon $right [expr {([lindex $n1_y 0] + [lindex $n1_y 1]) / 2}]
     rect poly [expr {$left - 0.135}] [lindex $n2_y 0] [expr {$c + 0.34}] [lindex $n2_y 1]
-    poly_cut $left [expr {([lindex $n2_y 0] + [lindex $n2_y 1]) / 2}]
+    pcon $left [expr {([lindex $n2_y 0] + [lindex $n2_y 1]) / 2}]
     set ya [dict get $contact_y a]
     set yb [dict get $contact_y b]
     rect locali [expr {$left - 0.085}] [expr {$ya - 0.085}] $c [expr {$ya + 0.085}]
@@ -145,7 +119,7 @@ foreach c $columns {
     cut viali $c $vdd_y
     foreach x [list [expr {$c - $gate_dx}] [expr {$c + $gate_dx}]] {
         rect poly [expr {$x - 0.1}] [expr {$pmos_bottom - 0.13}] [expr {$x + 0.1}] $gate_cut_y
-        poly_cut $x $gate_cut_y
+        pcon $x $gate_cut_y
     }
 
     # node wires from the NMOS contacts up through the PMOS drains to the tracks

@@ -2,77 +2,7 @@
 # sense_amp.tcl: StrongARM latch, SR output latch and Q buffer
 # ============================================================================
 source [file join [file dirname [info script]] pitch.tcl]
-units microns
-# The kit's search path holds SRAM macro cells of the same names: read none.
-path search .
-# Start from an empty cell: load would read a previous run's sense_amp.mag.
-file delete -force sense_amp.mag sense_amp.gds
-load sense_amp
-
-# ---- drawing helpers ---------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Diffusion strip along x from x0. A piece is a contact region ("c", or
-# "c0.33" for a given length), bare diffusion ("d0.3") or a gate length.
-# Returns the centre of every piece.
-proc strip {type x0 y w pieces} {
-    set x $x0
-    set centres {}
-    foreach piece $pieces {
-        set kind [string index $piece 0]
-        if {$kind eq "c" || $kind eq "d"} {
-            set length [expr {$piece eq "c" ? 0.3 : [string range $piece 1 end]}]
-        } else {
-            set length $piece
-        }
-        set xc [expr {$x + $length / 2}]
-        if {$kind eq "c"} {
-            rect ${type}c [expr {$xc - 0.085}] [expr {$y + 0.06}] [expr {$xc + 0.085}] [expr {$y + $w - 0.06}]
-            rect locali [expr {$xc - 0.085}] [expr {$y - 0.02}] [expr {$xc + 0.085}] [expr {$y + $w + 0.02}]
-        } elseif {$kind ne "d"} {
-            rect poly $x [expr {$y - 0.13}] [expr {$x + $length}] [expr {$y + $w + 0.13}]
-        }
-        lappend centres $xc
-        set x [expr {$x + $length}]
-    }
-    rect $type $x0 $y $x [expr {$y + $w}]
-    return $centres
-}
-
-proc mcon {x y} {
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# Metal1 runs wide along x and metal2 along y, as tracks and bars do.
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.145}] [expr {$x + 0.16}] [expr {$y + 0.145}]
-    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
-    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc pcon {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc tap {type x y} {
-    rect $type [expr {$x - 0.25}] [expr {$y - 0.17}] [expr {$x + 0.25}] [expr {$y + 0.17}]
-    rect ${type}cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    mcon $x $y
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values $x1 $y1 $x2 $y2
-    label $name FreeSans 0.1 0 0 0 c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] devices.tcl]
 
 # ---- rails, wells and through wires ------------------------------------------
 # D passes through on metal2 to the write driver above; Q leaves at the
@@ -155,15 +85,21 @@ rect poly 5.815 3.7 6.085 4.62
 pcon 5.95 3.75
 mcon 5.95 3.75
 
-# cross-coupling on metal1: R1B low, R0B high across the pair
+# Cross-coupling on metal1: R1B's bar runs over the pair, R0B's above the
+# strips. The bars stay 0.7 um apart because every 0.1 fF between R1B and
+# R0B adds about 9 ps to the resolve at ss.
+set y_r1b_bar 3.75
+set y_r0b_bar 4.85
 foreach x [list $m3_r1b1 $m3_r1b2] {
-    mcon $x 3.75
+    mcon $x $y_r1b_bar
 }
-foreach x [list $m4_r0b1 $m4_r0b2] {
+rect metal1 [expr {$m3_r1b1 - 0.145}] [expr {$y_r1b_bar - 0.15}] 6.095 [expr {$y_r1b_bar + 0.15}]
+foreach x [list 2.05 $m4_r0b2] {
     mcon $x 4.2
+    rect metal1 [expr {$x - 0.145}] 4.055 [expr {$x + 0.145}] [expr {$y_r0b_bar + 0.15}]
 }
-rect metal1 $m3_r1b1 3.6 6.2 3.9
-rect metal1 2.05 4.05 $m4_r0b2 4.35
+mcon $m4_r0b1 4.785
+rect metal1 1.905 [expr {$y_r0b_bar - 0.15}] [expr {$m4_r0b2 + 0.145}] [expr {$y_r0b_bar + 0.15}]
 
 # ---- StrongARM: PMOS row -----------------------------------------------------
 # Mirrored about the centre: M9 M7 M5 | M6 M8 M10, VDDP contacts shared.
@@ -273,7 +209,7 @@ foreach {x y} [list $ln_gqbi $y_qbi 7.15 $y_qbi $lp_gr1b $y_r1b 6.0 $y_r1b \
 pcon $ln_gs0 $y_r1b
 pcon $ln_gs1 $y_r1b
 rect metal1 $ln_gqbi [expr {$y_qbi - 0.145}] 7.15 [expr {$y_qbi + 0.145}]
-rect metal1 $lp_gr1b [expr {$y_r1b - 0.145}] 6.2 [expr {$y_r1b + 0.145}]
+rect metal1 $lp_gr1b [expr {$y_r1b - 0.145}] 6.145 [expr {$y_r1b + 0.145}]
 rect metal1 $lp_qi [expr {$y_qi - 0.145}] $ln_gqi [expr {$y_qi + 0.145}]
 rect metal1 0.4 [expr {$y_r0b - 0.145}] $lp_gr0b [expr {$y_r0b + 0.145}]
 
@@ -283,13 +219,16 @@ rect locali $i0n_s0 [expr {$y_r1b - 0.085}] $ln_gs0 [expr {$y_r1b + 0.085}]
 rect locali [expr {$i1n_s1 - 0.085}] 8.0 [expr {$i1n_s1 + 0.085}] 10.6
 rect locali $ln_gs1 [expr {$y_r1b - 0.085}] $i1n_s1 [expr {$y_r1b + 0.085}]
 
-# R0B and R1B up from the StrongARM on metal2
-rect metal2 3.1 4.2 3.4 $y_r0b
-via1 3.25 4.2
-via1 3.25 $y_r0b
-rect metal2 6.05 3.75 6.35 $y_r1b
-via1 6.2 3.75
-via1 6.2 $y_r1b
+# R0B and R1B up from the StrongARM on metal2, clear of Q's riser and of the
+# slice's VDDP strap at x 5.0
+set x_r0b_riser 3.25
+set x_r1b_riser 4.5
+rect metal2 [expr {$x_r0b_riser - 0.15}] $y_r0b_bar [expr {$x_r0b_riser + 0.15}] $y_r0b
+via1 $x_r0b_riser $y_r0b_bar
+via1 $x_r0b_riser $y_r0b
+rect metal2 [expr {$x_r1b_riser - 0.15}] $y_r1b_bar [expr {$x_r1b_riser + 0.15}] $y_r1b
+via1 $x_r1b_riser $y_r1b_bar
+via1 $x_r1b_riser $y_r1b
 
 # ---- output latch and buffer: outputs on metal2 ------------------------------
 set yp_via 8.12
