@@ -1,16 +1,34 @@
-* offset: input-referred offset of sense_amp, bisection on the bitline split (mismatch bench)
+* offset: input-referred offset of sense_amp on loaded bitlines, bisection on the split (mismatch bench)
 * A read leaves the higher bitline at the precharge level and pulls the other down,
 * so the higher input sits at VDD and the lower at VDD - |split| (common mode
 * VDD - |split|/2). split = V(BL) - V(BLN); the offset is the split at which Q flips
-* (Q = 1 above it). Sources are ideal: this is the latch's own offset, kickback on
-* the bitlines is not part of it. One run is one mismatch sample: the search moves
-* only the two source values (alter), so the devices keep their draw throughout.
+* (Q = 1 above it). Each input is a bitline: 30 fF for the cells and metal, and the
+* column's own precharge (off) and write driver (WDEN low). The sources set the split
+* through switches that open 0.1 ns before SAE rises, so the bitlines float while the
+* latch resolves and its kickback counts in the figure. One run is one mismatch sample:
+* the search moves only the two source values (alter), so the devices keep their draw.
 .param mc_mm_switch=1
 
 Vdd vdd 0 {vdd}
+
 * BL = VDD - V(Vdbl), BLN = VDD - V(Vdbln); the search sets one of them to |split|
-Vdbl vdd bl dc 0
-Vdbln vdd bln dc 0
+Vdbl vdd bl_set dc 0
+Vdbln vdd bln_set dc 0
+
+* bench switches, not part of the macro: closed until 0.25 ns
+Vclosed closed 0 pwl(0 1 0.2n 1 0.25n 0)
+Sbl bl_set bl closed 0 setter
+Sbln bln_set bln closed 0 setter
+.model setter sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* bitline loads: the column's periphery on its own supply, so that it adds no current to
+* the sense amplifier's
+Vload vload 0 {vdd}
+Cbl bl 0 30f
+Cbln bln 0 30f
+Xpre bl bln vload vload precharge
+Xwd bl bln 0 0 vload 0 write_driver
+
 * SAE: 50 ps edges, high 1.2 ns as in a read; Q is read at the end of the pulse
 Vsae sae 0 pulse(0 {vdd} 0.3n 50p 50p 1.2n 10n)
 Xsa bl bln sae q vdd 0 sense_amp

@@ -1,7 +1,9 @@
 * sa_resolve: sense_amp resolve time, hold between reads, idle current, power-up
 * Three reads at a 100 mV split (higher bitline at VDD): 0, then 1, then 0, so Q
 * moves both ways from a known state. Resolve = SAE 50% to Q 50%, Q loaded by 10 fF.
-* Between reads the inputs swap while SAE is low: Q must not move.
+* Between reads the inputs swap while SAE is low: Q must not move. The inputs are
+* loaded bitlines (30 fF, the column's precharge and write driver), set through
+* switches that open 50 ps before each SAE rise, so the latch's kickback moves them.
 * A second instance sees VDDP ramp from 0 V with SAE low (as at wake); a third
 * one, SAE low throughout, gives the leakage from VDDP.
 .param split=0.1
@@ -10,8 +12,23 @@ Vdd vdd 0 {vdd}
 * reads at 1, 4 and 7 ns; SAE high 1.5 ns (the 1-2 ns of a read)
 Vsae sae 0 pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 4n 0 4.05n {vdd} 5.5n {vdd} 5.55n 0 7n 0 7.05n {vdd} 8.5n {vdd} 8.55n 0)
 * read 0: BLN high; read 1: BL high; read 0 again. Inputs swap at 3 and 6 ns, SAE low.
-Vbl bl 0 pwl(0 {vdd-split} 3n {vdd-split} 3.1n {vdd} 6n {vdd} 6.1n {vdd-split})
-Vbln bln 0 pwl(0 {vdd} 3n {vdd} 3.1n {vdd-split} 6n {vdd-split} 6.1n {vdd})
+Vbl bl_set 0 pwl(0 {vdd-split} 3n {vdd-split} 3.1n {vdd} 6n {vdd} 6.1n {vdd-split})
+Vbln bln_set 0 pwl(0 {vdd} 3n {vdd} 3.1n {vdd-split} 6n {vdd-split} 6.1n {vdd})
+
+* bench switches, not part of the macro: open from 50 ps before SAE rises until it has fallen
+Vclosed closed 0 pwl(0 1 0.95n 1 0.96n 0 2.6n 0 2.61n 1 3.95n 1 3.96n 0 5.6n 0 5.61n 1 6.95n 1 6.96n 0 8.6n 0 8.61n 1)
+Sbl bl_set bl closed 0 setter
+Sbln bln_set bln closed 0 setter
+.model setter sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* bitline loads: the column's periphery on its own supply, so that it adds no current to
+* the sense amplifier's
+Vload vload 0 {vdd}
+Cbl bl 0 30f
+Cbln bln 0 30f
+Xpre bl bln vload vload precharge
+Xwd bl bln 0 0 vload 0 write_driver
+
 Xsa bl bln sae q vdd 0 sense_amp
 Cq q 0 10f
 

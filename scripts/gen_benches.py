@@ -3,8 +3,10 @@
 
 Each bench is a plain ngspice deck around sccs_sram16x16_live: one clock, a bus that
 changes at each CLK fall (so it is stable 10 ns either side of the rising edge that
-samples it), and measures of the figures that the specification's rows read. The decks
-are committed; `make benches` writes them again and the tests check that they match.
+samples it; the setup_hold bench moves it at the setup and hold times instead), and
+measures of the figures that the specification's rows read. Every input pin is driven by
+a kit buffer (sky130_fd_sc_hd__buf_4) from its PWL source. The decks are committed;
+`make benches` writes them again and the tests check that they match.
 
 Cycle k (k = 1, 2, ...) has its rising edge at T0 + (k - 1) * TPER. Edge 1 is the wake-up
 from a cold start (every node of the periphery at 0 V, wake_seq in a random state); the
@@ -22,6 +24,9 @@ TPER = 20e-9        # 50 MHz
 T0 = 5e-9           # first rising edge
 TEDGE = 50e-12      # CLK rise and fall
 TBUS = 100e-12      # bus transitions
+SETUP = 1e-9        # interface setup and hold around the sampling edge
+HOLD = 0.5e-9
+DRIVER = "sky130_fd_sc_hd__buf_4"
 ROWS = COLS = 16
 LIVE_ROW = 15       # the live row: a transistor cell in every column
 LIVE_COL = 15       # the live column: 16 transistor cells
@@ -53,6 +58,8 @@ class Bench:
     end: float = 0.0
     clock_edges: int = 0                        # rising edges driven (default: all cycles)
     lines: list = field(default_factory=list)   # measures and other cards
+    window: bool = False                        # bus valid only from SETUP before to HOLD after each edge
+    probe_inputs: bool = False                  # a 0 V source between each driver and its pin
 
 
 def ns(t):
@@ -106,15 +113,44 @@ def clock(edges):
     return " ".join(points)
 
 
+def bus_levels(bench, value_of, window):
+    """(start, level) steps of one bus input. Normally each value starts at the CLK fall before
+    its edge. In window mode the value is centred at SETUP before the edge and leaves at HOLD
+    after it: the input holds its complement until the CLK fall, then the complement of the
+    next value, so that every input moves at both limits."""
+    values = [value_of(c) for c in bench.cycles]
+    if not window:
+        return [(edge(k) - TPER / 2, value) for k, value in enumerate(values, start=1)]
+    levels = [(0.0, 1 - values[0])]
+    for k, value in enumerate(values, start=1):
+        levels += [(edge(k) - SETUP - TBUS / 2, value), (edge(k) + HOLD - TBUS / 2, 1 - value)]
+        if k < len(values):
+            levels.append((edge(k) + TPER / 2, 1 - values[k]))
+    return levels
+
+
+def driven(name, source_text, probe=False):
+    """A PWL source into a kit buffer on VDRIVE that drives the pin `name`."""
+    node = name.lower()
+    out = f"{node}_drive" if probe else name
+    lines = [f"V{node} {node}_pwl 0 pwl({source_text})",
+             f"X{node}_buffer {node}_pwl 0 0 VDRIVE VDRIVE {out} {DRIVER}"]
+    if probe:
+        lines.append(f"Vin_{node} {out} {name} 0")
+    return lines
+
+
 def stimulus(bench):
-    """Sources for CLK, PD, WE, A and D; each bus value starts at the CLK fall before its edge."""
-    starts = [edge(k) - TPER / 2 for k in range(1, len(bench.cycles) + 1)]
-    lines = [f"Vclk CLK 0 pwl({clock(bench.clock_edges or len(bench.cycles))})"]
+    """CLK, PD, WE, A and D, each a PWL source through a kit buffer. The buffers sit on their own
+    copy of VDD, so the supply current that the rows read is the macro's alone."""
+    lines = ["Vdrive VDRIVE 0 {vdd}",
+             *driven("CLK", clock(bench.clock_edges or len(bench.cycles)), bench.probe_inputs)]
 
-    def bus(name, value_of):
-        lines.append(f"V{name.lower()} {name} 0 pwl({pwl([(s, value_of(c)) for s, c in zip(starts, bench.cycles)])})")
+    def bus(name, value_of, window=bench.window):
+        lines.extend(driven(name, pwl(bus_levels(bench, value_of, window)), bench.probe_inputs))
 
-    bus("PD", lambda c: c.pd)
+    # PD is wake_seq's, not the access bus: it keeps its normal timing
+    bus("PD", lambda c: c.pd, window=False)
     for name in BUS:
         field_, bit = {"W": ("we", 0), "A": ("addr", None), "D": ("data", None)}[name[0]]
         bit = int(name[1:]) if bit is None else bit
@@ -210,11 +246,23 @@ def read_bench():
         names.append(name)
     bench.lines.append(f".meas tran t_access param='{nested('max', names)}'")
     bench.lines.append(".meas tran t_access_ns param='t_access*1e9'")
+    # split and high-line droop at SAE's 50% point; the low line once the wordline is below
+    # 10% of VDD, where the cells no longer discharge it and the precharge has not begun
     for k in (2, 4):
         for line, net in (("bl", "bl"), ("bln", "bln")):
-            bench.lines.append(f".meas tran v{line}{k} find v(xtop.xcol{LIVE_COL}.{net}) when v(xtop.sae)='vdd/2' rise=1 td={ns(edge(k))}")
+            probe = f"v(xtop.xcol{LIVE_COL}.{net})"
+            bench.lines.append(f".meas tran v{line}{k} find {probe} when v(xtop.sae)='vdd/2' rise=1 td={ns(edge(k))}")
+            bench.lines.append(f".meas tran v{line}{k}_after find {probe} when v(xtop.wl{LIVE_ROW})='0.1*vdd' fall=1 td={ns(edge(k))}")
         bench.lines.append(f".meas tran split{k} param='abs(vbl{k} - vbln{k})*1000'")
+        bench.lines.append(f".meas tran droop{k} param='(vdd - max(vbl{k}, vbln{k}))*1000'")
+        bench.lines.append(f".meas tran low{k} param='min(vbl{k}_after, vbln{k}_after)*1000'")
+    # the edges that the kit buffer makes at the CLK pin, 10% to 90%
+    bench.lines += [f".meas tran clk_rise trig v(CLK) val='0.1*vdd' rise=1 td={ns(edge(2) - 1e-9)} targ v(CLK) val='0.9*vdd' rise=1 td={ns(edge(2) - 1e-9)}",
+                    f".meas tran clk_fall trig v(CLK) val='0.9*vdd' fall=1 td={ns(edge(2))} targ v(CLK) val='0.1*vdd' fall=1 td={ns(edge(2))}",
+                    ".meas tran clk_rise_ps param='clk_rise*1e12'", ".meas tran clk_fall_ps param='clk_fall*1e12'"]
     bench.lines.append(".meas tran split_mv param='min(split2, split4)'")
+    bench.lines.append(".meas tran droop_mv param='max(droop2, droop4)'")
+    bench.lines.append(".meas tran v_low_after_mv param='min(low2, low4)'")
     return bench, tran(bench)
 
 
@@ -257,6 +305,36 @@ def pattern_bench():
     bench.lines.append(f".meas tran reads_checked param='{len(terms)}'")
     save = [f"v(Q{c})" for c in range(COLS)]
     bench.lines.append(".save " + " ".join(save))
+    return bench, tran(bench)
+
+
+def setup_hold_bench():
+    """Every access with A, D and WE valid only from SETUP before its edge to HOLD after it, and
+    complemented in between, so each input moves at both limits. Row 15 is written with the
+    checkerboard and read, then with the inverse and read; row 3 likewise through the live
+    column. A read whose address or WE were taken from outside the window returns the wrong
+    word or writes the complement."""
+    word = checkerboard(LIVE_ROW)
+    cells = live_row_holding(0)
+    cycles = [Cycle()]
+    for data in (word, word ^ 0xFFFF):
+        cycles += [Cycle(1, LIVE_ROW, data), Cycle(0, LIVE_ROW, check=True),
+                   Cycle(1, 3, data), Cycle(0, 3, check=True)]
+    cycles.append(Cycle())
+    bench = Bench("setup_hold", "* setup_hold: A, D and WE valid only from setup to hold around each sampling edge",
+                  cycles, cells, end=edge(len(cycles)), window=True)
+    terms = read_checks(bench)
+    error_sum(bench, "bit_errors", terms)
+    bench.lines.append(f".meas tran reads_checked param='{len(terms)}'")
+    # setup and hold as the pins see them, through the buffers: A0 and WE around edge 2
+    t2 = edge(2)
+    bench.lines += [f".meas tran setup_a0 trig v(A0) val='vdd/2' cross=1 td={ns(t2 - 2e-9)} targ v(CLK) val='vdd/2' rise=1 td={ns(t2 - 2e-9)}",
+                    f".meas tran hold_a0 trig v(CLK) val='vdd/2' rise=1 td={ns(t2 - 2e-9)} targ v(A0) val='vdd/2' cross=1 td={ns(t2)}",
+                    f".meas tran setup_we trig v(WE) val='vdd/2' cross=1 td={ns(t2 - 2e-9)} targ v(CLK) val='vdd/2' rise=1 td={ns(t2 - 2e-9)}",
+                    f".meas tran hold_we trig v(CLK) val='vdd/2' rise=1 td={ns(t2 - 2e-9)} targ v(WE) val='vdd/2' cross=1 td={ns(t2)}",
+                    ".meas tran setup_ns param='min(setup_a0, setup_we)*1e9'",
+                    ".meas tran hold_ns param='min(hold_a0, hold_we)*1e9'",
+                    ".save " + " ".join(f"v(Q{c})" for c in range(COLS)) + " v(CLK) v(A0) v(WE)"]
     return bench, tran(bench)
 
 
@@ -307,20 +385,21 @@ def leak_bench():
     carries as capacitance."""
     cells = {rc: (rc[0] + rc[1]) % 2 for rc in live_cells()}
     # the bus held high while asleep: an input that met a diffusion in the gated domain would
-    # back-power VDDP from it (docs/design-notes.md); the inputs' current is counted too
+    # back-power VDDP from it (docs/design-notes.md); the inputs' current is counted too,
+    # through a 0 V source between each driver and its pin
     cycles = [Cycle(1, LIVE_ROW, 0xFFFF, pd=1, pd_blocks=True) for _ in range(3)]
     bench = Bench("leak", "* leak: supply current with PD high, periphery collapsed, 256 cells",
-                  cycles, cells, end=120e-9, clock_edges=2)
+                  cycles, cells, end=120e-9, clock_edges=2, probe_inputs=True)
     bench.lines += collapse_switch(1e-9, 40e-9)
     bench.lines += ["Vcell VCELL 0 {vdd}", "Vrbl RBL 0 0", "Vrbln RBLN 0 0",
                     "Xref RBL RBLN 0 VCELL 0 ref_i1 ref_i2 ref_i3 ref_i4 ref_i5 ref_i6 sccs_cell",
                     ".ic v(ref_i1)={vdd} v(ref_i2)=0 v(ref_i3)={vdd} v(ref_i4)=0 v(ref_i5)={vdd} v(ref_i6)=0",
                     ".meas tran i_top avg i(Vdd) from=60n to=120n",
                     ".meas tran i_cell avg i(Vcell) from=60n to=120n",
-                    *(f".meas tran iin_{name.lower()} avg i(V{name.lower()}) from=60n to=120n" for name in BUS),
+                    *(f".meas tran iin_{name.lower()} avg i(Vin_{name.lower()}) from=60n to=120n" for name in BUS),
                     f".meas tran i_inputs param='{' + '.join(f'iin_{name.lower()}' for name in BUS)}'",
-                    ".meas tran i_inputs_na param='-i_inputs*1e9'",
-                    f".meas tran i_pd_ua param='-(i_top + {ROWS * COLS - len(live_cells())}*i_cell + i_inputs)*1e6'",
+                    ".meas tran i_inputs_na param='i_inputs*1e9'",
+                    f".meas tran i_pd_ua param='-(i_top + {ROWS * COLS - len(live_cells())}*i_cell - i_inputs)*1e6'",
                     ".meas tran i_cell_na param='-i_cell*1e9'",
                     ".meas tran v_vddp find v(VDDP) at=120n",
                     ".meas tran v_vddp_mv param='v_vddp*1000'"]
@@ -351,7 +430,7 @@ def power_bench():
 
 def main(outdir):
     outdir = Path(outdir)
-    for make in (read_bench, write_bench, pattern_bench, leak_bench, power_bench):
+    for make in (read_bench, write_bench, pattern_bench, leak_bench, power_bench, setup_hold_bench):
         bench, analysis = make()
         (outdir / f"{bench.name}.sp").write_text(deck(bench, analysis))
     bench, control, meta = wake_bench()

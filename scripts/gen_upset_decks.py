@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
-"""Write benches/strike.sp and benches/dnu.sp, the SCCS cell's upset benches.
+# ==============================================================================
+# gen_upset_decks.py: upset and skewed-cell benches of sccs_cell
+# ==============================================================================
+"""Write the SCCS cell's upset benches (benches/strike.sp, dnu.sp, strike_skew.sp)
+and its skewed write and read-disturb benches (skew_write.sp, skew_disturb.sp).
 
-Both decks are plain ngspice: one sccs_cell instance a case, all cases in one
+The upset decks are plain ngspice: one sccs_cell instance a case, all cases in one
 transient, WL low, bitlines tied to VDD (precharged). Each cell's state is set
 by .ic (no uic: the operating point solves with the nodes pinned, then lets them
 go). At T0 every struck node gets a double-exponential charge of Q:
@@ -15,6 +19,42 @@ gains it (current into it from VDD).
 Net names are SV_TAG_K: S the pulse shape (a or b), V the stored value, TAG
 the struck node(s), K the node 1..6. scripts/upset.py reads them back from the
 wrdata file; change the two together.
+
+The skewed benches place the cell in two live columns (spice/column.spice: 16
+cells, precharge, write driver, sense amplifier, bitline metal) and shift every
+device of cell 0 by 4 sigma of the kit's Pelgrom threshold mismatch. A cell's
+mismatch is fixed, but which devices hurt depends on the value it holds, so
+each column's cell gets the skew that is worst for its own value, and the two
+columns together cover both values. The direction of each device follows from
+its role at the start of the event (the node it drives holds 1 or 0):
+
+| device            | write        | read disturb |
+|-------------------|--------------|--------------|
+| access, 1-node    | weaker       | weaker       |
+| access, 0-node    | weaker       | stronger     |
+| pull-up, 1-node   | stronger     | weaker       |
+| pull-up, 0-node   | weaker       | stronger     |
+| pull-down, 1-node | weaker       | stronger     |
+| pull-down, 0-node | stronger     | weaker       |
+
+Write. The bitline driven low pulls each 1-node through its access device
+against that node's pull-up, which holds alone. The cell flips because the high
+bitline lifts the 0-nodes through their access devices against their
+pull-downs, and the lifted 0-nodes turn on the 1-nodes' pull-downs and weaken
+the 1-nodes' pull-ups. So every access device weaker, the pull-ups that hold
+the 1-nodes stronger, the pull-downs that hold the 0-nodes stronger, and the
+pull-downs that help the 1-nodes fall weaker. The 0-nodes' pull-ups finish the
+rise of the old 0-nodes past VDD/2, so they are weaker too. A uniform skew (every
+pull-down weaker) would also weaken the devices that hold the 0-nodes down and
+so ease the lift that the write needs.
+
+Read disturb. Both bitlines sit at VDDP. The 0-nodes' access devices lift them
+against their pull-downs, and the lifted 0-nodes turn on the 1-nodes'
+pull-downs and turn off their pull-ups. So the 0-nodes' access devices
+stronger and pull-downs weaker, the 1-nodes' pull-ups weaker and pull-downs
+stronger. The 1-nodes' access devices tie them to the high bitline, and the
+0-nodes' pull-ups lift them once a 1-node sags, so the former are weaker and
+the latter stronger.
 
 Run from the project's root: python3 scripts/gen_upset_decks.py
 """
@@ -100,6 +140,16 @@ def deck(title: str, about: list[str], cases: list[tuple[str, int, tuple[int, ..
 PELGROM_VT = {"nfet": 3.356e-3, "pfet": 5.856e-3}
 
 
+def shift(device: str, kind: str, stronger: bool, nsigma: float) -> list[str]:
+    """Control lines that move one device's threshold by nsigma of its own
+    Pelgrom sigma. delvto adds to vth0, which is negative on a PMOS, so a
+    negative delvto weakens a PMOS and strengthens an NMOS."""
+    m = f"@m.{device}.msky130_fd_pr__{kind}_01v8"
+    sign = "-" if (kind == "nfet") == stronger else ""
+    return [f"let dv = {sign}{nsigma}*{PELGROM_VT[kind]}/sqrt({m}[w]*{m}[l]*1e12)",
+            f"alter {m}[delvto] = $&dv"]
+
+
 def skew(cases: list[tuple[str, int, tuple[int, ...]]], nsigma: float) -> list[str]:
     """Control lines that shift each storage device's threshold by nsigma of its
     own Pelgrom sigma, in the direction that R2's rule fears: every pull-up
@@ -108,12 +158,244 @@ def skew(cases: list[tuple[str, int, tuple[int, ...]]], nsigma: float) -> list[s
     out = []
     for shape, value, struck in cases:
         cell = f"x{prefix(shape, value, struck)}"
-        for kind, dev in [("pfet", f"xp{k}") for k in range(1, 7)] + \
-                         [("nfet", f"xn{k}") for k in range(1, 7)]:
-            m = f"@m.{cell}.{dev}.msky130_fd_pr__{kind}_01v8"
-            out.append(f"let dv = -{nsigma}*{PELGROM_VT[kind]}/sqrt({m}[w]*{m}[l]*1e12)")
-            out.append(f"alter {m}[delvto] = $&dv")
+        for k in range(1, 7):
+            out += shift(f"{cell}.xp{k}", "pfet", False, nsigma)
+        for k in range(1, 7):
+            out += shift(f"{cell}.xn{k}", "nfet", True, nsigma)
     return out
+
+
+# ==============================================================================
+# Skewed cell in a live column
+# ==============================================================================
+
+NSIGMA = 4
+
+# stronger (True) or weaker by the role of a device: (device, node holds 1)
+WRITE_SKEW = {("access", True): False, ("access", False): False,
+              ("pullup", True): True, ("pullup", False): False,
+              ("pulldown", True): False, ("pulldown", False): True}
+DISTURB_SKEW = {("access", True): False, ("access", False): True,
+                ("pullup", True): False, ("pullup", False): True,
+                ("pulldown", True): True, ("pulldown", False): False}
+
+
+def role_skew(cell: str, value: int, roles: dict, nsigma: float = NSIGMA) -> list[str]:
+    """Control lines that skew the 18 devices of CELL (a hierarchical instance
+    path), storing VALUE, each in the direction ROLES gives for its role."""
+    out = []
+    for k in range(1, 7):
+        one = high(value, k)
+        out += shift(f"{cell}.xp{k}", "pfet", roles[("pullup", one)], nsigma)
+        out += shift(f"{cell}.xn{k}", "nfet", roles[("pulldown", one)], nsigma)
+        out += shift(f"{cell}.xn{k + 6}", "nfet", roles[("access", one)], nsigma)
+    return out
+
+
+EDGE = 0.05          # ns, source edges into the driver inputs
+ROW_CELLS = 16
+C_WL_CELL = "3.1f"   # access gates of one cell on its wordline (cell_loads, as column_stub)
+C_WL_METAL = "19f"   # 96 um of wordline metal at 0.2 fF/um
+
+
+def driven(net: str, highs: list[tuple[float, float]], cell: str) -> list[str]:
+    """A kit inverter driving NET from a PWL source on its input, so NET is
+    high in each (rise, fall) interval of HIGHS (ns), with the inverter's edge."""
+    points = ["0 {vdd}"]
+    for rise, fall in highs:
+        points += [f"{rise:.2f}n {{vdd}}", f"{rise + EDGE:.2f}n 0",
+                   f"{fall:.2f}n 0", f"{fall + EDGE:.2f}n {{vdd}}"]
+    return [f"V{net} {net}_in 0 pwl({' '.join(points)})",
+            f"Xdrv_{net} {net}_in 0 0 vddp vddp {net} sky130_fd_sc_hd__{cell}"]
+
+
+def held(net: str, value: int, cell: str) -> list[str]:
+    """A kit inverter holding NET at VALUE from a DC source on its input."""
+    return [f"V{net} {net}_in 0 {'0' if value else '{vdd}'}",
+            f"Xdrv_{net} {net}_in 0 0 vddp vddp {net} sky130_fd_sc_hd__{cell}"]
+
+
+def nodes(column: str, cell: int = 0) -> list[str]:
+    return [f"{column}.c{cell}_i{k}" for k in range(1, 7)]
+
+
+def ic_lines(columns: dict[str, int]) -> list[str]:
+    """Cell 0 of each column holds its value; the other fifteen alternate."""
+    out = []
+    for column, value in columns.items():
+        for c in range(ROW_CELLS):
+            v = value if c == 0 else c % 2
+            ic = " ".join(f"v({n})={{vdd}}" if high(v, k) else f"v({n})=0"
+                          for k, n in enumerate(nodes(f"x{column}", c), 1))
+            out.append(f".ic {ic}")
+        out.append(f".ic v(x{column}.bl)={{vdd}} v(x{column}.bln)={{vdd}}")
+    return out
+
+
+def column_deck(title: str, about: list[str], drives: list[list[str]],
+                columns: dict[str, tuple[int, str]], roles: dict, tstop: float,
+                measures: list[str]) -> str:
+    """COLUMNS maps a column's name to (the value its cell 0 holds, its D net)."""
+    out = [title] + [f"* {s}" if s else "*" for s in about]
+    out += ["* Generated by scripts/gen_upset_decks.py; edit there.",
+            ".include ../spice/column.spice", "",
+            "* ---- supplies " + "-" * 64,
+            "Vdd vdd 0 {vdd}",
+            "Vddp vddp 0 {vdd}", "",
+            "* ---- drivers " + "-" * 65,
+            "* kit inverters drive every input of the column; each source feeds an",
+            "* inverter's input, so it holds the complement of the named net"]
+    for lines in drives:
+        out += lines
+    out += ["", "* ---- columns " + "-" * 65,
+            "* cell 0 of each column is skewed and opened by wl; the other rows stay closed"]
+    wls = " ".join(["wl"] + ["0"] * (ROW_CELLS - 1))
+    for name, (value, d) in columns.items():
+        out += [f"X{name} {wls} pre_b wden sae {d} q_{name} vdd vddp 0 column",
+                f"Cq_{name} q_{name} 0 10f"]
+    others = ROW_CELLS - len(columns)
+    out += [f"* the rest of the row: {others} cells' access gates and the wordline metal",
+            f"Cwl wl 0 {{{others}*{C_WL_CELL}+{C_WL_METAL}}}", "",
+            "* ---- initial state " + "-" * 59]
+    out += ic_lines({name: value for name, (value, _) in columns.items()})
+    saves = ["v(wl)"]
+    for name in columns:
+        saves += [f"v(x{name}.bl)", f"v(x{name}.bln)"] + [f"v({n})" for n in nodes(f"x{name}")]
+    out += ["", "* ---- skew " + "-" * 68,
+            "* alter before the analysis: ngspice -b runs .control, then the .tran card",
+            ".control"]
+    for name, (value, _) in columns.items():
+        out += role_skew(f"x{name}.xc0", value, roles)
+    out += [".endc", "",
+            "* ---- transient and figures " + "-" * 51]
+    for i in range(0, len(saves), 8):
+        out.append(".save " + " ".join(saves[i:i + 8]))
+    out += [f".tran 2p {tstop:g}n", *measures, ".end", ""]
+    return "\n".join(out)
+
+
+def crossings(column: str, value: int) -> tuple[list[str], list[str]]:
+    """Measures from the wordline's 50% rise to each node of COLUMN's cell 0,
+    which holds VALUE, crossing VDD/2 toward the complement."""
+    out, names = [], []
+    for k, n in enumerate(nodes(f"x{column}"), 1):
+        name = f"t{column}_{k}"
+        edge = "fall" if high(value, k) else "rise"
+        out.append(f".meas tran {name} trig v(wl) val='vdd/2' rise=1 "
+                   f"targ v({n}) val='vdd/2' {edge}=1")
+        names.append(name)
+    return out, names
+
+
+def nested_max(names: list[str]) -> str:
+    expr = names[-1]
+    for n in reversed(names[:-1]):
+        expr = f"max({n},{expr})"
+    return expr
+
+
+def holds(column: str, value: int, at: float) -> tuple[list[str], str]:
+    """Measures of COLUMN's cell 0 at AT (ns), and a 0/1 expression that is 1
+    when every node is on VALUE's side of VDD/2."""
+    out, terms = [], []
+    for k, n in enumerate(nodes(f"x{column}"), 1):
+        name = f"e{column}_{k}"
+        out.append(f".meas tran {name} find v({n}) at={at:g}n")
+        terms.append(f"({name} {'>' if high(value, k) else '<'} vdd/2)")
+    return out, "*".join(terms)
+
+
+# write: precharge off, WDEN, then the wordline; WL held past the 3 ns limit
+W_PRE_OFF, W_WDEN_ON, W_WL_ON, W_WL_WIDTH = 1.0, 1.2, 1.3, 3.5
+# read disturb: precharge on throughout, the wordline open 2 ns
+D_WL_ON, D_WL_WIDTH = 1.0, 2.0
+
+
+def write_deck() -> str:
+    wl_off = W_WL_ON + W_WL_WIDTH
+    wden_off, pre_on, tstop = wl_off + 0.2, wl_off + 0.6, wl_off + 3.0
+    columns = {"to0": (1, "d0"), "to1": (0, "d1")}
+    # the wordline's inv_2 has the row driver's 2 um pull-up, so WL rises at its pace
+    drives = [driven("pre_b", [(W_PRE_OFF, pre_on)], "inv_4"),
+              driven("wden", [(W_WDEN_ON, wden_off)], "inv_4"),
+              held("sae", 0, "inv_2"),
+              driven("wl", [(W_WL_ON, wl_off)], "inv_2"),
+              held("d0", 0, "inv_2"),
+              held("d1", 1, "inv_2")]
+    measures = ["* wordline 50% to the last node of each cell past VDD/2"]
+    last = []
+    for name, (value, _) in columns.items():
+        lines, names = crossings(name, value)
+        measures += lines
+        measures.append(f".meas tran t{name} param='{nested_max(names)}'")
+        last.append(f"t{name}")
+    measures += [f".meas tran t_write0_ns param='tto0*1e9'",
+                 f".meas tran t_write1_ns param='tto1*1e9'",
+                 f".meas tran t_write_ns param='max(tto0,tto1)*1e9'",
+                 "* cells holding the written value once the column is precharged again"]
+    written = []
+    for name, (value, _) in columns.items():
+        lines, expr = holds(name, 1 - value, tstop - 0.1)
+        measures += lines
+        written.append(f"{expr}")
+    measures.append(f".meas tran cells_written param='{' + '.join(written)}'")
+    return column_deck(
+        "* skew_write: SCCS cell written both ways, thresholds skewed 4 sigma",
+        ["Two live columns: cell 0 of column to0 stores 1 and is written 0, that of",
+         "column to1 stores 0 and is written 1, through the column's write driver with",
+         "the precharge off. Each cell's 18 devices are skewed 4 sigma (the kit's",
+         "Pelgrom sigma) the way that hurts its write (scripts/gen_upset_decks.py).",
+         "The wordline is held 3.5 ns, past the 3 ns write limit, so the figure is the",
+         "cell's own time. Prints t_write_ns (wordline 50% to the last of the six nodes",
+         "past VDD/2, worse value) and cells_written (of 2, after the wordline falls)."],
+        drives, columns, WRITE_SKEW, tstop, measures)
+
+
+def disturb_deck() -> str:
+    wl_off = D_WL_ON + D_WL_WIDTH
+    tstop = wl_off + 3.0
+    columns = {"hold1": (1, "d"), "hold0": (0, "d")}
+    drives = [held("pre_b", 0, "inv_4"),
+              held("wden", 0, "inv_4"),
+              held("sae", 0, "inv_2"),
+              driven("wl", [(D_WL_ON, wl_off)], "inv_2"),
+              held("d", 0, "inv_2")]
+    measures = ["* highest 0-node level from the wordline's rise to the end of its fall"]
+    peaks = []
+    for name, (value, _) in columns.items():
+        for k, n in enumerate(nodes(f"x{name}"), 1):
+            if not high(value, k):
+                peaks.append(f"p{name}_{k}")
+                measures.append(f".meas tran {peaks[-1]} max v({n}) "
+                                f"from={D_WL_ON:g}n to={wl_off + 0.2:g}n")
+    measures.append(f".meas tran v_zero_peak_mv param='{nested_max(peaks)}*1e3'")
+    measures.append("* lowest bitline level meanwhile: the precharge holds the lines, not a source")
+    lows = []
+    for name in columns:
+        for line in ("bl", "bln"):
+            lows.append(f"l{name}_{line}")
+            measures.append(f".meas tran {lows[-1]} min v(x{name}.{line}) "
+                            f"from={D_WL_ON:g}n to={wl_off + 0.2:g}n")
+    measures.append(f".meas tran v_bitline_min_mv param='min({lows[0]},min({lows[1]},"
+                    f"min({lows[2]},{lows[3]})))*1e3'")
+    measures.append("* cells that lost their value, 3 ns after the wordline fell")
+    kept = []
+    for name, (value, _) in columns.items():
+        lines, expr = holds(name, value, tstop - 0.1)
+        measures += lines
+        kept.append(f"(1-{expr})")
+    measures.append(f".meas tran disturb_flips param='{' + '.join(kept)}'")
+    return column_deck(
+        "* skew_disturb: SCCS cell read disturb, thresholds skewed 4 sigma",
+        ["Two live columns with the precharge on and the write driver off: both",
+         "bitlines are held at VDDP while the wordline of cell 0 is high for 2 ns, as if",
+         "a read's wordline stayed open against full bitlines. Cell 0 of column hold1",
+         "stores 1, that of hold0 stores 0; each cell's 18 devices are skewed 4 sigma",
+         "(the kit's Pelgrom sigma) the way that hurts its value",
+         "(scripts/gen_upset_decks.py). Prints v_zero_peak_mv (highest 0-node level",
+         "while the wordline is open), v_bitline_min_mv (lowest bitline meanwhile) and",
+         "disturb_flips (cells that lost their value)."],
+        drives, columns, DISTURB_SKEW, tstop, measures)
 
 
 def main(root=None) -> None:
@@ -142,7 +424,9 @@ def main(root=None) -> None:
          "sigma = sw_mm_vth0 / sqrt(W L) from the kit's mismatch model: 7.3 mV on the",
          "0.42/0.5 pull-downs, 8.0 mV on the 2.7/0.2 pull-ups). Meant for fs, -40 C",
          "and sf, 105 C. scripts/upset.py prints t_recover_ns."],
-        strike, "strike_skew.dat", skew(strike, 4)))
+        strike, "strike_skew.dat", skew(strike, NSIGMA)))
+    (root / "benches/skew_write.sp").write_text(write_deck())
+    (root / "benches/skew_disturb.sp").write_text(disturb_deck())
 
 
 if __name__ == "__main__":

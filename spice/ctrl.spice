@@ -1,22 +1,10 @@
-* ctrl: input latches, clock gate and the self-timed access of sccs_sram16x16 (VDDP domain)
-*
-* A, D and WE pass while CLK is low and are held from CLK rise (setup 1 ns).
-* The clock gate latches EN while CLK is low; GCLK = CLK & ENL.
-* ACT = GCLK & !DONEL is the access window: it opens at GCLK rise and closes when
-* DONE sets the SR latch DONEL (reset while GCLK is low).
-*   PRE_B = ACT | ACT delayed       precharge off for the access and ~1 ns after it, so that
-*                                   the wordline and the write drivers are off before it starts
-*   RWLEN = WLEN & !WE              the replica's wordline enable: reads only
-*   WLEN  = ACT & !(RDONE & !WE)    a read's wordline ends when the replica trips
-*   SAE   = ACT & !WE & RDONE       sense enable from the replica (design review R6)
-*   WDEN  = ACT & WE                write drivers on for the self-timed pulse
-*   DONE  = SAE delayed (read) or ACT & WE delayed by the write chain (write)
-* CLAMP (always-on, high in sleep and while VDDP ramps) is an asynchronous reset:
-* the clock-gate latch is forced to 0, so GCLK, ACT, WLEN, WDEN and SAE are low and
-* PRE_B is low (precharge on) whatever state the latches power up in (design review R4).
-*
-* Subcircuits of this file carry the prefix ctrl_. Junction areas: ad = as = 0.29 W,
-* pd = ps = 2 (W + 0.29).
+* ------------------------------------------------------------------------------
+* ctrl: input latches, clock gate and self-timed access (VDDP domain)
+* ------------------------------------------------------------------------------
+* CLAMP (always-on, high in sleep and while VDDP ramps) is an asynchronous reset: the
+* clock-gate latch is forced to 0, so GCLK, ACT, WLEN, WDEN and SAE are low and PRE_B is
+* low (precharge on) whatever state the latches power up in.
+* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 
 .subckt ctrl CLK EN CLAMP WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -50,7 +38,6 @@ XlD12 D12 ck ckb DL12 VDDP VSS ctrl_latch
 XlD13 D13 ck ckb DL13 VDDP VSS ctrl_latch
 XlD14 D14 ck ckb DL14 VDDP VSS ctrl_latch
 XlD15 D15 ck ckb DL15 VDDP VSS ctrl_latch
-Xweb WEL welb VDDP VSS ctrl_inv1
 
 * clock gate: enb -> X while CLK low; ENL = NOR(X, CLAMP) = EN & !CLAMP
 Xen1 EN enb VDDP VSS ctrl_inv1
@@ -70,31 +57,32 @@ Xdl2 done donel donelb VDDP VSS ctrl_nor2
 Xact gclkb donel act VDDP VSS ctrl_nor2
 
 * PRE_B: 16 precharges (2.1 um of PMOS gate each) and the replica's, ~70 fF.
-* It rises with ACT and falls ~1.2 ns after it (six delay stages), once the decoder has taken
-* the wordline down and WDEN is off: precharging while a write driver still pulls its
-* bitline down, or while the row is still open, wasted ~0.2 pJ a column a write.
+* It rises with ACT and falls two delay stages (~0.3 ns at tt) after it, once the row
+* driver has taken the wordline down and WDEN is off: precharging while a write driver
+* still pulls its bitline down, or while the row is still open, wasted ~0.2 pJ a column a
+* write. Six stages were needed while the wordline closed through the whole decoder.
 Xad1 act ad1 VDDP VSS ctrl_invd
-Xad2 ad1 ad2 VDDP VSS ctrl_invd
-Xad3 ad2 ad3 VDDP VSS ctrl_invd
-Xad4 ad3 ad4 VDDP VSS ctrl_invd
-Xad5 ad4 ad5 VDDP VSS ctrl_invd
-Xad6 ad5 actd VDDP VSS ctrl_invd
+Xad2 ad1 actd VDDP VSS ctrl_invd
 Xpbn act actd pbn VDDP VSS ctrl_nor2
 Xpb1 pbn pb1 VDDP VSS ctrl_inv2
 Xpb2 pb1 pb2 VDDP VSS ctrl_inv4
 Xpb3 pb2 PRE_B VDDP VSS ctrl_inv8
 
-* read: rdb = !(RDONE & !WE & ACT), low once the replica trips. WLEN = ACT & rdb
-Xrd RDONE welb act rdb VDDP VSS ctrl_nand3
-Xwlb act rdb wlenb VDDP VSS ctrl_nand2
-Xwl1 wlenb WLEN VDDP VSS ctrl_inv4
-* RWLEN = WLEN & !WE: the replica fires on reads only (on a write it cost ~0.6 pJ for nothing)
-Xrwl wlenb WEL RWLEN VDDP VSS ctrl_nor2
+* ACTB = !ACT, for the enables below
+Xacb act actb VDDP VSS ctrl_inv2
 
-* SAE: 16 sense amplifiers (tail and four reset devices, ~2.7 um of gate each) and the metal, ~75 fF
-Xsa1 rdb sa1 VDDP VSS ctrl_inv2
-Xsa2 sa1 sa2 VDDP VSS ctrl_inv4
-Xsa3 sa2 SAE VDDP VSS ctrl_inv8
+* WLEN = ACT & !RDONE: RDONE rises on reads only (RWLEN), and the row driver takes
+* WLEN's fall, so the wordline closes three stages after the replica trips
+Xwl actb RDONE WLEN VDDP VSS ctrl_nor2x
+* RWLEN = ACT & !WE: the replica fires on reads only. A small gate is enough, as RWLEN
+* carries one row gate against WLEN's sixteen; RWL therefore leads the wordline
+Xrwl actb WEL RWLEN VDDP VSS ctrl_nor2
+
+* SAE = ACT & RDONE: 16 sense amplifiers (tail and four reset devices, ~2.7 um of gate
+* each) and the metal, ~75 fF, two stages from RDONE
+Xsan RDONE act saeb VDDP VSS ctrl_nand2x
+Xsa saeb SAE VDDP VSS ctrl_inv8
+
 * read DONE: SAE delayed by about the sense amplifier's resolve and latch time
 Xrdd1 SAE rdd1 VDDP VSS ctrl_invd
 Xrdd2 rdd1 rdd2 VDDP VSS ctrl_invd
@@ -159,20 +147,28 @@ XP2 Y B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2
 XN1 Y A m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN2 m B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
-.subckt ctrl_nand3 A B C Y VDDP VSS
-XP1 Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP2 Y B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP3 Y C VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN1 Y A m1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XN2 m1 B m2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XN3 m2 C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-.ends
 * two-input NOR: series PMOS at four times the NMOS
 .subckt ctrl_nor2 A B Y VDDP VSS
 XP1 m A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XP2 Y B m VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+* WLEN's driver: 16 row gates (~27 um of gate, ~50 fF). The 4 um NMOS take WLEN down
+* at the trip: every 10 ps there costs ~30 mV of low-bitline swing. The series PMOS raise
+* it with ACT, and their rise sets how far RWL leads the wordline
+.subckt ctrl_nor2x A B Y VDDP VSS
+XP1 m A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XP2 Y B m VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+* SAE's first stage: drives the inv8's 10 um of gate
+.subckt ctrl_nand2x A B Y VDDP VSS
+XP1 Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP2 Y B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN1 Y A m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XN2 m B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 .ends
 * static latch, transparent while CK is low. The input D comes from the always-on side and
 * must meet only a gate: on a transmission gate's diffusion it would forward-bias the PMOS

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import gen_benches as gb  # noqa: E402
 
-DECKS = ("read", "write", "pattern", "wake", "leak", "power")
+DECKS = ("read", "write", "pattern", "wake", "leak", "power", "setup_hold")
 
 
 def test_committed_decks_are_the_generators(tmp_path):
@@ -59,3 +59,34 @@ def test_wake_reads_after_the_edge_that_samples_pd_low():
     assert abs(meta["t_edge_k1"] - meta["t_edge_k"] - gb.TPER) < 1e-15
     # the word read after wake is the complement of the last Q before sleep
     assert bench.cycles[1].data == meta["expected"] ^ 0xFFFF
+
+
+def test_every_input_pin_is_driven_by_a_kit_buffer():
+    bench, analysis = gb.read_bench()
+    text = gb.deck(bench, analysis)
+    for name in ("CLK", "PD", *gb.BUS):
+        node = name.lower()
+        assert re.search(rf"(?m)^V{node} {node}_pwl 0 pwl\(", text), name
+        assert re.search(rf"(?m)^X{node}_buffer {node}_pwl 0 0 VDRIVE VDRIVE {name} {gb.DRIVER}$", text), name
+    # no source drives a pin directly
+    assert not re.search(r"(?m)^V\w+ (CLK|PD|WE|A\d|D\d+) 0 ", text)
+
+
+def test_setup_hold_moves_every_bus_input_at_both_limits():
+    bench, _ = gb.setup_hold_bench()
+    for name in gb.BUS:
+        field_, bit = {"W": ("we", 0), "A": ("addr", None), "D": ("data", None)}[name[0]]
+        bit = int(name[1:]) if bit is None else bit
+        levels = gb.bus_levels(bench, lambda c: (getattr(c, field_) >> bit) & 1, window=True)
+        changes = [start + gb.TBUS / 2 for (start, level), (_, last) in zip(levels[1:], levels) if level != last]
+        for k in range(2, len(bench.cycles) + 1):
+            assert any(abs(t - (gb.edge(k) - gb.SETUP)) < 1e-15 for t in changes), (name, k)
+            assert any(abs(t - (gb.edge(k) + gb.HOLD)) < 1e-15 for t in changes), (name, k)
+
+
+def test_leak_counts_the_inputs_at_the_pins():
+    bench, analysis = gb.leak_bench()
+    text = gb.deck(bench, analysis)
+    for name in gb.BUS:
+        assert f"Vin_{name.lower()} {name.lower()}_drive {name} 0" in text
+        assert f"avg i(Vin_{name.lower()})" in text
