@@ -24,10 +24,10 @@ set pmos_w     2.7
 set nmos_bottom  0.605
 set nmos_top     3.815
 set contact_y    [dict create bl 0.75 a 1.38 vss 2.21 b 3.04 bln 3.67]
-set n7_y         {0.915 1.215}
+set n7_y         {0.94 1.19}
 set n1_y         {1.545 2.045}
 set n2_y         {2.375 2.875}
-set n8_y         {3.205 3.505}
+set n8_y         {3.23 3.48}
 
 set pmos_bottom  4.4
 set pmos_top     [expr {$pmos_bottom + $pmos_w}]

@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 320 -460 0 0 {name=l7 lab=VSS}
 N 320 -520 360 -520 {lab=VSS}
 C {devices/lab_pin.sym} 360 -520 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -340 0 0 {name=N7
-L=0.3
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 580 -460 0 0 {name=l19 lab=VSS}
 N 580 -520 620 -520 {lab=VSS}
 C {devices/lab_pin.sym} 620 -520 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -340 0 0 {name=N8
-L=0.3
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 840 -460 0 0 {name=l31 lab=VSS}
 N 840 -520 880 -520 {lab=VSS}
 C {devices/lab_pin.sym} 880 -520 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -340 0 0 {name=N9
-L=0.3
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1100 -460 0 0 {name=l43 lab=VSS}
 N 1100 -520 1140 -520 {lab=VSS}
 C {devices/lab_pin.sym} 1140 -520 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -340 0 0 {name=N10
-L=0.3
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 1360 -460 0 0 {name=l55 lab=VSS}
 N 1360 -520 1400 -520 {lab=VSS}
 C {devices/lab_pin.sym} 1400 -520 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -340 0 0 {name=N11
-L=0.3
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 1620 -460 0 0 {name=l67 lab=VSS}
 N 1620 -520 1660 -520 {lab=VSS}
 C {devices/lab_pin.sym} 1660 -520 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -340 0 0 {name=N12
-L=0.3
+L=0.25
 W=0.42
 nf=1
 mult=1
@@ -438,10 +438,11 @@ with a 0.42/0.35 access).} 300 -860 0 0 0.3 0.3 {}
 T {N1..N6 W 0.42 L 0.5. Minimum W; L 0.5 weakens the pull-down that
 a struck 0-node overdrives (150 uA at a 2.2 V gate, ss -40 C, against 236 uA
 at L 0.15), so the PMOS wins without growing further.} 1880 -560 0 0 0.3 0.3 {}
-T {N7..N12 W 0.42 L 0.3: about 1.5x the pull-down's current. The write
+T {N7..N12 W 0.42 L 0.25: about 2x the pull-down's current. The write
 pulls each 1-node down through its access device while the other bitline
-lifts the 0-nodes, and the loop finishes it: within 0.4 ns of WL at sf, ff
-and ss 105 C. Any stronger lifts the 0-nodes further during a read with
-both bitlines at VDD (0.43 V at sf, 0.55 V at ff 1.98 V).} 1880 -380 0 0 0.3 0.3 {}
+lifts the 0-nodes, and the loop finishes it. L 0.3 left a stable half-written
+state at fs, 1.62 V, 105 C (1-nodes at 1.35 V, 0-nodes at 0.42 V) and at ff with
+the cell skewed 4 sigma against the write. Any stronger lifts the 0-nodes further
+during a read with both bitlines at VDD (0.59 V at ff, skewed 4 sigma, no flip).} 1880 -380 0 0 0.3 0.3 {}
 T {sccs_cell: 18T Sextuple Cross-Coupled SRAM cell (SCCS). Stored 1: I1 = I3 = I5 = 1, I2 = I4 = I6 = 0.
 Node Ik: pull-up Pk, pull-down Nk, gates as in the table of architecture.md; N7/N9/N11 to BL, N8/N10/N12 to BLN.} 60 -1060 0 0 0.3 0.3 {}
