@@ -2,11 +2,11 @@
 * the cell of row 15 (the live row) is transistors, the other 15 cells are their loads:
 * on each bitline 3 access drains a cell, on each wordline 6 access gates a cell
 * (design review R10: live row and live column as transistors, other cells as capacitance).
-* The load values are the cell's, from the bench cell_loads at tt (0.85 fF on a bitline for
-* a 0.3 V swing, 3.1 fF on the wordline for a full edge; ss and ff within 10%):
-* signoff sim signoff/sram.toml cell_loads --corner tt
+* The load values are the drawn cell's, extracted with its metal, from the bench cell_loads
+* at tt (3.10 fF on a bitline for a 0.3 V swing, 6.45 fF on the wordline for a full edge;
+* the other corners within 5%): signoff sim signoff/sram.toml cell_loads --corner tt
 .subckt column_stub WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDEN SAE D Q VDD VDDP VSS
-.param c_bl_cell=0.85f c_wl_cell=3.1f
+.param c_bl_cell=3.10f c_wl_cell=6.45f
 Xc15 BL BLN WL15 VDD VSS c15_i1 c15_i2 c15_i3 c15_i4 c15_i5 c15_i6 sccs_cell
 Cbl BL VSS {15*c_bl_cell}
 Cbln BLN VSS {15*c_bl_cell}
@@ -28,7 +28,4 @@ Cwl14 WL14 VSS {c_wl_cell}
 Xpre BL BLN PRE_B VDDP precharge
 Xwd BL BLN D WDEN VDDP VSS write_driver
 Xsa BL BLN SAE Q VDDP VSS sense_amp
-* bitline metal, as in column
-Cwbl BL VSS 11f
-Cwbln BLN VSS 11f
 .ends

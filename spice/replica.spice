@@ -15,15 +15,18 @@ XN1 w VDDP n1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1
 XN2 n1 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3 RWL w VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XN3 RWL w VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* RWL load: a quarter of a wordline (~76 fF with its metal), less the stacks' own gates (~8 fF)
-Crwl RWL VSS 11f
+* RWL load: a quarter of a wordline (~103 fF: 16 drawn cells at 6.45 fF by cell_loads), less
+* the stacks' own gates (~8 fF)
+Crwl RWL VSS 18f
 
 * RBL precharge, as a column's pull-up
 XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RBL load sets the split at sense enable, with RWL's lead on the wordline and the trip
-* logic: 30 fF gives ~370 mV at tt and ~250 mV at ff. 14 fF gave 140 mV at ff, under its
-* 187 mV sense margin
-Crbl RBL VSS 30f
+* logic. It tracks the drawn bitline (16 cells at 3.10 fF by cell_loads, ~60 fF with the
+* periphery): 70 fF gives ~320 mV at tt and ~200 mV at ff. 30 fF suited the schematic's
+* ~35 fF bitline; on the drawn one it gave 190 mV at ss, and 55 fF gave 155 mV at ff, under
+* its 187 mV sense margin
+Crbl RBL VSS 70f
 
 * read stacks: access 0.42/0.25 as the cell's N7..N12, pull-down 0.42/0.5 as its N1..N6
 XA1 RBL RWL s1 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -26,23 +26,6 @@ Xcl15 WL15 clamp VSS wl_clamp
 Xctrl CLK en clamp WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 rdone pre_b wlen rwlen wden sae al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vddp VSS ctrl
 Xdec al0 al1 al2 al3 wlen WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 vddp VSS row_decoder
 Xrep rbl rwlen pre_b rdone vddp VSS replica
-* wordline metal until the array is drawn: 16 cells x 6 um pitch x 0.2 fF/um
-Cwwl0 WL0 VSS 19f
-Cwwl1 WL1 VSS 19f
-Cwwl2 WL2 VSS 19f
-Cwwl3 WL3 VSS 19f
-Cwwl4 WL4 VSS 19f
-Cwwl5 WL5 VSS 19f
-Cwwl6 WL6 VSS 19f
-Cwwl7 WL7 VSS 19f
-Cwwl8 WL8 VSS 19f
-Cwwl9 WL9 VSS 19f
-Cwwl10 WL10 VSS 19f
-Cwwl11 WL11 VSS 19f
-Cwwl12 WL12 VSS 19f
-Cwwl13 WL13 VSS 19f
-Cwwl14 WL14 VSS 19f
-Cwwl15 WL15 VSS 19f
 Xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl0 Q0 VDD vddp VSS column
 Xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl1 Q1 VDD vddp VSS column
 Xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl2 Q2 VDD vddp VSS column

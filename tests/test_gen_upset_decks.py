@@ -86,7 +86,7 @@ def test_each_deck_skews_only_cell_zero_of_its_columns():
     for deck, columns in ((gen.write_deck(), ("xto0", "xto1")),
                           (gen.disturb_deck(), ("xhold0", "xhold1"))):
         devices = set(stronger(deck.splitlines()))
-        assert {d.rsplit(".", 1)[0] for d in devices} == {f"{c}.xc0" for c in columns}
+        assert {d.rsplit(".", 1)[0] for d in devices} == {f"{c}_c0" for c in columns}
         assert len(devices) == 36
 
 
