@@ -304,3 +304,88 @@ wide along x, the metal2 pad along y).
 R1B and R0B carried 4.9 and 4.6 fF of wiring (their parallel cross-coupling bars 0.94 fF,
 the R1B riser 0.16 um from Q's metal2 0.64 fF, the R1B track beside QBI's 0.64 fF): SAE to
 R1B took 223 ps (115 on the schematic) and R1B to S1 another 340 ps (128).
+
+## The read path re-timed (first-cut review, F1, F2, G1, G5)
+
+Figures on the schematic from `signoff sim signoff/sram.toml BENCH --corner C`, unless a
+note names the extracted core.
+
+**Every read swung its low bitline to ground (split 1.40 V at SAE, low line at -25 mV,
+tt).** RDONE to SAE was five stages (NAND3 and three drivers), and the wordline ended
+through the whole decoder after WLEN fell (WL fall 650 ps after RDONE). Fix: WLEN enters
+each row at the last gate before the driver (W = NAND(SEL, WLEN), WL = !W), WLEN =
+NOR(ACTB, RDONE) falls one stage after the trip, SAE = inv8(NAND(RDONE, ACT)) is two
+stages from it, and the row driver's NMOS is 4 um. The wordline is down about 70 ps after
+SAE at tt.
+
+**A replica that only detected the wordline.** Its wordline is a quarter-size copy of the
+row's last two stages and leads the real wordline by 130-180 ps (RWLEN carries one gate,
+WLEN sixteen). With 10 fF on RBL it tripped before the wordline reached 50%, so SAE sat a
+fixed gate delay after it and the split fell to 155 mV at ff. Fix: the RBL load makes the
+stacks' discharge a real part of the delay (schematic sweep, tt / ff split: 14 fF 267 / 140 mV,
+22 fF 366 / 217, 24 fF 390 / 239; 30 fF kept). A wider WLEN PMOS in each row lengthened the
+replica's lead and cut ff to 111 mV, so the faster wordline end was taken from NMOS only.
+
+**The write driver's pull-ups dragged the high bitline down.** Fixed by putting MPL and MPR
+on VDDP with no enable device: they now keep the high line during a read. The read bench
+prints droop_mv, VDDP minus the high line at SAE: -14 to -26 mV at every corner (the line
+sits above VDDP, lifted through the access and precharge devices' overlap as WL and PRE_B
+rise).
+
+**PRE_B's six delay stages after ACT were no longer needed.** With the wordline ending at
+SAE, two stages put PRE_B's fall 170-280 ps after the wordline's in a write (tt, ff, ss).
+
+**A stable half-written state at fs, 1.62 V, 105 C.** Found by running the read bench at fs
+hot (the first cut's cell failed the same way): the write left I1 at 1.35 V and I2 at
+0.41 V with the held bitline at 1.39 V, and the cell stayed there for the whole wordline.
+The 1-nodes' access devices (0.42/0.3) could not pull their nodes past the 2.7 um pull-ups,
+and the 0-nodes, lifted only to 0.41 V against fast pull-downs, never released the
+interlock. The cell skewed 4 sigma against the write failed the same way at ff
+(skew_write). A stronger keeper on the held line (MPL and MPR at 3 and 4.5 um in scratch
+netlists) wrote the skewed cell at ff in 2.16 and 1.89 ns but not the nominal one at fs hot.
+Fix: access devices at L 0.25 (and the replica's stacks with them). Nominal write at fs
+hot 1.10 ns; skewed write 0.52-0.93 ns at the four corners; skewed read disturb flips
+nothing, with the 0-nodes' peak at 589 mV at ff against 545 mV before. Strike, dnu and
+strike_skew figures did not move (access devices are off in those benches).
+
+**Active power on the schematic: 0.344 mW at tt (met)**, after the read re-timing (0.365
+mW), the two-stage PRE_B delay (0.360), kit buffers on the inputs (0.364) and the shorter
+access devices (0.344: the write flips sooner, so the contention lasts less), measured at
+commit 7a3a705.
+
+## Bench repairs (first-cut review, F3, F4)
+
+**Kit buffers on every input.** CLK, PD, WE, A and D of the array decks come from
+sky130_fd_sc_hd__buf_4 on their own supply (VDRIVE), so i(Vdd) stays the macro's current.
+CLK edges at the pin, 10-90%: 66/58 ps at tt, 93/67 at ss, 65/48 at ff.
+
+**The write driver's held line droops 0.31-0.46 V on real cells**, not the 0.10-0.20 V that
+the 6T stand-ins showed, and to 0.7-0.9 V when WL opens with WDEN; it recovers in every case
+and every cell is written (wd_drive, four columns of real cells).
+
+**The first setup-and-hold bench did not move every input at the setup time.** The bus held
+the complement of the current value between windows, so an input whose next value equalled
+that complement stayed put (setup printed -0.56 ns, the hold crossing). Fix: the bus goes to
+the complement of the next value at the CLK fall. A scratch copy whose window opens 0.3 ns
+after the edge reads 15 wrong bits at ff, so the bench can fail.
+
+**Sense-amplifier benches on loaded bitlines.** The offset bench's inputs float from 0.1 ns
+before SAE on a bitline's load, so the kickback counts: sigma 25-31 mV against 23-29 mV on
+ideal inputs, and the sense margin abs(mean) + 4 sigma + 60 mV is 160-187 mV (ff highest).
+
+## Skewed write and read disturb (second review, case 1)
+
+The skew follows each device's role for the value its cell holds (the generator's
+docstring has the table), not its type: a uniform "pull-downs weaker" also weakens the
+devices that hold the 0-nodes down and eases the lift that the write needs (uniform 4 sigma
+wrote at ff in 1.13 ns, by role not at all with the L 0.3 access devices). At ff the failure
+set in between 3.5 and 4 sigma (1.71 ns at 3.5, 2.69 at 3.75), most of it from the access
+devices (access alone 4 sigma weaker: 1.74 ns). The skewed cells are the cell's schematic,
+because `alter` addresses devices by name and the drawn cell's extracted devices are
+renumbered.
+
+**The precharge does not hold a bitline against an open row at ss.** In skew_disturb (PRE_B
+low, wordline open 2 ns) the 0-nodes' bitline falls to 398 mV at ss: the 0.84 um pull-up gives
+83 uA there against 38 uA through each of three access devices. The macro never opens a
+wordline under the precharge, so this only weakens the bench's bound at ss and fs, and the
+bench prints the bitline's lowest level (v_bitline_min_mv).
