@@ -6,6 +6,8 @@
 # make test      - pytest over the project's own Python
 # make pattern   - the main job: the pattern bench at typical
 # make signoff   - signoff run on every configuration in signoff/
+# make crossings - each block's shortest bench at the crossings of the supply and
+#                  temperature ranges, outside CI (results in the design notes)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -15,7 +17,7 @@ BUILD := build
 XSCHEM_CELLS := sccs_cell sense_amp write_driver
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists layout benches test pattern signoff plots clean seq-sim wake-plots
+.PHONY: all setup netlists layout benches test pattern signoff crossings plots clean seq-sim wake-plots
 all: netlists layout
 
 netlists: $(XSCHEM_NETLISTS) $(BUILD)/xschem/sccs_cell_schematic.spice $(BUILD)/wake_seq/wake_seq.spice
@@ -103,6 +105,19 @@ pattern: netlists
 
 signoff: netlists
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
+
+# Crossings that the locked corners leave out: fast and hot at the low supply, slow and
+# cold at the high supply, the skewed corners at the high supply, and fs hot.
+CROSSINGS := ff:vdd=1.62 ss:vdd=1.98 sf:vdd=1.98 fs:vdd=1.98 fs:temp=105
+CROSS_SRAM := strike read write sa_resolve wd_drive header clamp seq
+crossings: netlists layout
+	@mkdir -p $(BUILD)/crossings
+	@for x in $(CROSSINGS); do c=$${x%%:*}; at=$${x#*:}; \
+	  for b in $(CROSS_SRAM); do \
+	    signoff sim signoff/sram.toml $$b --corner $$c --at $$at --out $(BUILD)/crossings/$$b.$$c.$$at \
+	      >$(BUILD)/crossings/$$b.$$c.$$at.log 2>&1; grep '^row' $(BUILD)/crossings/$$b.$$c.$$at.log; done; \
+	  signoff sim signoff/slice.toml slice_precharge --corner $$c --at $$at --out $(BUILD)/crossings/pre.$$c.$$at \
+	    >$(BUILD)/crossings/pre.$$c.$$at.log 2>&1; grep '^row' $(BUILD)/crossings/pre.$$c.$$at.log; done
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,6 @@
 * slice_precharge: precharge restoring a written bitline pair
-* BL starts at 0 V and BLN at VDDP, as after a write, each line carrying 35 fF.
+* BL starts at 0 V and BLN at VDDP, as after a write, each line carrying 60 fF (16 drawn
+* cells at 3.10 fF by cell_loads, and the column's write driver and sense amplifier).
 * A kit inverter drives PRE_B low at 1 ns; fifteen more precharge cells on the
 * same PRE_B stand for the row's other columns. The restore ends when both
 * lines are within 50 mV of VDDP.
@@ -8,8 +9,8 @@ Vin pre 0 pwl(0 0 1n 0 1.05n {vdd})
 Xdrv pre 0 0 vddp vddp pre_b sky130_fd_sc_hd__inv_4
 
 Xdut bl bln pre_b vddp precharge
-Cbl bl 0 35f
-Cbln bln 0 35f
+Cbl bl 0 60f
+Cbln bln 0 60f
 .ic v(bl)=0 v(bln)={vdd} v(pre_b)={vdd}
 
 * the row's other columns, their bitlines already high
@@ -28,8 +29,8 @@ Xo12 blo blno pre_b vddp precharge
 Xo13 blo blno pre_b vddp precharge
 Xo14 blo blno pre_b vddp precharge
 Xo15 blo blno pre_b vddp precharge
-Cblo blo 0 525f
-Cblno blno 0 525f
+Cblo blo 0 900f
+Cblno blno 0 900f
 .ic v(blo)={vdd} v(blno)={vdd}
 
 .tran 2p 5n

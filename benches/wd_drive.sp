@@ -41,10 +41,10 @@ XE ble blne d1 0 vdd 0 write_driver
 .ic v(xa.c9_i1)={vdd} v(xa.c9_i2)=0 v(xa.c9_i3)={vdd} v(xa.c9_i4)=0 v(xa.c9_i5)={vdd} v(xa.c9_i6)=0
 .ic v(xa.c10_i1)={vdd} v(xa.c10_i2)=0 v(xa.c10_i3)={vdd} v(xa.c10_i4)=0 v(xa.c10_i5)={vdd} v(xa.c10_i6)=0
 .ic v(xa.c11_i1)={vdd} v(xa.c11_i2)=0 v(xa.c11_i3)={vdd} v(xa.c11_i4)=0 v(xa.c11_i5)={vdd} v(xa.c11_i6)=0
-.ic v(xa.c12_i1)={vdd} v(xa.c12_i2)=0 v(xa.c12_i3)={vdd} v(xa.c12_i4)=0 v(xa.c12_i5)={vdd} v(xa.c12_i6)=0
-.ic v(xa.c13_i1)={vdd} v(xa.c13_i2)=0 v(xa.c13_i3)={vdd} v(xa.c13_i4)=0 v(xa.c13_i5)={vdd} v(xa.c13_i6)=0
-.ic v(xa.c14_i1)={vdd} v(xa.c14_i2)=0 v(xa.c14_i3)={vdd} v(xa.c14_i4)=0 v(xa.c14_i5)={vdd} v(xa.c14_i6)=0
-.ic v(xa.c15_i1)={vdd} v(xa.c15_i2)=0 v(xa.c15_i3)={vdd} v(xa.c15_i4)=0 v(xa.c15_i5)={vdd} v(xa.c15_i6)=0
+.ic v(xa.xslice.c0_i1)={vdd} v(xa.xslice.c0_i2)=0 v(xa.xslice.c0_i3)={vdd} v(xa.xslice.c0_i4)=0 v(xa.xslice.c0_i5)={vdd} v(xa.xslice.c0_i6)=0
+.ic v(xa.xslice.c1_i1)={vdd} v(xa.xslice.c1_i2)=0 v(xa.xslice.c1_i3)={vdd} v(xa.xslice.c1_i4)=0 v(xa.xslice.c1_i5)={vdd} v(xa.xslice.c1_i6)=0
+.ic v(xa.xslice.c2_i1)={vdd} v(xa.xslice.c2_i2)=0 v(xa.xslice.c2_i3)={vdd} v(xa.xslice.c2_i4)=0 v(xa.xslice.c2_i5)={vdd} v(xa.xslice.c2_i6)=0
+.ic v(xa.xslice.c3_i1)={vdd} v(xa.xslice.c3_i2)=0 v(xa.xslice.c3_i3)={vdd} v(xa.xslice.c3_i4)=0 v(xa.xslice.c3_i5)={vdd} v(xa.xslice.c3_i6)=0
 .ic v(xa.bl)={vdd} v(xa.bln)={vdd}
 .ic v(xb.c0_i1)=0 v(xb.c0_i2)={vdd} v(xb.c0_i3)=0 v(xb.c0_i4)={vdd} v(xb.c0_i5)=0 v(xb.c0_i6)={vdd}
 .ic v(xb.c1_i1)=0 v(xb.c1_i2)={vdd} v(xb.c1_i3)=0 v(xb.c1_i4)={vdd} v(xb.c1_i5)=0 v(xb.c1_i6)={vdd}
@@ -58,10 +58,10 @@ XE ble blne d1 0 vdd 0 write_driver
 .ic v(xb.c9_i1)=0 v(xb.c9_i2)={vdd} v(xb.c9_i3)=0 v(xb.c9_i4)={vdd} v(xb.c9_i5)=0 v(xb.c9_i6)={vdd}
 .ic v(xb.c10_i1)=0 v(xb.c10_i2)={vdd} v(xb.c10_i3)=0 v(xb.c10_i4)={vdd} v(xb.c10_i5)=0 v(xb.c10_i6)={vdd}
 .ic v(xb.c11_i1)=0 v(xb.c11_i2)={vdd} v(xb.c11_i3)=0 v(xb.c11_i4)={vdd} v(xb.c11_i5)=0 v(xb.c11_i6)={vdd}
-.ic v(xb.c12_i1)=0 v(xb.c12_i2)={vdd} v(xb.c12_i3)=0 v(xb.c12_i4)={vdd} v(xb.c12_i5)=0 v(xb.c12_i6)={vdd}
-.ic v(xb.c13_i1)=0 v(xb.c13_i2)={vdd} v(xb.c13_i3)=0 v(xb.c13_i4)={vdd} v(xb.c13_i5)=0 v(xb.c13_i6)={vdd}
-.ic v(xb.c14_i1)=0 v(xb.c14_i2)={vdd} v(xb.c14_i3)=0 v(xb.c14_i4)={vdd} v(xb.c14_i5)=0 v(xb.c14_i6)={vdd}
-.ic v(xb.c15_i1)=0 v(xb.c15_i2)={vdd} v(xb.c15_i3)=0 v(xb.c15_i4)={vdd} v(xb.c15_i5)=0 v(xb.c15_i6)={vdd}
+.ic v(xb.xslice.c0_i1)=0 v(xb.xslice.c0_i2)={vdd} v(xb.xslice.c0_i3)=0 v(xb.xslice.c0_i4)={vdd} v(xb.xslice.c0_i5)=0 v(xb.xslice.c0_i6)={vdd}
+.ic v(xb.xslice.c1_i1)=0 v(xb.xslice.c1_i2)={vdd} v(xb.xslice.c1_i3)=0 v(xb.xslice.c1_i4)={vdd} v(xb.xslice.c1_i5)=0 v(xb.xslice.c1_i6)={vdd}
+.ic v(xb.xslice.c2_i1)=0 v(xb.xslice.c2_i2)={vdd} v(xb.xslice.c2_i3)=0 v(xb.xslice.c2_i4)={vdd} v(xb.xslice.c2_i5)=0 v(xb.xslice.c2_i6)={vdd}
+.ic v(xb.xslice.c3_i1)=0 v(xb.xslice.c3_i2)={vdd} v(xb.xslice.c3_i3)=0 v(xb.xslice.c3_i4)={vdd} v(xb.xslice.c3_i5)=0 v(xb.xslice.c3_i6)={vdd}
 .ic v(xb.bl)={vdd} v(xb.bln)={vdd}
 .ic v(xc.c0_i1)={vdd} v(xc.c0_i2)=0 v(xc.c0_i3)={vdd} v(xc.c0_i4)=0 v(xc.c0_i5)={vdd} v(xc.c0_i6)=0
 .ic v(xc.c1_i1)={vdd} v(xc.c1_i2)=0 v(xc.c1_i3)={vdd} v(xc.c1_i4)=0 v(xc.c1_i5)={vdd} v(xc.c1_i6)=0
@@ -75,10 +75,10 @@ XE ble blne d1 0 vdd 0 write_driver
 .ic v(xc.c9_i1)={vdd} v(xc.c9_i2)=0 v(xc.c9_i3)={vdd} v(xc.c9_i4)=0 v(xc.c9_i5)={vdd} v(xc.c9_i6)=0
 .ic v(xc.c10_i1)={vdd} v(xc.c10_i2)=0 v(xc.c10_i3)={vdd} v(xc.c10_i4)=0 v(xc.c10_i5)={vdd} v(xc.c10_i6)=0
 .ic v(xc.c11_i1)={vdd} v(xc.c11_i2)=0 v(xc.c11_i3)={vdd} v(xc.c11_i4)=0 v(xc.c11_i5)={vdd} v(xc.c11_i6)=0
-.ic v(xc.c12_i1)={vdd} v(xc.c12_i2)=0 v(xc.c12_i3)={vdd} v(xc.c12_i4)=0 v(xc.c12_i5)={vdd} v(xc.c12_i6)=0
-.ic v(xc.c13_i1)={vdd} v(xc.c13_i2)=0 v(xc.c13_i3)={vdd} v(xc.c13_i4)=0 v(xc.c13_i5)={vdd} v(xc.c13_i6)=0
-.ic v(xc.c14_i1)={vdd} v(xc.c14_i2)=0 v(xc.c14_i3)={vdd} v(xc.c14_i4)=0 v(xc.c14_i5)={vdd} v(xc.c14_i6)=0
-.ic v(xc.c15_i1)={vdd} v(xc.c15_i2)=0 v(xc.c15_i3)={vdd} v(xc.c15_i4)=0 v(xc.c15_i5)={vdd} v(xc.c15_i6)=0
+.ic v(xc.xslice.c0_i1)={vdd} v(xc.xslice.c0_i2)=0 v(xc.xslice.c0_i3)={vdd} v(xc.xslice.c0_i4)=0 v(xc.xslice.c0_i5)={vdd} v(xc.xslice.c0_i6)=0
+.ic v(xc.xslice.c1_i1)={vdd} v(xc.xslice.c1_i2)=0 v(xc.xslice.c1_i3)={vdd} v(xc.xslice.c1_i4)=0 v(xc.xslice.c1_i5)={vdd} v(xc.xslice.c1_i6)=0
+.ic v(xc.xslice.c2_i1)={vdd} v(xc.xslice.c2_i2)=0 v(xc.xslice.c2_i3)={vdd} v(xc.xslice.c2_i4)=0 v(xc.xslice.c2_i5)={vdd} v(xc.xslice.c2_i6)=0
+.ic v(xc.xslice.c3_i1)={vdd} v(xc.xslice.c3_i2)=0 v(xc.xslice.c3_i3)={vdd} v(xc.xslice.c3_i4)=0 v(xc.xslice.c3_i5)={vdd} v(xc.xslice.c3_i6)=0
 .ic v(xc.bl)={vdd} v(xc.bln)={vdd}
 .ic v(xd.c0_i1)=0 v(xd.c0_i2)={vdd} v(xd.c0_i3)=0 v(xd.c0_i4)={vdd} v(xd.c0_i5)=0 v(xd.c0_i6)={vdd}
 .ic v(xd.c1_i1)=0 v(xd.c1_i2)={vdd} v(xd.c1_i3)=0 v(xd.c1_i4)={vdd} v(xd.c1_i5)=0 v(xd.c1_i6)={vdd}
@@ -92,10 +92,10 @@ XE ble blne d1 0 vdd 0 write_driver
 .ic v(xd.c9_i1)=0 v(xd.c9_i2)={vdd} v(xd.c9_i3)=0 v(xd.c9_i4)={vdd} v(xd.c9_i5)=0 v(xd.c9_i6)={vdd}
 .ic v(xd.c10_i1)=0 v(xd.c10_i2)={vdd} v(xd.c10_i3)=0 v(xd.c10_i4)={vdd} v(xd.c10_i5)=0 v(xd.c10_i6)={vdd}
 .ic v(xd.c11_i1)=0 v(xd.c11_i2)={vdd} v(xd.c11_i3)=0 v(xd.c11_i4)={vdd} v(xd.c11_i5)=0 v(xd.c11_i6)={vdd}
-.ic v(xd.c12_i1)=0 v(xd.c12_i2)={vdd} v(xd.c12_i3)=0 v(xd.c12_i4)={vdd} v(xd.c12_i5)=0 v(xd.c12_i6)={vdd}
-.ic v(xd.c13_i1)=0 v(xd.c13_i2)={vdd} v(xd.c13_i3)=0 v(xd.c13_i4)={vdd} v(xd.c13_i5)=0 v(xd.c13_i6)={vdd}
-.ic v(xd.c14_i1)=0 v(xd.c14_i2)={vdd} v(xd.c14_i3)=0 v(xd.c14_i4)={vdd} v(xd.c14_i5)=0 v(xd.c14_i6)={vdd}
-.ic v(xd.c15_i1)=0 v(xd.c15_i2)={vdd} v(xd.c15_i3)=0 v(xd.c15_i4)={vdd} v(xd.c15_i5)=0 v(xd.c15_i6)={vdd}
+.ic v(xd.xslice.c0_i1)=0 v(xd.xslice.c0_i2)={vdd} v(xd.xslice.c0_i3)=0 v(xd.xslice.c0_i4)={vdd} v(xd.xslice.c0_i5)=0 v(xd.xslice.c0_i6)={vdd}
+.ic v(xd.xslice.c1_i1)=0 v(xd.xslice.c1_i2)={vdd} v(xd.xslice.c1_i3)=0 v(xd.xslice.c1_i4)={vdd} v(xd.xslice.c1_i5)=0 v(xd.xslice.c1_i6)={vdd}
+.ic v(xd.xslice.c2_i1)=0 v(xd.xslice.c2_i2)={vdd} v(xd.xslice.c2_i3)=0 v(xd.xslice.c2_i4)={vdd} v(xd.xslice.c2_i5)=0 v(xd.xslice.c2_i6)={vdd}
+.ic v(xd.xslice.c3_i1)=0 v(xd.xslice.c3_i2)={vdd} v(xd.xslice.c3_i3)=0 v(xd.xslice.c3_i4)={vdd} v(xd.xslice.c3_i5)=0 v(xd.xslice.c3_i6)={vdd}
 .ic v(xd.bl)={vdd} v(xd.bln)={vdd}
 .tran 2p 5n
 
