@@ -69,14 +69,15 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
        cannot see.
      - medium
      - The offset bench prints the signed offset; an own row bounds the mean.
-     - Row sa_offset_mean; goal sense_margin_with_mean_mv. The planted sense-amplifier
-       fault comes with the model's work (pending fault_sense_amp_pair).
+     - Row sa_offset_mean (unmet on the drawn sense amplifier, pending); goal
+       sense_margin_with_mean_mv. The planted sense-amplifier fault comes with the model's
+       work (pending fault_sense_amp_pair).
    * - R8
      - The read power was counted at a 0.2-0.3 V swing that the timing did not make.
      - medium
      - The replica ends the read wordline; every item of the budget is counted.
-     - Row active_power (bench power, all 16 columns live) and the read bench's split
-       and low-bitline level.
+     - Row active_power (bench power, all 16 columns live; unmet on the drawn core,
+       pending) and the read bench's split and low-bitline level.
    * - R9
      - The model timed the read by C V / I, leaving out the chain that fires SAE.
      - medium

@@ -5,8 +5,9 @@ Every bit is an 18-transistor Sextuple Cross-Coupled (SCCS) cell that recovers f
 single-node upset; the periphery sits behind a PMOS header and is switched off in
 power-down while the array keeps its data; a wake from power-down reaches a correct read
 in about one clock period plus a read. SKY130 (sky130A), nfet_01v8 and pfet_01v8,
-1.62 to 1.98 V, -40 to 105 C. This is the first cut: every block as transistors on the
-schematic, nothing drawn yet.
+1.62 to 1.98 V, -40 to 105 C. The cell, the precharge, the write driver and the sense
+amplifier are drawn in Magic, with a four-cell column slice that abuts them; the rest of the
+periphery is schematic.
 
 ```
  CLK PD ──► wake_seq (kit cells, VDD) ──► READY
@@ -74,9 +75,12 @@ sense amplifier and write driver (docs/sa_wd_datasheet.md).
 
 ## Interface
 
-- Inputs are sampled at CLK rise: A[3:0], WE, D[15:0] and PD. The plan's setup and hold
-  (1 ns and 0.5 ns) are not checked by any bench yet: every bench changes the bus at the CLK
-  fall, 10 ns from the sampling edge.
+- Inputs are sampled at CLK rise: A[3:0], WE, D[15:0] and PD, with a setup time of 1 ns and
+  a hold time of 0.5 ns. The setup_hold bench holds A, D and WE valid only in that window
+  around each sampling edge, driven through kit buffers, and reads back 34 bits with no error
+  at ss and ff (row setup_hold; measured at the pins: setup 1.018 ns and hold 0.562 ns at ss,
+  1.017 and 0.520 ns at ff, in `signoff sim signoff/sram.toml setup_hold --corner C` at
+  commit 7a3a705's read path).
   At an edge where the macro is awake, WE = 1 writes D to word A, WE = 0 reads word A to
   Q[15:0], which holds until the next read (Q drives 10 fF). There is no chip select: every
   awake edge is an access, so an idle bus must hold WE low.
@@ -94,8 +98,8 @@ sense amplifier and write driver (docs/sa_wd_datasheet.md).
 The project needs the sign-off command `signoff` (installed on the project's machines,
 `signoff help`); only a `signoff run` whose last line is SIGNOFF PASS is signed off, and
 SIGNOFF OPEN means every failing item is on the pending list `signoff/pending`. The other
-tools are ngspice, xschem, yosys, iverilog, python3 with numpy and pytest, and the SKY130
-kit under `$PDK_ROOT`.
+tools are ngspice, xschem, magic, netgen, klayout, yosys, iverilog, python3 with numpy,
+pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`.
 
 On a fresh machine, from the project's root:
 
@@ -105,7 +109,9 @@ On a fresh machine, from the project's root:
 
 `make signoff` runs `signoff run` on every configuration in signoff/; `.ci/run` is CI's
 script (install, build, `make test`, `signoff run`, the pending list, each bench's time).
-`make seq-sim` runs wake_seq's Icarus bench. The limits are the specification's, locked;
+`make layout` draws the leaves and the slice into build/layout (.mag and GDS), `make seq-sim`
+runs wake_seq's Icarus bench, and `make crossings` runs each block's shortest bench at the
+crossings of the supply and temperature ranges (outside CI). The limits are the specification's, locked;
 `rsync -rl --exclude pending ../shared/lock/ .` copies them, and they are never edited here.
 
 ## Layout of the repository
@@ -113,33 +119,47 @@ script (install, build, `make test`, `signoff run`, the pending list, each bench
 | path | what |
 |---|---|
 | `xschem/` | leaf cells in xschem: sccs_cell, sense_amp, write_driver |
-| `spice/` | hand-written leaves (precharge, row_decoder, wl_clamp, replica, ctrl, pd_header) and the levels above them (column, column_stub, sccs_sram16x16, sccs_sram16x16_live) |
+| `spice/` | hand-written leaves (precharge, row_decoder, wl_clamp, replica, ctrl, pd_header) and the levels above them (column_slice, column, column_stub, sccs_sram16x16, sccs_sram16x16_live) |
+| `layout/` | Magic Tcl scripts of the drawn cells and the slice, their shared procedures (devices.tcl), the column pitch (pitch.tcl) and the batch wrapper |
 | `rtl/`, `syn/` | wake_seq in SystemVerilog, its yosys script (sky130_fd_sc_hd) |
-| `benches/` | ngspice decks of the rows; the array decks are written by `scripts/gen_benches.py`, the upset decks by `scripts/gen_upset_decks.py` |
-| `scripts/` | the generators, measurement scripts (upset.py, wake_time.py), netlist_to_spice.py |
-| `signoff/` | sram.toml (kind models), the locked sram.limits.toml, pending |
+| `benches/` | ngspice decks of the rows; the array decks are written by `scripts/gen_benches.py`, the upset and skewed-cell decks by `scripts/gen_upset_decks.py` |
+| `scripts/` | the generators, measurement scripts (upset.py, wake_time.py, separation.py), netlist_to_spice.py, the layout plot |
+| `signoff/` | sram.toml (kind models, the whole macro), slice.toml (kind analog, the drawn core), the locked limits, pending |
 | `tests/` | pytest tests; `tests/cases/` their inputs; `tests/faults/` the planted faults |
-| `docs/` | design notes, the wake path's datasheet page and plots |
-| `doc/design_review.rst` | the cases of the plan's second review, as answered |
+| `doc/` | design notes, the design review table, block pages and plots |
 
-## Design review (R1..R12)
+## Design review
 
-Each finding of the plan's review ("Design review of the plan") and what answers it now.
+Each finding of the reviews and what answers it. The full table, with each failing case,
+its severity and its fix, is in doc/design_review.rst.
 
 | finding | answered by | state |
 |---|---|---|
-| R1 header gate polarity | the net is SLEEP (1 = header off) in rtl/wake_seq.sv and spice/pd_header.spice; row `seq_transistors` (bench seq: SLEEP, CLAMP, EN, READY on the synthesised netlist at every corner); bench leak (VDDP stays near 0 V with PD high, `v_vddp_mv`); bench wake (VDDP up when awake) | answered |
-| R2 cell sizing rule | P 2.7/0.2 over N 0.42/0.5, access 0.42/0.3 (sizes and reasons in xschem/sccs_cell.sch); rows `snu_recovery` (bench strike: 6 nodes x 2 values x 2 pulse shapes, every corner), `write_time` (bench write, every corner, sf included), `pattern` (every corner) | answered; see the results table for the corners met |
-| R3 per-value double-node claim | bench dnu prints the 15-pair table for both values; row `dnu_pairs_stretch` takes the smaller count; the layout's separation test | dnu answered; the layout test is pending (nothing drawn yet) |
-| R4 reset of the gated domain at wake | CLAMP resets ctrl's clock gate, so ACT, WLEN, WDEN, SAE stay low and PRE_B low (spice/ctrl.spice); row `clamp_holds_wl` (bench clamp: the clamp against a wordline driver that is on, every corner); bench wake drives a destructive write on the bus at the waking edge and reads the word back | answered, except ctrl's latches set to their worst states by .ic in the wake bench: pending (see signoff/pending) |
-| R5 warm periphery in the wake bench | bench wake collapses VDDP to 0 V during the sleep (a bench switch, the harsh bound) and reads the complement of the last Q before sleep; bench leak measures from VDDP at 0 V, the header's worst | answered |
-| R6 sense enable tracking the cell | the replica column fires SAE and ends the read wordline (spice/replica.spice); rows `bitline_split` (ss, locked) and `bitline_split_all` (every corner, own); goals `sense_margin_mv` and `sense_margin_with_mean_mv` | answered |
-| R7 systematic offset | bench offset prints the signed offset; row `sa_offset_mean` (50 samples at ss); goal `sense_margin_with_mean_mv`; the planted unequal-pair fault | offset rows answered; the sense-amplifier fault is pending |
-| R8 read power at a small swing | the replica ends the read wordline; row `active_power` (bench power, all 16 columns live) | measured; the swing at SAE is ~1.3 V, not the planned 0.2-0.3 V (docs/design-notes.md) |
-| R9 model's read mechanism | the model (issue 3): access = t(CLK to SAE) + t_sa + t_out from block runs | pending: no model yet |
-| R10 CI time | sccs_sram16x16_live (live row and column as transistors, the other 225 cells as their measured capacitance, bench cell_loads); `.save` of Q only in the pattern bench; .ci/run prints each bench's time | answered; times in the table below |
-| R11 corners | the locked five corners and rows `read_access_slow_hot`, `wake_time_slow_hot`, run by signoff | answered |
-| R12 layout fault with no check | a project test that reads the drawn cell's islands, and the merged-island fault on it | pending (nothing drawn yet) |
+| R1 header gate polarity | row seq_transistors; leak bench (v_vddp_mv); wake bench | answered |
+| R2 cell sizing rule | rows snu_recovery, write_time, pattern (every corner) | answered |
+| R3 per-value double-node claim | dnu bench tables; stretch row dnu_pairs_stretch; rows dnu_exempt_lost, separation_merged, separation_distance | answered |
+| R4 reset of the gated domain at wake | row clamp_holds_wl; wake bench (destructive write on the bus at the waking edge) | answered, except the latches' worst states by .ic (pending wake_latch_worst_state) |
+| R5 warm periphery in the wake bench | wake bench (VDDP collapsed to 0 V), leak bench | answered |
+| R6 sense enable tracking the cell | replica column; rows bitline_split, bitline_split_all (every corner) | answered |
+| R7 systematic offset | row sa_offset_mean; goal sense_margin_with_mean_mv | row answered and unmet on the drawn sense amplifier (pending); its planted fault comes with the model |
+| R8 read power at a small swing | read bench (split_mv, v_low_after_mv); row active_power | the read ends at a 0.2-0.4 V split; power unmet on the drawn core (pending) |
+| R9 model's read mechanism | row model_read_access | pending (the model is later work) |
+| R10 CI time | live row and column as transistors; each bench's time below | answered |
+| R11 corners | locked rows read_access_slow_hot, wake_time_slow_hot | answered |
+| R12 layout fault with no check | rows separation_merged, separation_distance; fault merged_island | answered |
+| Case 1 drive ratios with mismatch | rows strike_skew_recovery, skew_write_time, skew_write_cells, skew_disturb_flips | answered |
+| Case 2 exempt pairs unproven | row dnu_exempt_lost; the exempt list in scripts/cell_pairs.py | answered |
+| Case 3 access at edge k+1 | Interface above; wake bench | answered |
+| F1 read swings to ground | read bench (split_mv, v_low_after_mv at every corner); row bitline_split_all at the sense margin | answered |
+| F2 write driver drags the high bitline | read bench droop_mv; row bitline_droop | answered |
+| F3 write-driver bench on stand-ins | wd_drive on real cells; row wd_fall | answered |
+| F4 ideal sources, no setup and hold | kit buffers on every input; row setup_hold (ss, ff); offset and resolve benches on loaded bitlines | answered |
+| F5 stale texts | one folder doc/; this table; corrected comments and pages | answered |
+| G1 one split ceiling | only the sense margin gates (bitline_split_all) | answered |
+| G2 loads of cells not simulated | cell_loads on the extracted cell sets column_stub's loads; power before and after in the design notes | answered |
+| G3 read access on the extracted slice | the live column is the drawn slice plus twelve drawn cells | answered |
+| G4 separation rule | every diffusion of a node counts, three distances; separation rows | answered |
+| G5 PH at VSS | PH is VDDP (no enable device); row bitline_droop | answered |
 
 ## Benches and run time
 

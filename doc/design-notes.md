@@ -389,3 +389,47 @@ low, wordline open 2 ns) the 0-nodes' bitline falls to 398 mV at ss: the 0.84 um
 83 uA there against 38 uA through each of three access devices. The macro never opens a
 wordline under the precharge, so this only weakens the bench's bound at ss and fs, and the
 bench prints the bitline's lowest level (v_bitline_min_mv).
+
+## The drawn core in the macro's benches (review of the revised plan, G2, G3)
+
+signoff/sram.toml gives the four drawn leaves and the slice their layouts, so every bench
+simulates their extracted netlists (capacitance only). The live column is the slice (rows
+12-15 and the periphery) plus twelve drawn cells; the other columns use the drawn leaves,
+and their fifteen cells that are not simulated are the drawn cell's loads from cell_loads.
+
+**The drawn cell carries twice the estimated capacitance.** `signoff sim signoff/sram.toml
+cell_loads`: 3.10 fF on a bitline (0.85 fF on the schematic, plus 0.69 fF of estimated
+metal) and 6.45 fF on the wordline (2.78 fF, plus 1.19 fF estimated), the other corners
+within 5%. Its bitline connectors are metal1 strips across the cell, 0.22 um from the
+metal1 wordline. column_stub takes these values and the estimated wire loads are gone.
+
+**The replica, tuned to the schematic's bitline, fired too early on the drawn one.** With
+30 fF on RBL the split at SAE fell to 190 mV at ss, and 55 fF gave 155 mV at ff against its
+187 mV sense margin. Fix: 70 fF on RBL and 18 fF on the replica wordline (a quarter of the
+drawn wordline): split 203-393 mV over the corners, 316 mV at tt, read access 2.76 ns at ss
+(`signoff sim` of the read bench with the replica in a scratch copy of the configuration).
+
+**Active power rose from 0.344 mW (schematic, commit 7a3a705) to 0.487 mW on the drawn
+core** (`signoff sim signoff/sram.toml power --corner tt` after the layout keys, 9.73 pJ a
+cycle). By block, each on its own 0 V source in a scratch copy of that deck: cells 2.37 pJ
+(1.94 on the schematic), precharges of the 15 stub columns 1.88 (1.08 for all 16), their
+write drivers 1.74 (1.51), their sense amplifiers 0.95 (0.78), the live column's slice
+periphery 0.30, ctrl 1.81 (1.48), row decoder 0.41 (0.30), replica 0.22 (0.14), wake_seq
+0.06. The bitline and wordline capacitance of the drawn cell and the extracted gate and wire
+load of the control lines account for it. The row stays pending; a cell with its bitline
+connectors away from the wordline, or the wordline on metal3, is the next attempt.
+
+**ngspice ran out of memory with six read runs at once.** Without a `.save` card ngspice
+keeps every node of the extracted netlists, about 1.8 GB a read run, and the kernel killed
+runs. Fix: gen_benches writes a `.save` of every voltage and current its measures read.
+
+**The drawn sense amplifier misses its resolve and offset rows.** Extracted, the resolve at a
+100 mV split is 547 ps at tt (467 ps at ss on the schematic), and the offset's mean is
+-33.8 mV at ss over 50 samples (sigma 29.9 mV) against -0.4 to 3.3 mV on the schematic.
+R1B and R0B carry 4.3 and 4.7 fF of wiring with 0.94 fF between them, most of it inside the
+latch (gate poly beside the other node's contacts); an imbalance of 1 fF between them costs
+about 180 ps on the slower edge at ss and acts as an offset. The matched pairs' fingers
+(latch pair 2 x 0.75 um, input pair and tail 2 x 0.5 um) fall in other model bins than the
+schematic's single devices: the drawn devices with no wiring resolve in 518 ps at ss.
+Moving the R0B bar 0.7 um away and the R1B riser off Q's metal2 took ss from 840 to 800 ps.
+A resized output stage was started and not finished; both rows stay pending.
