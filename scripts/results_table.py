@@ -38,13 +38,13 @@ def limit_text(row):
 
 
 def worst_places(values_csv):
-    """{row: [(where, value), ...]} from spec/values.csv."""
+    """{row: [(where, value, netlist), ...]} from spec/values.csv."""
     places = {}
     if Path(values_csv).exists():
         with open(values_csv, newline="") as handle:
             for line in csv.DictReader(handle):
                 try:
-                    places.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+                    places.setdefault(line["row"], []).append((line["where"], float(line["value"]), line["netlist"]))
                 except (KeyError, ValueError):
                     continue
     return places
@@ -69,11 +69,16 @@ def stretch_state(row, notes):
     return "stretch, not measured"
 
 
-def state_of(row, item, reasons, name, notes=()):
+# signoff's word for a figure whose every cell was simulated from its configured netlist:
+# here the drawn cells' extractions
+NETLISTS = {"schematic": "schematic", "configured": "extracted"}
+
+
+def state_of(row, item, reasons, name, notes=(), netlist="schematic"):
     status = (item or {}).get("status", "")
     key = f"{name}:spec:{row['name']}"
     if status == "pass":
-        return "met (schematic)"
+        return f"met ({NETLISTS.get(netlist, netlist)})"
     if key in reasons:
         return "pending: " + reasons[key]
     if row.get("stretch"):
@@ -93,11 +98,12 @@ def table(config, out):
     lines = ["| row | limit | worst | corner | state |", "|---|---|---|---|---|"]
     for row in rows_of(config):
         value = figures.get(f"spec.{row['name']}")
-        where = ""
+        where, netlist = "", "schematic"
         if value is not None:
-            where = next((w for w, v in places.get(row["name"], []) if abs(v - value) <= 1e-9 * max(1, abs(value))), "")
+            where, netlist = next(((w, n) for w, v, n in places.get(row["name"], [])
+                                   if abs(v - value) <= 1e-9 * max(1, abs(value))), ("", "schematic"))
         worst = "" if value is None else f"{value:.4g} {row.get('unit', '')}".strip()
-        lines.append(f"| {row['name']} | {limit_text(row)} | {worst} | {where} | {state_of(row, items.get(row['name']), reasons, name, notes)} |")
+        lines.append(f"| {row['name']} | {limit_text(row)} | {worst} | {where} | {state_of(row, items.get(row['name']), reasons, name, notes, netlist)} |")
     return "\n".join(lines)
 
 

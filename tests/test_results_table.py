@@ -26,3 +26,9 @@ def test_table_rows(monkeypatch):
 def test_limit_text_without_a_limit():
     assert results_table.limit_text({"unit": "mV", "statistic": "sigma", "samples": 50, "stretch": True}) == \
         "no limit (sigma of 50 samples) (stretch)"
+
+
+def test_a_figure_from_extracted_cells_says_so():
+    passed = {"status": "pass"}
+    assert results_table.state_of({"name": "r"}, passed, {}, "x", netlist="configured") == "met (extracted)"
+    assert results_table.state_of({"name": "r"}, passed, {}, "x", netlist="schematic") == "met (schematic)"

@@ -68,10 +68,9 @@ on one node recovers within 0.56 ns; nine node pairs of fifteen recover from dou
 at every corner. Active power, 0.398 mW against 0.35 mW, is the one row of the specification
 that is built and unmet (signoff/pending; docs/design-notes.md says why).
 
-![wake at tt](docs/img/wake_macro.png)
+![wake at tt](doc/img/wake_macro.png)
 
-The wake path's blocks have a page of their own (docs/datasheet-wake.md), and so do the
-sense amplifier and write driver (docs/sa_wd_datasheet.md).
+The wake path's blocks have a page of their own (doc/datasheet-wake.md).
 
 ## Interface
 
