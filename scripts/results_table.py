@@ -70,8 +70,8 @@ def stretch_state(row, notes):
 
 
 # signoff's word for a figure whose every cell was simulated from its configured netlist:
-# here the drawn cells' extractions
-NETLISTS = {"schematic": "schematic", "configured": "extracted"}
+# here the drawn cells' extractions; "layout" is its word in a configuration of drawn cells
+NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
 
 
 def state_of(row, item, reasons, name, notes=(), netlist="schematic"):

@@ -25,48 +25,82 @@ periphery is schematic.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/sram.toml` on 2026-12-24 at commit 373af4e
-(CI's script on a clean clone, SIGNOFF OPEN; written into this page by `python3 scripts/results_table.py signoff/sram.toml`
-from that run's report). Everything is on the schematic: no block is drawn yet, so rows
-whose condition is the extracted slice (read access) are schematic figures, with estimated
-wire loads. "worst" is the worst corner's figure; the rows below the specification's own
-are the project's (budgets of the plan and answers to its reviews).
+Every figure below is from one run of CI's script (`.ci/run`) on a clean clone of commit
+a5db94e on 2026-12-24 (SIGNOFF OPEN for both configurations, 26 minutes on 8 cores),
+written into this page by `python3 scripts/results_table.py CONFIG` from that run's
+reports. The cell, the precharge, the write driver, the sense amplifier and the column slice
+are drawn and simulated extracted; ctrl, the row decoder, the replica, the header, the
+clamps and wake_seq are schematic. signoff labels a figure "schematic" when any block of its
+bench is, so the array rows (read, write, pattern, wake, leak, power) say schematic although
+their live column is the extracted slice plus twelve extracted cells, and their other
+columns the extracted leaves. "worst" is the worst corner's figure; the rows below the
+specification's own are the project's (budgets of the plan and answers to its reviews).
+
+The macro, signoff/sram.toml:
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
-| read_access | <= 6 ns | 2.252 ns | ss | met (schematic) |
-| read_access_slow_hot | <= 6 ns | 2.112 ns | ss temp=105 | met (schematic) |
-| write_time | <= 3 ns | 0.8684 ns | ff | met (schematic) |
-| snu_recovery | <= 2 ns | 0.5575 ns | sf | met (schematic) |
+| read_access | <= 6 ns | 2.76 ns | ss | met (schematic) |
+| read_access_slow_hot | <= 6 ns | 2.492 ns | ss temp=105 | met (schematic) |
+| write_time | <= 3 ns | 0.9581 ns | ss | met (schematic) |
+| snu_recovery | <= 2 ns | 0.6125 ns | ss | met (extracted) |
 | pattern | <= 0 bits | 0 bits | tt | met (schematic) |
-| wake_time | <= 30 ns | 22.22 ns | ss | met (schematic) |
-| wake_time_slow_hot | <= 30 ns | 22.12 ns | ss temp=105 | met (schematic) |
-| pd_leakage | <= 10 uA | 0.3136 uA | ff | met (schematic) |
-| active_power | <= 0.35 mW | 0.3976 mW | tt | pending: 0.398 mW at tt against 0.35 (signoff sim signoff/sram.toml power --corner tt: 7.96 pJ a cycle, every bit flipping on each write); unmet after three recorded attempts (0.561, 0.485, 0.472, 0.398 mW: docs/design-notes.md). What stays is the cell's write contention, ~0.4 pJ a flipping bit (its 2.7 um pull-ups, kept for strike recovery), and a read's ~1 V bitline swing |
-| bitline_split | >= 60 mV | 1388 mV | ss | met (schematic) |
-| sa_offset_sigma | no limit (sigma of 50 samples) (stretch) | 23.08 mV | ss, sigma of 50 samples | stretch, measured on the schematic |
+| wake_time | <= 30 ns | 22.88 ns | ss | met (schematic) |
+| wake_time_slow_hot | <= 30 ns | 22.62 ns | ss temp=105 | met (schematic) |
+| pd_leakage | <= 10 uA | 0.3143 uA | ff | met (schematic) |
+| active_power | <= 0.35 mW | 0.4867 mW | tt | pending: about 0.48 mW at tt against 0.35 on the drawn core (0.487 mW, 9.73 pJ a cycle, in a signoff sim of the power bench on the extracted cells and slice; this run's figure is the one above). On the schematic it was met at 0.344 mW (commit 7a3a705); the drawn cell carries 3.10 fF a bitline and 6.45 fF a wordline (bench cell_loads, extracted) against 1.5 and 4.0 fF estimated. Energy a cycle by block, extracted, each on its own 0 V source in a scratch copy of the power deck: cells 2.37 pJ, precharges of the 15 stub columns 1.88, their write drivers 1.74, their sense amplifiers 0.95, the live column's slice periphery 0.30, ctrl 1.81, row decoder 0.41, replica 0.22, wake_seq 0.06. Attempts recorded in the design notes (0.561, 0.485, 0.472, 0.398, 0.364, 0.344 mW schematic; 0.487 mW extracted). What stays is the bitline metal of the drawn cell (its bitline connectors cross the cell beside the wordline) and the write's contention |
+| bitline_split | >= 60 mV | 393 mV | ss | met (schematic) |
+| sa_offset_sigma | no limit (sigma of 50 samples) (stretch) | 29.92 mV | ss, sigma of 50 samples | stretch, measured |
 | model_read_access | <= 15 % |  |  | pending: not built yet: the real-number model of the macro (model/sccs_sram16x16.sv) and its command bench are the model issue's work |
 | logic_bench | <= 0 checks |  |  | pending: not built yet: the self-checking Icarus bench around the model and the reset test come with the model; the RTL's own bench (make seq-sim) is not a signoff bench yet |
 | logic_route | <= 0 violations |  |  | pending: not built yet: the stock OpenROAD flow script for wake_seq |
 | logic_setup_slack | >= 0 ns |  |  | pending: not built yet: the stock OpenROAD flow script for wake_seq |
 | logic_hold_slack | >= 0 ns |  |  | pending: not built yet: the stock OpenROAD flow script for wake_seq |
-| read_access_slow_stretch | <= 4 ns (stretch) | 2.252 ns | ss | stretch, met on the schematic |
-| dnu_pairs_stretch | >= 9 pairs (stretch) | 9 pairs | tt | stretch, met on the schematic |
-| bitline_split_all | >= 60 mV | 1197 mV | sf | met (schematic) |
+| read_access_slow_stretch | <= 4 ns (stretch) | 2.76 ns | ss | stretch, met on the schematic |
+| dnu_pairs_stretch | >= 9 pairs (stretch) | 9 pairs | ss | stretch, met |
+| bitline_split_all | >= 187 mV | 202.9 mV | ff | met (schematic) |
+| bitline_droop | >= -60 and <= 60 mV | -17.45 mV | fs | met (schematic) |
+| setup_hold | <= 0 bits | 0 bits | ss | met (schematic) |
 | strike_skew_recovery | <= 2 ns | 0.5825 ns | sf | met (schematic) |
-| sa_offset_mean | >= -10 and <= 10 mV (mean of 50 samples) | -0.4277 mV | ss, mean of 50 samples | met (schematic) |
-| sa_resolve | <= 500 ps | 467.1 ps | ss | met (schematic) |
-| wd_fall | <= 500 ps | 316.1 ps | ss | met (schematic) |
+| skew_write_time | <= 3 ns | 0.9529 ns | sf | met (schematic) |
+| skew_write_cells | >= 2 cells | 2 cells | sf | met (schematic) |
+| skew_disturb_flips | <= 0 cells | 0 cells | sf | met (schematic) |
+| skew_disturb_peak | <= 450 mV (stretch) | 578.2 mV | ff | stretch, missed on the schematic |
+| dnu_exempt_lost | <= 0 pairs | 0 pairs | tt | met (extracted) |
+| sa_offset_mean | >= -10 and <= 10 mV (mean of 50 samples) | -33.79 mV | ss, mean of 50 samples | pending: -33.8 mV at ss against +-10 on the drawn sense amplifier (50 samples, extracted; sigma 29.9 mV), -0.4 to +3.3 mV on the schematic: the layout's unequal wiring on R1B and R0B (4.3 and 4.7 fF, with 0.94 fF between them inside the latch) acts as a systematic offset (design notes). The sense margin with it still holds at ss (goal sense_margin_with_mean_mv); the balanced redraw was not finished |
+| sa_resolve | <= 500 ps | 798.8 ps | ss | pending: 547 ps at tt on the drawn sense amplifier (extracted; 467 ps at ss on the schematic); slice:spec:sa_resolve holds the same bench on the drawn cell alone (799 ps at ss). R1B and R0B carry ~4.5 fF of wiring each and the matched pairs' fingers sit in other model bins than the schematic's single devices (design notes). Three recorded attempts: the sense amplifier resized for energy (467 ps at ss, schematic); the R0B bar and R1B riser moved (840 -> 800 ps at ss, extracted); Q taken from the latch node with keeper-release devices and the latch NMOS at L 0.15 (492 ps at ss extracted, but abs(mean) + 4 sigma of the offset rose to 130 mV at ss and 160 mV at ff on the schematic, so it was not taken). A latch pair of W 3 at L 0.15 in a taller cell is the next attempt |
+| wd_fall | <= 500 ps | 385.8 ps | ss | met (extracted) |
 | seq_transistors | <= 0 errors | 0 errors | tt | met (schematic) |
 | header_ramp | <= 8 ns | 1.198 ns | ss | met (schematic) |
 | header_ir_drop | <= 50 mV | 14 mV | sf | met (schematic) |
 | clamp_holds_wl | <= 300 mV | 117 mV | ff | met (schematic) |
 
-Headline: a wake from the edge that samples PD low to a correct read takes 22.2 ns at worst
+The drawn core alone, signoff/slice.toml (DRC, LVS and extraction pass on all five cells;
+the merged-island fault is caught by separation_merged):
+
+| row | limit | worst | corner | state |
+|---|---|---|---|---|
+| separation_merged | <= 0 pairs | 0 pairs | tt | met (extracted) |
+| separation_distance | >= 1 um | 1.17 um | tt | met (extracted) |
+| cell_strike_recovery | <= 2 ns | 0.6125 ns | ss | met (extracted) |
+| precharge_restore | <= 2 ns | 1.611 ns | ss | met (extracted) |
+| wd_fall | <= 500 ps | 385.8 ps | ss | met (extracted) |
+| sa_resolve | <= 500 ps | 798.8 ps | ss | pending: as sram:spec:sa_resolve: 548-800 ps at tt-ss against 500 on the drawn sense amplifier alone |
+| slice_wl_to_q | <= 2 ns | 0.8546 ns | ss | met (extracted) |
+
+Headline: a wake from the edge that samples PD low to a correct read takes 22.9 ns at worst
 (ss); the pattern reads all 62 checked bits right at all five corners; every strike of 30 fC
-on one node recovers within 0.56 ns; nine node pairs of fifteen recover from double strikes
-at every corner. Active power, 0.398 mW against 0.35 mW, is the one row of the specification
-that is built and unmet (signoff/pending; docs/design-notes.md says why).
+on one node of the drawn cell recovers within 0.61 ns; nine node pairs of fifteen recover
+from double strikes at every corner, and the three exempt pairs are the only ones that share
+a diffusion island, with 1.17 um between the others. The read ends at a split of 203-393 mV
+at sense enable. Three rows are built and unmet, all pending with their reasons: active power
+on the drawn core (0.487 mW against 0.35; 0.344 mW on the schematic), and the drawn sense
+amplifier's resolve (799 ps at ss against 500) and offset mean (-33.8 mV against 10).
+
+![column slice](doc/img/column_slice.png)
+
+The four-cell column slice (8 x 64.5 um): sense amplifier at the bottom, then write driver,
+precharge and four SCCS cells (8.00 x 9.45 um each).
 
 ![wake at tt](doc/img/wake_macro.png)
 
@@ -77,9 +111,8 @@ The wake path's blocks have a page of their own (doc/datasheet-wake.md).
 - Inputs are sampled at CLK rise: A[3:0], WE, D[15:0] and PD, with a setup time of 1 ns and
   a hold time of 0.5 ns. The setup_hold bench holds A, D and WE valid only in that window
   around each sampling edge, driven through kit buffers, and reads back 34 bits with no error
-  at ss and ff (row setup_hold; measured at the pins: setup 1.018 ns and hold 0.562 ns at ss,
-  1.017 and 0.520 ns at ff, in `signoff sim signoff/sram.toml setup_hold --corner C` at
-  commit 7a3a705's read path).
+  at ss and ff (row setup_hold; at the pins, setup 1.018 ns and hold 0.562 ns at ss, 1.017
+  and 0.519 ns at ff, in the run of the results above).
   At an edge where the macro is awake, WE = 1 writes D to word A, WE = 0 reads word A to
   Q[15:0], which holds until the next read (Q drives 10 fF). There is no chip select: every
   awake edge is an access, so an idle bus must hold WE low.
@@ -162,28 +195,31 @@ its severity and its fix, is in doc/design_review.rst.
 
 ## Benches and run time
 
-`.ci/run` prints this for its own run. From the run above (8 cores, 897 s for the whole of
-`.ci/run`: install, build, tests and `signoff run`; each run a single ngspice thread; `python3 scripts/bench_times.py
-build/signoff/sram/report.json`):
+`.ci/run` prints this for its own run. From the run above (8 cores, 1,559 s for the whole of
+`.ci/run`: install, build, tests, the slice's run in 78 s and the macro's; each run a single
+ngspice thread; `python3 scripts/bench_times.py build/signoff/sram/report.json`):
 
 ```
 bench           runs  longest s   total s  longest run
-clamp              5          0         2  tt
-dnu                5         23        82  ss
-header             5          2         9  sf
-leak               1         40        40  ff
-offset            50          2        58  ss_sample_15
-pattern            5        818      3932  tt
-power              1        124       124  tt
-read               6         62       338  fs
-sa_resolve         5          4        17  sf
-seq                5         28       126  ff
-strike             5          6        23  tt
-strike_skew        3          6        15  sf
-wake               6         88       498  ff
-wd_drive           5          4        14  tt
-write              5         46       217  tt
+clamp              5          0         1  fs
+dnu                5         31       126  ss
+header             5          1         5  ss
+leak               1         84        84  ff
+offset            50          3       121  ss_sample_50
+pattern            5       1353      6453  ff
+power              1        198       198  tt
+read               6        110       613  tt
+sa_resolve         5          6        27  fs
+seq                5         21        91  ss
+setup_hold         2        243       465  ff
+skew_disturb       4         37       126  sf
+skew_write         4         43       140  fs
+strike             5          6        27  sf
+strike_skew        3          5        13  fs
+wake               6        175       964  tt
+wd_drive           5         74       337  ss
+write              5         85       348  tt
 ```
 
-The pattern bench (sccs_sram16x16_live, about 1,700 transistors, 66 clock edges) is the
-longest run, about 13 minutes a corner with all eight cores busy.
+The pattern bench (sccs_sram16x16_live with the drawn core extracted, 66 clock edges) is the
+longest run, up to 23 minutes a corner with all eight cores busy.

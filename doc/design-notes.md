@@ -433,3 +433,44 @@ about 180 ps on the slower edge at ss and acts as an offset. The matched pairs' 
 schematic's single devices: the drawn devices with no wiring resolve in 518 ps at ss.
 Moving the R0B bar 0.7 um away and the R1B riser off Q's metal2 took ss from 840 to 800 ps.
 A resized output stage was started and not finished; both rows stay pending.
+
+**A third attempt at the resolve, not taken.** Q taken straight from the output latch node
+(no Q buffer), a release device in series with each keeper NMOS so that the direct pull-up
+does not fight it, the latch NMOS at L 0.15 and the tail at W 1.5: extracted resolve 338 ps
+at tt and 492 ps at ss (`signoff run signoff/slice.toml --only spec`, with the resolve
+bench's .ic moved to the new latch node), energy 132 fJ a read at tt against 144. The
+shorter latch devices raised the offset: abs(mean) + 4 sigma 130 mV at ss and 160 mV at ff
+on the schematic (`signoff sim signoff/sram.toml offset --samples 50 --schematic`), over the
+~110 mV that the read's tightest split leaves. Keeping both needs a latch pair of W 3 at
+L 0.15, which does not fit under the pair in the present cell height.
+
+## Crossings outside the locked corners
+
+Each block's shortest bench was run once at the crossings of the specification's ranges
+that the five corners leave out (`make crossings` at commit a5db94e, on the schematic
+periphery with the drawn core extracted): ff at 1.62 V and 105 C, ss at 1.98 V and -40 C,
+sf and fs at 1.98 V, and fs at 1.62 V and 105 C. The read bench also runs each crossing at
+105 C (the locked read_access_slow_hot row's `at`). The macro uses no kit passive (no
+resistor or capacitor of the kit), so there is no passive-against-transistor crossing.
+
+| block, bench | ff 1.62 V 105 C | ss 1.98 V -40 C | sf 1.98 V 105 C | fs 1.98 V -40 C | fs 1.62 V 105 C |
+|---|---|---|---|---|---|
+| cell, strike (ns) | 0.54 | 0.32 | met | 0.30 | 0.68 |
+| array, read access (ns) | 1.71 | 1.69 | met | 1.36 (at 105 C: 16 read errors) | 2.05 |
+| array, split at SAE (mV, row 187) | **158** | 496 | met | 284 | **182** |
+| array, write (ns) | 0.82 | met | met | 0.81 | 2.06 |
+| sense amplifier, resolve (ps, row 500) | **561** | **519** | **500.4** | 431 | **681** |
+| write driver, fall (ps) | 291 | met | met | 221 | 340 |
+| precharge, restore (ns) | 1.02 | met | 1.11 | 0.91 | met |
+| header, clamp, wake_seq | met | met | met | met | met |
+
+"met" marks a row met at that crossing whose figure is in build/crossings but not copied
+here. Misses, all listed in signoff/pending:
+- The cell's write fails at fs, 1.98 V, 105 C: the read bench's write of edge 3 leaves the
+  live row half written, as at fs 1.62 V 105 C before the access devices were shortened
+  (there it now writes in 2.06 ns, two thirds of the limit). The cell's write margin at fs
+  hot is thin; a wider access device or weaker pull-ups, checked against read disturb and
+  strike recovery, is the mend.
+- The split at SAE falls under the ff sense margin at ff 1.62 V (158 mV) and at fs 1.62 V
+  105 C (182 mV), since the replica's RBL load was tuned at the five corners.
+- The drawn sense amplifier's resolve misses as at the locked corners.
