@@ -297,11 +297,23 @@ def crossings(column: str, value: int) -> tuple[list[str], list[str]]:
     return out, names
 
 
-def nested_max(names: list[str]) -> str:
+def nested(func: str, names: list[str]) -> str:
+    """func(a,func(b,...)) for ngspice's two-argument max and min."""
     expr = names[-1]
     for n in reversed(names[:-1]):
-        expr = f"max({n},{expr})"
+        expr = f"{func}({n},{expr})"
     return expr
+
+
+def holding(columns: dict[str, tuple[int, str]], value_of, at: float) -> tuple[list[str], list[str]]:
+    """Measures of each column's cell 0 at AT (ns), and for each a 0/1 expression that
+    is 1 when the cell holds value_of(the value it started with)."""
+    lines, exprs = [], []
+    for name, (value, _) in columns.items():
+        more, expr = holds(name, value_of(value), at)
+        lines += more
+        exprs.append(expr)
+    return lines, exprs
 
 
 def holds(column: str, value: int, at: float) -> tuple[list[str], str]:
@@ -337,17 +349,14 @@ def write_deck() -> str:
     for name, (value, _) in columns.items():
         lines, names = crossings(name, value)
         measures += lines
-        measures.append(f".meas tran t{name} param='{nested_max(names)}'")
+        measures.append(f".meas tran t{name} param='{nested('max', names)}'")
         last.append(f"t{name}")
     measures += [f".meas tran t_write0_ns param='tto0*1e9'",
                  f".meas tran t_write1_ns param='tto1*1e9'",
                  f".meas tran t_write_ns param='max(tto0,tto1)*1e9'",
                  "* cells holding the written value once the column is precharged again"]
-    written = []
-    for name, (value, _) in columns.items():
-        lines, expr = holds(name, 1 - value, tstop - 0.1)
-        measures += lines
-        written.append(f"{expr}")
+    lines, written = holding(columns, lambda value: 1 - value, tstop - 0.1)
+    measures += lines
     measures.append(f".meas tran cells_written param='{' + '.join(written)}'")
     return column_deck(
         "* skew_write: SCCS cell written both ways, thresholds skewed 4 sigma",
@@ -378,7 +387,7 @@ def disturb_deck() -> str:
                 peaks.append(f"p{name}_{k}")
                 measures.append(f".meas tran {peaks[-1]} max v({n}) "
                                 f"from={D_WL_ON:g}n to={wl_off + 0.2:g}n")
-    measures.append(f".meas tran v_zero_peak_mv param='{nested_max(peaks)}*1e3'")
+    measures.append(f".meas tran v_zero_peak_mv param='{nested('max', peaks)}*1e3'")
     measures.append("* lowest bitline level meanwhile: the precharge holds the lines, not a source")
     lows = []
     for name in columns:
@@ -386,15 +395,11 @@ def disturb_deck() -> str:
             lows.append(f"l{name}_{line}")
             measures.append(f".meas tran {lows[-1]} min v(x{name}_{line}) "
                             f"from={D_WL_ON:g}n to={wl_off + 0.2:g}n")
-    measures.append(f".meas tran v_bitline_min_mv param='min({lows[0]},min({lows[1]},"
-                    f"min({lows[2]},{lows[3]})))*1e3'")
+    measures.append(f".meas tran v_bitline_min_mv param='{nested('min', lows)}*1e3'")
     measures.append("* cells that lost their value, 3 ns after the wordline fell")
-    kept = []
-    for name, (value, _) in columns.items():
-        lines, expr = holds(name, value, tstop - 0.1)
-        measures += lines
-        kept.append(f"(1-{expr})")
-    measures.append(f".meas tran disturb_flips param='{' + '.join(kept)}'")
+    lines, kept = holding(columns, lambda value: value, tstop - 0.1)
+    measures += lines
+    measures.append(f".meas tran disturb_flips param='{' + '.join(f'(1-{expr})' for expr in kept)}'")
     return column_deck(
         "* skew_disturb: SCCS cell read disturb, thresholds skewed 4 sigma",
         ["Two live columns with the precharge on and the write driver off: both",
