@@ -46,8 +46,6 @@ module wake_seq_tb;
 
   int unsigned seed = 7;
   initial begin
-    $dumpfile("build/wake_seq/tb.vcd");
-    $dumpvars(0, wake_seq_tb);
     // reset test: PD high over two rises and a fall, then nothing may be unknown
     repeat (2) @(posedge CLK);
     @(negedge CLK);

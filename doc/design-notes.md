@@ -474,3 +474,59 @@ here. Misses, all listed in signoff/pending:
 - The split at SAE falls under the ff sense margin at ff 1.62 V (158 mV) and at fs 1.62 V
   105 C (182 mV), since the replica's RBL load was tuned at the five corners.
 - The drawn sense amplifier's resolve misses as at the locked corners.
+
+## The real-number model and the logic's sign-off
+
+The model (model/sccs_sram16x16.sv) computes a read as t(CLK to SAE) + t_sa(split), with the
+split at SAE = I_cell x t(WL to SAE) / C_BL and t_sa = t_sa(100 mV) + tau x ln(100 mV /
+split). Its bench (`model`, scripts/model_bench.py) takes every parameter from the block
+decks of benches/model/ at the corner where it runs, then runs the transistor read there.
+Figures below are from `signoff sim signoff/sram.toml model --corner C` on the working tree
+of this change (base a58978b), drawn core extracted.
+
+- **The split came out at 767 mV against the transistors' 316 mV at tt.** The first cell
+  block took I_cell with the wordline stepped to VDD, but the read's wordline never gets
+  there: it rises to about 1.3 V and falls again one stage after the replica trips, before
+  SAE. Fix: the cell block drives the wordline that the access-path block produced (its
+  waveform from the 10% point to SAE, written out by that block), and I_cell is the charge
+  the cell draws over that window divided by it.
+- **The split was then 21% high (383 mV against 316).** The access-path block loaded the
+  selected wordline with 16 capacitors of the cell's measured wordline load (6.46 fF each);
+  its wordline peaked at 1.38 V, where the transistor read's peaks at 1.29 V. The cells'
+  load is larger while their access devices turn on. Fix: the selected row is 16 real
+  drawn cells in the access-path block, and the other rows stay capacitors. The split is
+  now 357 mV at tt (13% high) and 437 mV at ss (against 396, 11% high); the read access
+  is within 2.1% at tt (1.649 ns against 1.684 ns) and 5.5% at ss (2.601 against 2.751).
+  What stays is a wordline peak of 1.34 V against 1.29 V; the model's margin is therefore
+  a little optimistic, which the datasheet states.
+- **ngspice -b ran the access-path transient twice.** With a .control block in a batch
+  run, ngspice runs the analysis again after the block ends, and the second pass prints
+  every `param` measure as failed. Fix: the block ends with `quit`. A raw file (`-r`) was
+  no way round it: ngspice then skips every .meas.
+- **Icarus misread $isunknown on a concatenation with hierarchical names.** The reset test
+  `$isunknown({Q, READY, dut.en, dut.clamp, dut.sleep})` failed with every bit known once
+  another module read the same signals, and the model's write guard
+  `$isunknown({address, data})` turned a good write into X in one build. Fix: one
+  $isunknown a signal, or-ed.
+
+The logic's sign-off (`seq_sim`, `seq_flow`, both without corners):
+- seq_sim runs benches/wake_seq_tb.sv (the RTL against a reference written from the
+  interface's text) and benches/seq_sim_tb.sv (the macro's model through a reset from
+  unknown flops, a wake whose sampling edge presents a write that must not land, a sleep
+  mid-pattern with the clock stopped for 200 ns, a one-cycle sleep request and 300 seeded
+  random cycles): 1,029 checks, no failure (`bash scripts/seq_sim.sh`). With READY
+  released at the sampling edge (tests/faults/ready_early.patch, applied to a copy) it
+  reports 144 failures, 56 of them in the model's bench.
+- seq_flow (scripts/seq_flow.sh, flow/wake_seq/) runs the stock flow on sky130hd with
+  CORNERS = slow fast (ss_n40C_1v60, ff_n40C_1v95: the kit has no Liberty at 1.62 or
+  1.98 V) and a 5% derate in the SDC. The first run missed setup by 0.125 ns at the slow
+  corner on CLK fall to a falling SLEEP through CLAMP; that path is false (CLAMP falls at a
+  CLK fall only while p1 is already low, and SLEEP = p1 & CLAMP), so the SDC says so. Result:
+  no routing DRC or antenna violation, setup slack 0.580 ns (PD's 1 ns pin setup into
+  READY's flop, slow corner), hold slack 0.264 ns (fast corner), 17 logic cells on a 50 x 50 um
+  die, in 43 s.
+- The flow puts a buf_12 in front of SLEEP for the header's 0.35 pF gate, where the
+  transistor benches use syn/wake_seq.ys's and2_1 (chosen to hold the wake's inrush, see
+  "wake_seq, pd_header, wl_clamp"). The and2_1 is beyond its Liberty's max_capacitance
+  (0.074 pF at ss, 0.21 pF at ff) and works only as the SPICE benches show. If the flow's
+  netlist is ever used inside the macro, the inrush must be simulated again.
