@@ -8,6 +8,9 @@
 # make signoff   - signoff run on every configuration in signoff/
 # make crossings - each block's shortest bench at the crossings of the supply and
 #                  temperature ranges, outside CI (results in the design notes)
+# make model     - the real-number model's block runs and its read against the transistors (tt)
+# make seq-sim   - wake_seq's Icarus benches; make seq-flow: its stock OpenROAD flow
+# make plots     - the datasheet's plots from the benches' own runs
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -17,7 +20,7 @@ BUILD := build
 XSCHEM_CELLS := sccs_cell sense_amp write_driver
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists layout benches test pattern signoff crossings plots clean seq-sim wake-plots
+.PHONY: all setup netlists layout benches test pattern signoff crossings plots clean seq-sim seq-flow model wake-plots
 all: netlists layout
 
 netlists: $(XSCHEM_NETLISTS) $(BUILD)/xschem/sccs_cell_schematic.spice $(BUILD)/wake_seq/wake_seq.spice
@@ -65,19 +68,40 @@ $(BUILD)/layout/%.mag: layout/%.tcl layout/pitch.tcl layout/devices.tcl layout/w
 
 $(BUILD)/layout/column_slice.mag: $(LEAF_LAYOUTS:%=$(BUILD)/layout/%.mag)
 
-# Datasheet plot of the macro's wake (tt), from the wake bench's own waveforms.
-plots: netlists
-	signoff sim signoff/sram.toml wake --corner tt >/dev/null
+# Datasheet plots from the benches' own runs, one simulation at a time: the macro's wake
+# and a read (tt), the slowest single-node strike (tt), the sense amplifier's offset (ss).
+# A missed row (sa_offset_mean) makes signoff sim exit 1, so its status is not used. Each
+# plot script checks the run's own output instead and fails on a missing or partial run.
+PLOTS := $(BUILD)/plots
+
+plots: netlists layout
+	@mkdir -p $(PLOTS) doc/img
+	signoff sim signoff/sram.toml wake --corner tt -j 1 >/dev/null
 	$(PYTHON) scripts/plot_wake_macro.py $(BUILD)/signoff/sram.sim.wake/spec/wake/tt/wake.txt benches/wake.json doc/img/wake_macro.png
 
-# RTL self-check in Icarus: prints failures = N, exits non-zero on any failure.
-seq-sim: $(BUILD)/wake_seq/tb.vvp
-	vvp -n $< | tee $(BUILD)/wake_seq/tb.log
-	@grep -q '^failures = 0$$' $(BUILD)/wake_seq/tb.log
+	-signoff sim signoff/sram.toml read --corner tt -j 1 --out $(PLOTS)/read >/dev/null
+	cd $(PLOTS)/read/spec/read/tt && echo 'set num_threads=1' >.spiceinit && ngspice -b -r $(abspath $(PLOTS))/read.raw run.sp >ngspice_raw.log 2>&1
+	$(PYTHON) scripts/plot_read.py $(PLOTS)/read.raw doc/img/read.png --corner tt
 
-$(BUILD)/wake_seq/tb.vvp: rtl/wake_seq.sv benches/wake_seq_tb.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	-signoff sim signoff/sram.toml strike --corner tt -j 1 --out $(PLOTS)/strike >/dev/null
+	$(PYTHON) scripts/plot_strike.py $(PLOTS)/strike/spec/strike/tt/strike.dat doc/img/strike.png --corner tt
+
+	-signoff sim signoff/sram.toml offset --corner ss --samples 50 -j 1 --out $(PLOTS)/offset >/dev/null
+	$(PYTHON) scripts/plot_offset.py $(PLOTS)/offset/spec doc/img/offset.png --corner ss --samples 50
+
+# wake_seq's Icarus benches (the RTL alone, and around the model) and its stock flow,
+# as signoff's benches seq_sim and seq_flow run them
+seq-sim:
+	@mkdir -p $(BUILD)
+	bash scripts/seq_sim.sh | tee $(BUILD)/seq_sim.log
+	@grep -q '^failures = 0$$' $(BUILD)/seq_sim.log
+
+seq-flow:
+	bash scripts/seq_flow.sh
+
+# The model's parameters from block runs at typical, its read against the transistors'
+model: netlists layout
+	signoff sim signoff/sram.toml model --corner tt
 
 # Datasheet plots of the wake path (tt): rerun signoff's own decks with a raw file.
 wake-plots: $(BUILD)/wake_seq/wake_seq.spice

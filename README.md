@@ -104,7 +104,7 @@ precharge and four SCCS cells (8.00 x 9.45 um each).
 
 ![wake at tt](doc/img/wake_macro.png)
 
-The wake path's blocks have a page of their own (doc/datasheet-wake.md).
+The wake path's blocks have a page of their own (doc/datasheet.md).
 
 ## Interface
 

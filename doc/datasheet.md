@@ -1,0 +1,405 @@
+# sccs_sram16x16: 16 x 16 soft-error-hardened SRAM macro, SKY130
+
+## 1 Description
+
+sccs_sram16x16 is a synchronous 16-word by 16-bit SRAM hard macro for the SKY130 process
+(sky130A, nfet_01v8 and pfet_01v8). Every bit is an 18-transistor Sextuple Cross-Coupled
+(SCCS) cell, which recovers from a 30 fC strike on any one of its six storage nodes. The
+array, the wordline clamps and the wake-up sequencer are on the always-on supply VDD. The
+rest of the periphery is on VDDP, an internal rail behind a PMOS header, and is switched off
+in power-down while the array keeps its data. The macro runs from one supply of 1.62 to
+1.98 V between -40 and 105 C.
+
+The block diagram below shows the signal flow. Control and address enter ctrl, whose
+self-timed phases drive the row decoder and the sixteen columns, and a replica column ends
+each read.
+
+```
+ CLK PD ──► wake_seq (kit cells, VDD) ──► READY
+               │ EN    │ SLEEP (1 = header off) ─► pd_header ─► VDDP
+               │       └ CLAMP (1 = WL held low, ctrl reset) ─► wl_clamp x16, ctrl
+ A[3:0] WE ─► ctrl (latches, clock gate, access timing, VDDP, reset by CLAMP)
+ D[15:0] ─►   │ PRE_B  WLEN  WDEN  SAE ◄── replica column (RDONE: SAE and the read WL's end)
+              ▼
+        row_decoder (NAND-NOR + inverter drivers) ─► WL[15:0]
+              │                 ┌──────── array 16 x 16 sccs_cell (VDD) ────────┐
+              │                 │ BL/BLN per column: precharge, write_driver,   │
+              │                 │ sense_amp + output latch ─► Q[15:0]            │
+              └─────────────────┴───────────────────────────────────────────────┘
+```
+
+The cell, the precharge, the write driver and the sense amplifier are drawn, and a
+four-cell column slice abuts them. ctrl, the row decoder, the replica, the header, the
+clamps and wake_seq are schematic (wake_seq is synthesised to sky130_fd_sc_hd cells). The
+macro has no Liberty view and is characterised on transistor testbenches only.
+
+## 2 Pins
+
+The macro has the pins listed below. VDDP is internal and is not a pin.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| CLK | input | VDD and VDDP | clock, every input is sampled at its rising edge |
+| PD | input | VDD | power-down request, sampled by wake_seq (1 = sleep) |
+| WE | input | VDDP | 1 writes D to word A, 0 reads word A to Q |
+| A[3:0] | input | VDDP | word address |
+| D[15:0] | input | VDDP | write data |
+| Q[15:0] | output | VDDP | read data, held until the next read, characterised with 10 fF |
+| READY | output | VDD | high while the macro is awake, Q is invalid while it is low |
+| VDD | supply | | 1.62 to 1.98 V, always on |
+| VSS | ground | | |
+
+Every input of the VDDP domain meets only a transistor gate, so the bus may stay driven
+high while VDDP is off. The leak testbench holds it high in sleep and counts the inputs'
+current (69 pA each at ff, 105 C, design notes).
+
+## 3 Timing
+
+### 3.1 Access cycle
+
+A, D, WE and PD are sampled at the rising edge of CLK with a setup time of 1 ns and a
+hold time of 0.5 ns. At an edge where the macro is awake, WE = 1 writes D to word A and
+WE = 0 reads word A to Q, which holds its value until the next read. There is no chip
+select. Every awake edge is an access, so an idle bus must hold WE low. The testbenches
+run the macro at 50 MHz, and no other clock frequency is characterised.
+
+Within a cycle, the rising edge closes ctrl's input latches and clock gate and turns the
+precharge off. WLEN then opens the selected wordline, and a replica bitline, discharged by
+the same stacks as a cell, starts to fall with it. When the replica trips, SAE fires and the
+wordline ends, so a read splits the bitlines by a few hundred millivolts only. A write
+holds WDEN and the wordline for a self-timed pulse. The precharge restores the bitlines
+before CLK falls. The diagram below shows one read, not to scale.
+
+```
+                  edge n (read of A)              edge n+1
+                  v                               v
+CLK     __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾
+A WE D  xxxxxX=======Xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx
+             |    |  |
+              tsu  th
+Q       ======================X===========================
+                  |<-access-->|
+          previous word         word A
+```
+
+The plot below shows two reads of row 15 at tt from the read testbench, with the live
+column's bitlines, the wordline, SAE and Q15. The first read returns 1, the second the 0
+written at the edge between them (`make plots`, which runs `signoff sim signoff/sram.toml
+read --corner tt` and reruns its deck for the waveforms). The access figures are in section 4.
+
+![read at tt](img/read.png)
+
+Setup and hold are held by the setup_hold testbench (section 4), which drives A, D and WE
+through kit buffers, valid only in the 1 ns before and the 0.5 ns after each sampling edge.
+In CI's run at a5db94e the window measured at the pins was a setup of 1.018 ns and a hold of
+0.562 ns at ss, and 1.017 and 0.519 ns at ff.
+
+### 3.2 Power-down and wake
+
+PD is synchronous and is sampled by wake_seq only. An edge j that samples PD = 1 still
+completes its own access, and READY falls after it. CLAMP rises at the next CLK fall and
+holds every wordline low and ctrl in reset, and SLEEP then turns the header off. CLK may
+stop while the macro sleeps. Q is invalid while the macro sleeps (it floats low) and while
+READY is low.
+
+An edge k that samples PD = 0 drops SLEEP at once, and VDDP ramps while CLAMP holds ctrl in
+reset and the precharge on. CLAMP falls at the CLK fall of cycle k. Note that edge k+1 is
+already an access, although READY rises only at that edge and a synchronous CPU samples it
+low there. A, D and WE must be valid at edge k+1, with WE low unless a write is meant. The
+first read's data is valid one clock period plus one read access after edge k. The
+diagram below shows a sleep and a wake, with a gap where CLK has stopped.
+
+```
+            j                               k       k+1
+            v                               v       v
+CLK     ____/‾‾‾\___/‾‾‾\          _/‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\_____
+PD      __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________
+READY   ‾‾‾‾‾\_______________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+CLAMP   ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________
+SLEEP   __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________________
+VDDP    ‾‾‾‾‾‾‾‾‾‾‾\__________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+```
+
+wake_seq produces the sequence in the table below. It has no reset pin. Two cycles of
+PD high leave every flop known, with the macro asleep.
+
+| event | outputs |
+|---|---|
+| edge j samples PD = 1 | its access completes, READY and EN fall after edge j |
+| CLK fall of cycle j | CLAMP rises, then SLEEP (SLEEP = p1 & CLAMP, 1 = header off) |
+| edge k samples PD = 0 | SLEEP falls at once (VDDP ramps), EN rises before the CLK fall |
+| CLK fall of cycle k | CLAMP falls (ctrl leaves reset, the clock gate latches EN = 1) |
+| edge k+1 | READY rises, and the edge is an access |
+
+The macro's wake at tt is plotted below from the wake testbench, which collapses VDDP to
+0 V before the wake and reads back the word written before the sleep (`make plots`, from
+`signoff sim signoff/sram.toml wake --corner tt`). The worst wake time over the corners is
+in section 4.
+
+![wake at tt](img/wake_macro.png)
+
+wake_seq's outputs on transistors through sleeps and wakes at tt are plotted below
+(`make wake-plots`, bench seq).
+
+![wake_seq at tt](img/seq.png)
+
+The wake path's blocks were characterised at every corner on 2026-12-24 with the netlists
+of commit a3cfbde (`signoff sim signoff/sram.toml BENCH --corner C`, schematic, with ss held
+at -40 C and again at 105 C by `--at temp=105`). The table below gives wake_seq's timing
+(bench seq).
+
+| figure | tt | ss -40 C | ss 105 C | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| seq_errors (28 strobes x 4 outputs, 3 timing checks) | 0 | 0 | 0 | 0 | 0 | 0 |
+| CLK rise to SLEEP fall (ps) | 709 | 905 | 1083 | 664 | 827 | 795 |
+| CLAMP rise to SLEEP rise (ps) | 1931 | 3415 | 2644 | 1658 | 2305 | 2277 |
+| SLEEP at 90% before the next CLK rise (ns of margin) | 6.2 | 3.5 | 4.3 | 6.5 | 5.2 | 5.9 |
+| EN rise before the CLK fall (ns of margin) | 9.7 | 9.6 | 9.6 | 9.8 | 9.7 | 9.7 |
+| wake edge to VDDP at 95%, from 0 V (ns) | 1.49 | 2.11 | 2.18 | 1.18 | 1.79 | 1.78 |
+
+The RTL's own Icarus bench (benches/wake_seq_tb.sv, run as in `make seq-sim`) printed
+checks = 430 and failures = 0, the reset test included, at commit a58978b on 2026-12-24.
+
+The header is 16 pfet_01v8 of W = 10 um and L = 0.18 um (160 um in all), loaded by the
+periphery's 2.8 pF. Its ramp from 0 V at tt is plotted below (`make wake-plots`, bench
+header), and its figures follow in the table.
+
+![pd_header ramp](img/header.png)
+
+| figure (bench header) | tt | ss -40 C | ss 105 C | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| SLEEP fall to VDDP at 95% (ns) | 0.78 | 1.20 | 1.10 | 0.52 | 0.96 | 0.99 |
+| IR drop at 0.5 mA DC (mV) | 10.7 | 13.9 | 14.0 | 9.2 | 14.0 | 11.3 |
+| IR drop at 3 mA DC (mV) | 67 | 90 | 89 | 57 | 89 | 71 |
+| inrush peak from VDD (mA) | 10.5 | 7.0 | 6.7 | 13.5 | 7.6 | 8.4 |
+| off leakage with VDDP at 0 V (nA) | 0.07 | 0.03 | 1.3 | 73 | 1.3 | 0.03 |
+
+0.5 mA is 2.5 times the average current of the active-power limit. 3 mA is an access
+peak held as DC, which overstates the drop because VDDP's 2.8 pF supplies a short peak.
+
+Each wordline has a clamp of one nfet_01v8 (W = 3 um, L = 0.15 um) with its gate on CLAMP.
+The table below gives the clamp against a row driver that is on (PMOS W = 2 um, input low,
+bench clamp). At ff over 20 mismatch samples (`--corner ff --samples 20`) the wordline stayed
+between 114.5 and 119.7 mV.
+
+| figure (bench clamp) | tt | ss -40 C | ss 105 C | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| WL with CLAMP high and the driver on (mV) | 84 | 47 | 100 | 117 | 84 | 62 |
+| CLAMP fall to WL at 90%, 100 fF (ps) | 643 | 974 | 796 | 531 | 791 | 710 |
+
+## 4 Electrical characteristics
+
+The macro is characterised at the five corners below. A row holds at every corner unless
+the tables name one.
+
+| corner | process | VDD (V) | temperature (C) | interconnect |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | nominal |
+| ss | ss | 1.62 | -40 | high R and C |
+| ff | ff | 1.98 | 105 | low R and C |
+| sf | sf | 1.62 | 105 | nominal |
+| fs | fs | 1.62 | -40 | nominal |
+
+Every figure in this section comes from one run of CI's script (`.ci/run`) on a clean clone
+of commit a5db94e on 2026-12-24, the run of the README's results. "worst" is the worst
+corner's figure. The source column gives signoff's label. A row reads "extracted" when
+every block of its testbench is simulated on its extracted layout (capacitance only), and
+"schematic" when any block is. The array testbenches are labelled schematic because ctrl,
+the decoder, the replica and the wake path are, although their live column is the
+extracted slice plus twelve extracted cells and their other columns are the extracted
+leaves. To refresh the tables after a later run, replace the worst, corner and run
+columns with the figures of `python3 scripts/results_table.py CONFIG` from that run.
+
+### 4.1 Specification rows (signoff/sram.limits.toml)
+
+The rows of the specification, locked in signoff/sram.limits.toml, are listed below.
+Stretch rows are printed and gate nothing.
+
+| row | condition | limit | worst | corner | source | run |
+|---|---|---|---|---|---|---|
+| read_access | CLK rise to Q valid, 50% to 50% | <= 6 ns | 2.76 ns | ss | schematic | CI a5db94e |
+| read_access_slow_hot | as read_access, ss at 105 C | <= 6 ns | 2.492 ns | ss 105 C | schematic | CI a5db94e |
+| write_time | WL rise to the last storage node past 50%, both values | <= 3 ns | 0.9581 ns | ss | schematic | CI a5db94e |
+| snu_recovery | 30 fC on one storage node to every node within 10% of its rail | <= 2 ns | 0.6125 ns | ss | extracted | CI a5db94e |
+| pattern | checkerboard and inverse through the live row and column, 62 reads at 50 MHz | <= 0 bits | 0 bits | every corner | schematic | CI a5db94e |
+| wake_time | edge that samples PD low to the first read's Q valid, VDDP from its sleep level | <= 30 ns | 22.88 ns | ss | schematic | CI a5db94e |
+| wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 22.62 ns | ss 105 C | schematic | CI a5db94e |
+| pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic | <= 10 uA | 0.3143 uA | ff | schematic | CI a5db94e |
+| active_power | 50 MHz, alternating reads and writes | <= 0.35 mW | 0.4867 mW | tt | schematic | CI a5db94e |
+| bitline_split | abs(V(BL) - V(BLN)) at SAE 50% | >= 60 mV | 393 mV | ss | schematic | CI a5db94e |
+| sa_offset_sigma | sense amplifier offset, sigma of 50 samples (stretch) | none | 29.92 mV | ss | extracted | CI a5db94e |
+| model_read_access | model against transistors, read access | <= 15 % | not yet characterised | tt | model | |
+| logic_bench | self-checking bench around the model and the reset test | <= 0 checks | not yet characterised | tt | model | |
+| logic_route | routing DRC and antenna violations of wake_seq's flow | <= 0 violations | not yet characterised | tt | | |
+| logic_setup_slack | worst setup slack, slow and fast corners, 5% derate | >= 0 ns | not yet characterised | tt | | |
+| logic_hold_slack | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | not yet characterised | tt | | |
+| read_access_slow_stretch | read access at ss (stretch) | <= 4 ns | 2.76 ns | ss | schematic | CI a5db94e |
+| dnu_pairs_stretch | node pairs of 15 that recover from 30 fC on both nodes, smaller count of the two values (stretch) | >= 9 pairs | 9 pairs | ss | extracted | CI a5db94e |
+
+active_power is not met on the drawn core (0.344 mW on the schematic at commit 7a3a705).
+The design notes give its split by block and the attempts made.
+
+### 4.2 Project rows of the macro (signoff/sram.toml)
+
+The project holds the macro to the further rows below, budgets of its architecture and
+answers to its design reviews.
+
+| row | condition | limit | worst | corner | source | run |
+|---|---|---|---|---|---|---|
+| bitline_split_all | split at SAE 50%, against the largest sense margin of the corners | >= 187 mV | 202.9 mV | ff | schematic | CI a5db94e |
+| bitline_droop | VDDP minus the higher bitline at SAE 50% | >= -60, <= 60 mV | -17.45 mV | fs | schematic | CI a5db94e |
+| setup_hold | wrong bits with inputs valid only from 1 ns before to 0.5 ns after each edge, 34 checked | <= 0 bits | 0 bits | ss, ff | schematic | CI a5db94e |
+| strike_skew_recovery | snu_recovery on a cell skewed 4 sigma against recovery (fs, sf, ss) | <= 2 ns | 0.5825 ns | sf | schematic | CI a5db94e |
+| skew_write_time | write of a cell skewed 4 sigma against the write (sf, fs, ss, ff) | <= 3 ns | 0.9529 ns | sf | schematic | CI a5db94e |
+| skew_write_cells | skewed cells that keep the written value, of 2 | >= 2 cells | 2 cells | sf, fs, ss, ff | schematic | CI a5db94e |
+| skew_disturb_flips | skewed cells that flip with the wordline open 2 ns, of 2 | <= 0 cells | 0 cells | sf, fs, ss, ff | schematic | CI a5db94e |
+| skew_disturb_peak | highest 0-node level in skew_disturb (stretch) | <= 450 mV | 578.2 mV | ff | schematic | CI a5db94e |
+| dnu_exempt_lost | exempt pairs I1/I2, I3/I4, I5/I6 lost for either value | <= 0 pairs | 0 pairs | every corner | extracted | CI a5db94e |
+| sa_offset_mean | sense amplifier offset, mean of 50 samples | >= -10, <= 10 mV | -33.79 mV | ss | extracted | CI a5db94e |
+| sa_resolve | SAE to Q at a 100 mV split on loaded bitlines, 10 fF on Q | <= 500 ps | 798.8 ps | ss | extracted | CI a5db94e |
+| wd_fall | WDEN to the pulled bitline at 10% of VDD, 16 real cells | <= 500 ps | 385.8 ps | ss | extracted | CI a5db94e |
+| seq_transistors | wake_seq on transistors, 28 strobes of 4 outputs and 3 timing checks | <= 0 errors | 0 errors | every corner | schematic | CI a5db94e |
+| header_ramp | SLEEP fall to VDDP at 95% from 0 V | <= 8 ns | 1.198 ns | ss | schematic | CI a5db94e |
+| header_ir_drop | VDDP drop at 0.5 mA DC | <= 50 mV | 14 mV | sf | schematic | CI a5db94e |
+| clamp_holds_wl | wordline with its clamp on against a driver that is on | <= 300 mV | 117 mV | ff | schematic | CI a5db94e |
+| model_sense_margin | the model's split at SAE less abs(mean) + 4 sigma of the offset (tt, ss) | >= 60 mV | not yet characterised | tt, ss | model | |
+
+sa_offset_mean and sa_resolve are not met on the drawn sense amplifier. On the schematic
+the mean was -0.4 to +3.3 mV and the resolve 467 ps at ss. The unequal wiring of R1B and
+R0B in the layout acts as a systematic offset and slows the latch (design notes). The
+project's goals subtract the offset from the split at ss. With the figures above they give
+393 - 4 x 29.92 = 273.3 mV for sense_margin_mv and 393 - (33.79 + 4 x 29.92) = 239.5 mV for
+sense_margin_with_mean_mv, each against a minimum of 60 mV.
+
+The histogram below shows the offset of the drawn sense amplifier at ss over the 50
+fixed-seed samples, from `signoff sim signoff/sram.toml offset --corner ss --samples 50`
+at commit a58978b on 2026-12-24 (in `make plots`). Its mean and sigma, -33.79 and 29.92 mV,
+equal CI's figures above.
+
+![offset at ss](img/offset.png)
+
+### 4.3 The drawn core (signoff/slice.toml)
+
+The drawn leaves and the column slice are also held alone, on their extracted netlists,
+to the rows below. DRC, LVS and extraction pass on all five cells in the same run.
+
+| row | condition | limit | worst | corner | source | run |
+|---|---|---|---|---|---|---|
+| separation_merged | non-exempt node pairs sharing a diffusion island | <= 0 pairs | 0 pairs | tt (geometric) | extracted | CI a5db94e |
+| separation_distance | least distance between diffusions of non-exempt pairs | >= 1 um | 1.17 um | tt (geometric) | extracted | CI a5db94e |
+| cell_strike_recovery | snu_recovery on the drawn cell alone | <= 2 ns | 0.6125 ns | ss | extracted | CI a5db94e |
+| precharge_restore | PRE_B 50% to a written 60 fF bitline within 50 mV of VDDP | <= 2 ns | 1.611 ns | ss | extracted | CI a5db94e |
+| wd_fall | WDEN to a 60 fF bitline at 10% of VDD against three cell pull-ups | <= 500 ps | 385.8 ps | ss | extracted | CI a5db94e |
+| sa_resolve | SAE to Q at a 100 mV split, 10 fF on Q | <= 500 ps | 798.8 ps | ss | extracted | CI a5db94e |
+| slice_wl_to_q | wordline to Q through the slice and twelve more cells, SAE 200 ps behind the wordline | <= 2 ns | 0.8546 ns | ss | extracted | CI a5db94e |
+
+## 5 Soft-error tolerance
+
+A strike is modelled as a double-exponential current of 30 fC on a storage node, with
+either of two shapes, a (rise 5 ps, fall 150 ps) and b (rise 0.1 ps, fall 3 ps). A node
+storing 1 loses the charge and a node storing 0 gains it. Recovery is counted from the
+strike until every node of the cell is back within 10% of its rail. Stored 1 means
+I1 = I3 = I5 high and I2 = I4 = I6 low.
+
+The single-node recovery times at tt are tabulated below, from `signoff sim
+signoff/sram.toml strike --corner tt` at commit a58978b on 2026-12-24 (the drawn cell,
+extracted). The worst case over the five corners is 0.6125 ns at ss (snu_recovery, section 4).
+
+| struck node | stored 1, a (ns) | stored 1, b (ns) | stored 0, a (ns) | stored 0, b (ns) |
+|---|---|---|---|---|
+| I1 | 0.134 | 0.217 | 0.417 | 0.393 |
+| I2 | 0.412 | 0.378 | 0.132 | 0.227 |
+| I3 | 0.130 | 0.242 | 0.407 | 0.352 |
+| I4 | 0.412 | 0.368 | 0.130 | 0.232 |
+| I5 | 0.130 | 0.237 | 0.407 | 0.347 |
+| I6 | 0.412 | 0.372 | 0.130 | 0.223 |
+
+The slowest of these 24 strikes (I1 struck while the cell stores 0, shape a) is plotted
+below from the same run (`make plots`).
+
+![strike at tt](img/strike.png)
+
+A double strike puts 30 fC on both nodes of a pair at once. The table below gives every
+pair for both stored values at tt, from `signoff sim signoff/sram.toml dnu --corner tt` at
+commit a58978b on 2026-12-24, on the drawn cell extracted. The run's post.log prints the
+table. A pair counts as recovered when both shapes recover within 2 ns, and "lost"
+marks a cell that had not recovered at the end of the 5 ns run.
+
+| pair | stored 1, a (ns) | stored 1, b (ns) | stored 1 | stored 0, a (ns) | stored 0, b (ns) | stored 0 |
+|---|---|---|---|---|---|---|
+| I1/I2 (exempt) | 0.457 | 0.472 | recovered | 0.457 | 0.482 | recovered |
+| I1/I3 | 0.130 | 0.357 | recovered | 0.417 | 0.637 | recovered |
+| I1/I4 | 0.432 | lost | lost | 0.417 | 0.318 | recovered |
+| I1/I5 | 0.130 | 0.378 | recovered | 0.417 | 0.800 | recovered |
+| I1/I6 | 0.412 | 0.304 | recovered | 0.442 | lost | lost |
+| I2/I3 | 0.412 | 0.308 | recovered | 0.438 | lost | lost |
+| I2/I4 | 0.412 | 0.637 | recovered | 0.130 | 0.378 | recovered |
+| I2/I5 | 0.438 | lost | lost | 0.407 | 0.283 | recovered |
+| I2/I6 | 0.412 | lost | lost | 0.130 | 0.343 | recovered |
+| I3/I4 (exempt) | 0.457 | 0.453 | recovered | 0.453 | 0.432 | recovered |
+| I3/I5 | 0.130 | 0.378 | recovered | 0.407 | 0.617 | recovered |
+| I3/I6 | 0.453 | lost | lost | 0.407 | 0.283 | recovered |
+| I4/I5 | 0.412 | 0.300 | recovered | 0.447 | lost | lost |
+| I4/I6 | 0.412 | 0.867 | recovered | 0.130 | 0.347 | recovered |
+| I5/I6 (exempt) | 0.457 | 0.453 | recovered | 0.453 | 0.428 | recovered |
+
+At tt 11 pairs recover for stored 1 and 12 for stored 0, and 8 pairs recover for both.
+Every pair that is lost is lost under the short pulse (shape b). Over the five corners the
+smaller count is 9 pairs at ss (dnu_pairs_stretch), and the three exempt pairs recover for
+both values at every corner (dnu_exempt_lost), both in CI's run at a5db94e.
+
+Because a pair that recovers for one stored value can be lost for the other, the layout
+must keep one strike from reaching both nodes of a non-exempt pair. Only the exempt pairs
+I1/I2, I3/I4 and I5/I6 may share a diffusion island. For every other pair, each diffusion
+of either node (the pull-up and pull-down drains and the access device's cell-side
+diffusion) sits on an island apart from the other node's, at least 1.0 um away, n+ to n+,
+p+ to p+ and n+ to p+. scripts/separation.py checks this on the drawn cell's GDS. In CI's
+run at a5db94e it found no merged non-exempt pair (separation_merged) and a least distance
+of 1.17 um (separation_distance), p+ to p+ between the PMOS strips of two of the cell's three columns.
+
+## 6 Layout
+
+The cell and the column periphery are drawn in Magic from the Tcl scripts in layout/ and
+checked by signoff (DRC with KLayout and Magic, LVS with Netgen). Each periphery leaf is
+8.0 um wide, the cell's pitch, with BL and BLN on metal2 through it. The drawn blocks have
+the sizes below. The areas are signoff's area_um2 figures of `signoff run signoff/slice.toml
+--only drc,lvs` at commit a58978b on 2026-12-24, in which DRC and LVS passed.
+
+| cell | width x height (um) | area (um2) |
+|---|---|---|
+| sccs_cell | 8.00 x 9.45 | 75.6 |
+| precharge | 8.0 x 3.6 | 28.8 |
+| write_driver | 8.0 x 11.0 | 88.0 |
+| sense_amp | 8.0 x 12.1 | 96.8 |
+| column_slice (four cells and the periphery, 118 devices) | 8 x 64.5 | 516.0 |
+
+The column slice is rendered below, with the sense amplifier at the bottom, then the
+write driver, the precharge and four cells.
+
+![column slice](img/column_slice.png)
+
+The macro's full array is not drawn yet, nor are ctrl, the row decoder, the replica, the
+header, the clamps and wake_seq, so the macro has no outline, pin placement or area yet.
+The 256 cells alone occupy 128 x 151.2 um at the cell's pitch. wake_seq's seven kit cells
+take 77.6 um2.
+
+## 7 Not yet characterised
+
+The items below are open. signoff/pending lists all of them except model_sense_margin,
+which is being added with the model, and the last two. Its unmet rows are still run and
+printed.
+
+| item | state |
+|---|---|
+| model_read_access, model_sense_margin | the real-number model (model/sccs_sram16x16.sv) and its command bench are being built |
+| logic_bench | the self-checking Icarus bench around the model and its reset test come with the model |
+| logic_route, logic_setup_slack, logic_hold_slack | the stock OpenROAD flow for wake_seq is being built |
+| faults of the sense amplifier's input pair and of an early READY | not built yet |
+| active_power | 0.4867 mW at tt against 0.35 mW on the drawn core (CI a5db94e) |
+| sa_resolve, sa_offset_mean | 798.8 ps and -33.79 mV at ss on the drawn sense amplifier (CI a5db94e) |
+| sense margin from the drawn sense amplifier | bitline_split_all's bound (187 mV) comes from the schematic's offset at each corner, and the drawn sense amplifier's offset is measured at ss only |
+| wake from a partly collapsed VDDP | the wake testbench starts from VDDP at 0 V and drives a destructive write at the waking edge, and does not set ctrl's latches to their worst states |
+| write at fs, 1.98 V, 105 C | outside the locked corners, the read testbench's write leaves the live row half written (16 read errors, `make crossings` at commit a5db94e) |
+| split at SAE at 1.62 V, ff and fs hot | 158 and 182 mV against 187 mV, outside the locked corners (`make crossings` at commit a5db94e) |
+| full array layout | not drawn (section 6) |
+| clock frequency | only 50 MHz is simulated |
