@@ -104,7 +104,26 @@ precharge and four SCCS cells (8.00 x 9.45 um each).
 
 ![wake at tt](doc/img/wake_macro.png)
 
-The wake path's blocks have a page of their own (doc/datasheet.md).
+The datasheet (doc/datasheet.md) gives the pins, the timing and every row's figure.
+
+## Views shipped
+
+| view | file | what it is |
+|---|---|---|
+| schematics | `xschem/sccs_cell.sch`, `sense_amp.sch`, `write_driver.sch` | xschem leaf cells |
+| SPICE | `spice/*.spice`, and the leaves' netlists from `make netlists` | hand-written leaves and the levels above them, down to sccs_sram16x16 |
+| layout | `layout/*.tcl` (`make layout` writes .mag and GDS) | Magic scripts of the cell, precharge, write driver, sense amplifier and the four-cell column slice |
+| model | `model/sccs_sram16x16.sv` | real-number SystemVerilog model of the macro for Icarus, parameters from the model bench |
+| gate netlist | `make netlists` writes `build/wake_seq/wake_seq.json` and `.spice`; `make seq-flow` the routed wake_seq | wake_seq synthesised to sky130_fd_sc_hd, and through the stock OpenROAD flow |
+
+## Checks that do not apply
+
+The specification asks for each feedback amplifier's stability and each self-biased block's
+start-up. The macro has neither: the sense amplifier is a clocked latch with no loop around
+it, and no block makes its own bias current or reference. No stability or start-up row is
+therefore built. The macro has no Liberty view (locked: `models.no_liberty`), so signoff's
+Liberty checks do not run on it; every figure comes from a transistor bench, the model or
+the flow.
 
 ## Interface
 
@@ -130,8 +149,8 @@ The wake path's blocks have a page of their own (doc/datasheet.md).
 The project needs the sign-off command `signoff` (installed on the project's machines,
 `signoff help`); only a `signoff run` whose last line is SIGNOFF PASS is signed off, and
 SIGNOFF OPEN means every failing item is on the pending list `signoff/pending`. The other
-tools are ngspice, xschem, magic, netgen, klayout, yosys, iverilog, python3 with numpy,
-pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`.
+tools are ngspice, xschem, magic, netgen, klayout, yosys, iverilog, OpenROAD-flow-scripts
+(`$FLOW_HOME`), python3 with numpy, matplotlib, pytest and the klayout module, and the SKY130 kit under `$PDK_ROOT`.
 
 On a fresh machine, from the project's root:
 
@@ -142,7 +161,8 @@ On a fresh machine, from the project's root:
 `make signoff` runs `signoff run` on every configuration in signoff/; `.ci/run` is CI's
 script (install, build, `make test`, `signoff run`, the pending list, each bench's time).
 `make layout` draws the leaves and the slice into build/layout (.mag and GDS), `make seq-sim`
-runs wake_seq's Icarus bench, and `make crossings` runs each block's shortest bench at the
+runs wake_seq's Icarus benches, `make seq-flow` its stock OpenROAD flow, `make model` the
+model bench at typical, `make plots` the datasheet's plots, and `make crossings` runs each block's shortest bench at the
 crossings of the supply and temperature ranges (outside CI). The limits are the specification's, locked;
 `rsync -rl --exclude pending ../shared/lock/ .` copies them, and they are never edited here.
 
@@ -153,9 +173,10 @@ crossings of the supply and temperature ranges (outside CI). The limits are the 
 | `xschem/` | leaf cells in xschem: sccs_cell, sense_amp, write_driver |
 | `spice/` | hand-written leaves (precharge, row_decoder, wl_clamp, replica, ctrl, pd_header) and the levels above them (column_slice, column, column_stub, sccs_sram16x16, sccs_sram16x16_live) |
 | `layout/` | Magic Tcl scripts of the drawn cells and the slice, their shared procedures (devices.tcl), the column pitch (pitch.tcl) and the batch wrapper |
-| `rtl/`, `syn/` | wake_seq in SystemVerilog, its yosys script (sky130_fd_sc_hd) |
-| `benches/` | ngspice decks of the rows; the array decks are written by `scripts/gen_benches.py`, the upset and skewed-cell decks by `scripts/gen_upset_decks.py` |
-| `scripts/` | the generators, measurement scripts (upset.py, wake_time.py, separation.py), netlist_to_spice.py, the layout plot |
+| `rtl/`, `syn/`, `flow/` | wake_seq in SystemVerilog, its yosys script (sky130_fd_sc_hd), its stock OpenROAD flow's configuration and constraints |
+| `model/` | the macro's real-number model |
+| `benches/` | ngspice decks of the rows; the array decks are written by `scripts/gen_benches.py`, the upset and skewed-cell decks by `scripts/gen_upset_decks.py`; `benches/model/` the model bench's block decks; the Icarus benches of wake_seq and the model |
+| `scripts/` | the generators, measurement scripts (upset.py, wake_time.py, separation.py), netlist_to_spice.py, the command benches (model_bench.py, seq_sim.sh, seq_flow.sh), the plots |
 | `signoff/` | sram.toml (kind models, the whole macro), slice.toml (kind analog, the drawn core), the locked limits, pending |
 | `tests/` | pytest tests; `tests/cases/` their inputs; `tests/faults/` the planted faults |
 | `doc/` | design notes, the design review table, block pages and plots |
