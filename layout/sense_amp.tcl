@@ -94,6 +94,18 @@ foreach x [list $m3_r1b1 $m3_r1b2] {
     mcon $x $y_r1b_bar
 }
 rect metal1 [expr {$m3_r1b1 - 0.145}] [expr {$y_r1b_bar - 0.15}] 6.095 [expr {$y_r1b_bar + 0.15}]
+
+# Latch balance. Keep R1B and R0B within 0.05 fF of each other, because each
+# 0.1 fF of difference moves the offset's mean by about 7 mV at ss and 10 mV
+# at tt. Their coupling to SAE and TAIL must match more closely still (about
+# 2 mV for each 0.01 fF), so a VSS shield keeps R1B's bar from TAIL's. The
+# dummy metal on R1B stays clear of SAE's riser and stub.
+rect metal1 1.4 3.23 5.65 3.37
+via1 $x_strap 3.2
+rect metal1 [expr {$m3_r1b1 - 0.145}] [expr {$y_r1b_bar - 0.24}] 5.35 [expr {$y_r1b_bar - 0.15}]
+rect metal1 6.095 3.36 7.0 [expr {$y_r1b_bar + 0.15}]
+rect metal1 6.3 [expr {$y_r1b_bar + 0.15}] 7.0 4.4
+
 foreach x [list 2.05 $m4_r0b2] {
     mcon $x 4.2
     rect metal1 [expr {$x - 0.145}] 4.055 [expr {$x + 0.145}] [expr {$y_r0b_bar + 0.15}]
@@ -137,6 +149,12 @@ set x_sae 5.7
 rect metal2 [expr {$x_sae - 0.15}] 1.7 [expr {$x_sae + 0.15}] 5.95
 via1 $x_sae 1.7
 via1 $x_sae 5.95
+
+# SAE's riser passes over R1B's gate contact at the right, so a stub of SAE
+# at the mirror position passes over R0B's at the left (dummy, open at its top).
+set x_sae_twin [expr {$column_pitch - $x_sae}]
+rect metal2 [expr {$x_sae_twin - 0.15}] 1.7 [expr {$x_sae_twin + 0.15}] 6.5
+via1 $x_sae_twin 1.7
 
 # ---- output latch and buffer: rows -------------------------------------------
 # PMOS strips hang from y_ptop, NMOS strips stand on y_nbot; gates shared by

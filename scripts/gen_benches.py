@@ -398,7 +398,7 @@ def leak_bench():
     carries as capacitance."""
     cells = {rc: (rc[0] + rc[1]) % 2 for rc in live_cells()}
     # the bus held high while asleep: an input that met a diffusion in the gated domain would
-    # back-power VDDP from it (docs/design-notes.md); the inputs' current is counted too,
+    # back-power VDDP from it (doc/design-notes.md); the inputs' current is counted too,
     # through a 0 V source between each driver and its pin
     cycles = [Cycle(1, LIVE_ROW, 0xFFFF, pd=1, pd_blocks=True) for _ in range(3)]
     bench = Bench("leak", "* leak: supply current with PD high, periphery collapsed, 256 cells",

@@ -9,7 +9,7 @@ T {sense_amp: StrongARM latch on the bitlines, NOR SR output latch with direct s
 T {SAE low: R1B, R0B, DI1, DI2 precharged to VDDP, tail off, S1 = S0 = 0, the SR latch holds Q. SAE high: R1B falls if V(BL) > V(BLN), and Q = 1.} -40 -960 0 0 0.3 0.3 {}
 T {Sized for energy: the macro splits the bitlines by ~1 V at SAE, so the offset may reach 100 mV (|mean| + 4 sigma, ss).
 Every node of the latch swings rail to rail each read: energy follows gate area. Figures: offset bench (ss, 50 samples),
-sa_resolve (SAE 50% to Q 50%, 100 mV split, 10 fF; e_read_fj); see docs/design-notes.md.} -40 -930 0 0 0.3 0.3 {}
+sa_resolve (SAE 50% to Q 50%, 100 mV split, 10 fF; e_read_fj); see doc/design-notes.md.} -40 -930 0 0 0.3 0.3 {}
 C {ipin.sym} 60 -860 0 0 {name=p1 lab=BL}
 C {ipin.sym} 60 -820 0 0 {name=p2 lab=BLN}
 C {ipin.sym} 60 -780 0 0 {name=p3 lab=SAE}

@@ -530,3 +530,35 @@ The logic's sign-off (`seq_sim`, `seq_flow`, both without corners):
   "wake_seq, pd_header, wl_clamp"). The and2_1 is beyond its Liberty's max_capacitance
   (0.074 pF at ss, 0.21 pF at ff) and works only as the SPICE benches show. If the flow's
   netlist is ever used inside the macro, the inrush must be simulated again.
+
+## sense_amp's layout balanced (offset mean)
+
+- **The drawn sense amplifier's offset mean was -33.8 mV at ss** (50 samples, extracted;
+  -0.4 to +3.3 mV on the schematic). The extraction held 4.31 fF on R1B against 4.68 fF on
+  R0B, and a 0.5 fF capacitor added to R1B of the schematic moved the mean by +42 mV. Two
+  couplings were unequal too: R1B's metal1 bar ran beside TAIL's (0.19 fF against 0.01 fF
+  on R0B), and SAE's metal2 riser passed over R1B's gate contact only (0.27 fF against
+  0.16 fF). In copies of the extracted netlist, equalising the SAE coupling moved the tt
+  mean by about 17 mV; the output latch's and the bitlines' couplings moved it by less than
+  0.5 mV. Fix (layout/sense_amp.tcl): a VSS metal1 shield between R1B's bar and TAIL's,
+  a dummy SAE metal2 stub at the riser's mirror position, cut until the couplings matched,
+  and dummy metal1 on R1B away from SAE. Extracted: R1B 4.876 fF, R0B 4.822 fF, SAE
+  0.362/0.355 fF, TAIL 0.015/0.011 fF. The slice's DRC and LVS pass on all five cells.
+- **The balance does not hold the same mean at every corner.** The capacitance step moves
+  the mean by about 68 mV/fF at ss and 104 mV/fF at tt. With R1B and R0B equal the mean is
+  -5.1 mV at ss (row met) but +12.6 mV at tt, +15.9 at ff, +12.9 at sf and +6.3 at fs
+  (`signoff sim signoff/sram.toml offset --corner C --samples 50`). The source of the
+  remaining corner dependence was not found; the row is judged at ss, where the
+  specification sets the sense margin. abs(mean) + 4 sigma is 124 mV at ss, 148 at tt,
+  167 at ff, 152 at sf and 124 at fs: the 4 sigma of the small latch pair alone is over
+  120 mV at tt and ff, which only a larger latch pair would cut.
+- **Resolve moved a little** (tt 548 -> 518, ss 799 -> 757, ff 428 -> 398, sf 685 -> 639,
+  fs 640 -> 615 ps, `signoff sim signoff/sram.toml sa_resolve --corner C`), because both
+  edges are now balanced; the read energy rose by about 2.5 fJ at ss.
+- **The planted fault of the input pair** (tests/faults/sense_amp_pair.patch: M2 at W 1.2
+  against M1 at W 1.0, drawn as 0.6 um fingers) moves the mean at ss from -5.1 to +38.9 mV
+  (50 samples, on a patched copy), so the own row sa_offset_mean catches it. The model
+  takes the fault's offset from its block run: at tt its nominal offset moves from +12.1 to
+  +64.4 mV and its sense margin from 243 to 203 mV (`signoff sim signoff/sram.toml model
+  --corner tt`, clean and patched). The model's margin row still holds with the fault, so
+  the fault has one [[fault]] entry, on sa_offset_mean.
