@@ -22,11 +22,12 @@ Crwl RWL VSS 18f
 * RBL precharge, as a column's pull-up
 XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RBL load sets the split at sense enable, with RWL's lead on the wordline and the trip
-* logic. It tracks the drawn bitline (16 cells at 3.10 fF by cell_loads, ~60 fF with the
-* periphery): 70 fF gives ~320 mV at tt and ~200 mV at ff. 30 fF suited the schematic's
-* ~35 fF bitline; on the drawn one it gave 190 mV at ss, and 55 fF gave 155 mV at ff, under
-* its 187 mV sense margin
-Crbl RBL VSS 70f
+* logic. It tracks the drawn bitline (16 cells at 3.10 fF by cell_loads, ~65 fF with the
+* periphery): 80 fF gives 365 mV at tt and 239 mV at ff, against the drawn sense
+* amplifier's 227 mV sense margin at ff. 70 fF gave 208 mV at ff; 30 fF suited the
+* schematic's ~35 fF bitline; on the drawn one it gave 190 mV at ss, and 55 fF gave 155 mV
+* at ff
+Crbl RBL VSS 80f
 
 * read stacks: access 0.42/0.25 as the cell's N7..N12, pull-down 0.42/0.5 as its N1..N6
 XA1 RBL RWL s1 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -562,3 +562,21 @@ The logic's sign-off (`seq_sim`, `seq_flow`, both without corners):
   +64.4 mV and its sense margin from 243 to 203 mV (`signoff sim signoff/sram.toml model
   --corner tt`, clean and patched). The model's margin row still holds with the fault, so
   the fault has one [[fault]] entry, on sa_offset_mean.
+
+## The sense margin from the drawn sense amplifier
+
+- **The split at ff no longer covered the drawn sense amplifier's offset.** The own row
+  bitline_split_all took its bound (187 mV) from the schematic sense amplifier's offset.
+  The drawn one, balanced, gives abs(mean) + 4 sigma + 60 mV of 227.1 mV at ff, 208.2 at tt,
+  211.7 at sf, 184.3 at ss and 183.9 at fs (`signoff sim signoff/sram.toml offset --corner C
+  --samples 50`), and the read's split at ff was 208 mV. Fix: the replica's RBL load from 70
+  to 80 fF, so the wordline stays open longer before SAE, and the row's bound is 228 mV.
+  Read bench with 80 fF (`signoff sim signoff/sram.toml read --corner C`): split 365 mV at
+  tt, 457 at ss, 239 at ff, 246 at fs; read access 1.72 ns at tt and 2.81 ns at ss; active
+  power 0.492 mW at tt against 0.489 at 70 fF.
+- The offset and sa_resolve benches load each input with 30 fF, where the drawn bitline
+  is about 65 fF (the model bench's bitline block). The model bench's own offset runs on
+  C_BL give a sigma of 29.5 mV at tt (12 samples) against 33.9 mV on 30 fF, so the bound
+  above is the more cautious one.
+- At the crossings of the supply and temperature ranges the split stays short of the
+  bound: 191 mV at ff 1.62 V 105 C and 221 mV at fs 1.62 V 105 C (pending).
