@@ -580,3 +580,15 @@ The logic's sign-off (`seq_sim`, `seq_flow`, both without corners):
   above is the more cautious one.
 - At the crossings of the supply and temperature ranges the split stays short of the
   bound: 191 mV at ff 1.62 V 105 C and 221 mV at fs 1.62 V 105 C (pending).
+
+## Datasheet plots (make plots)
+
+- signoff sim exits 1 when a row misses (the offset's sa_offset_mean did, before the
+  balance), so `make plots` does not use its status; each plot script checks the run's own
+  output instead (every sample's offset_mv with bracketed and repeat_ok set, the read's
+  vectors, all 24 strikes recovered) and stops make on a missing or partial run.
+- Reran for its waveforms with `ngspice -b -r`, signoff's read deck used more than one
+  thread (1 min 26 s of CPU in 1 min 7 s): the deck has no num_threads setting. `make plots`
+  writes `set num_threads=1` into a .spiceinit in that run folder first.
+- The read bench runs twice at `--corner tt` (read_access_slow_hot adds 105 C); only the
+  tt folder is rerun for the plot.
