@@ -69,9 +69,10 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
        cannot see.
      - medium
      - The offset bench prints the signed offset; an own row bounds the mean.
-     - Row sa_offset_mean (unmet on the drawn sense amplifier, pending); goal
-       sense_margin_with_mean_mv. The planted sense-amplifier fault comes with the model's
-       work (pending fault_sense_amp_pair).
+     - Row sa_offset_mean (met on the drawn sense amplifier after its layout was
+       balanced); goal sense_margin_with_mean_mv; fault sense_amp_pair (M2 at W 1.2), caught
+       by sa_offset_mean. The model takes the offset from its block run, and its margin row
+       moves with the fault.
    * - R8
      - The read power was counted at a 0.2-0.3 V swing that the timing did not make.
      - medium
@@ -82,7 +83,9 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - The model timed the read by C V / I, leaving out the chain that fires SAE.
      - medium
      - Access = t(CLK to SAE) + t_sa + t_out from block runs.
-     - Row model_read_access (pending: the model is later work).
+     - Row model_read_access (model bench: t(CLK to SAE) from the access-path block,
+       t_sa from the sense amplifier's block; C_BL and I_cell only give the split); row
+       model_sense_margin.
    * - R10
      - Pattern and wake on the whole array as transistors take hours at five corners.
      - medium

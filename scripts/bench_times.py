@@ -2,8 +2,9 @@
 """Print the wall time of each bench run of a signoff run, from its run folders.
 
 signoff writes each run's deck (run.sp) before ngspice starts and its logs (run.log, then
-post.log) as it goes, in build/signoff/NAME/spec/BENCH/POINT/. A run's time is from the
-deck's modification to the last log's; a bench's line gives its runs' longest and total.
+post.log) as it goes, in build/signoff/NAME/spec/BENCH/POINT/; a command bench's run starts
+with command.log.cmd and ends with command.log. A run's time is from the first file's
+modification to the last log's; a bench's line gives its runs' longest and total.
 
 Usage: bench_times.py build/signoff/NAME/report.json
 """
@@ -12,9 +13,9 @@ import sys
 from pathlib import Path
 
 
-def run_seconds(folder):
-    deck = folder / "run.sp"
-    logs = [p for p in (folder / "run.log", folder / "post.log") if p.exists()]
+def run_seconds(folder, start="run.sp"):
+    deck = folder / start
+    logs = [p for p in (folder / "run.log", folder / "post.log", folder / "command.log") if p.exists()]
     if not deck.exists() or not logs:
         return None
     return max(p.stat().st_mtime for p in logs) - deck.stat().st_mtime
@@ -25,8 +26,9 @@ def bench_times(spec):
     found = {}
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         runs = []
-        for folder in sorted(bench.rglob("run.sp")):
-            seconds = run_seconds(folder.parent)
+        # a deck's run starts with run.sp, a command's with command.log.cmd
+        for folder in sorted([*bench.rglob("run.sp"), *bench.rglob("command.log.cmd")]):
+            seconds = run_seconds(folder.parent, folder.name)
             if seconds is not None:
                 runs.append((str(folder.parent.relative_to(bench)), seconds))
         found[bench.name] = runs

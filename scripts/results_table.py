@@ -73,6 +73,10 @@ def stretch_state(row, notes):
 # here the drawn cells' extractions; "layout" is its word in a configuration of drawn cells
 NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
 
+# The project's command benches judge no netlist of their own, whatever signoff's label
+COMMANDS = {"model": "model, from block runs", "seq_sim": "RTL and model in Icarus",
+            "seq_flow": "stock flow, routed gates"}
+
 
 def state_of(row, item, reasons, name, notes=(), netlist="schematic"):
     status = (item or {}).get("status", "")
@@ -102,6 +106,7 @@ def table(config, out):
         if value is not None:
             where, netlist = next(((w, n) for w, v, n in places.get(row["name"], [])
                                    if abs(v - value) <= 1e-9 * max(1, abs(value))), ("", "schematic"))
+        netlist = COMMANDS.get(row["figure"].split(".")[0], netlist)
         worst = "" if value is None else f"{value:.4g} {row.get('unit', '')}".strip()
         lines.append(f"| {row['name']} | {limit_text(row)} | {worst} | {where} | {state_of(row, items.get(row['name']), reasons, name, notes, netlist)} |")
     return "\n".join(lines)

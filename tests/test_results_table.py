@@ -16,11 +16,13 @@ def test_table_rows(monkeypatch):
     lines = results_table.table("case.toml", ".").splitlines()
     assert lines[0] == "| row | limit | worst | corner | state |"
     body = {line.split(" | ")[0].strip("| "): line for line in lines[2:]}
-    assert list(body) == ["t_access", "margin", "pairs", "offset_mean"]   # included rows first
+    assert list(body) == ["t_access", "margin", "pairs", "offset_mean", "slack"]   # included rows first
     assert body["t_access"] == "| t_access | <= 6 ns | 1.42 ns | ss | met (schematic) |"
     assert "| margin | >= 60 mV | 41 mV | sf | pending: the replica trips late at sf |" == body["margin"]
     assert body["pairs"] == "| pairs | >= 9 pairs (stretch) | 9 pairs |  | stretch, met on the schematic |"
     assert ">= -10 and <= 10 mV (mean of 50 samples)" in body["offset_mean"]
+    # a command bench of the project's own: its source, not signoff's netlist label
+    assert body["slack"] == "| slack | >= 0 ns | 0.58 ns | tt | met (stock flow, routed gates) |"
 
 
 def test_limit_text_without_a_limit():

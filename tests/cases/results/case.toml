@@ -9,3 +9,10 @@ max = 10
 unit = "mV"
 samples = 50
 statistic = "mean"
+
+[[spec]]
+name = "slack"
+figure = "seq_flow.setup_slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]

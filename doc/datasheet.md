@@ -91,7 +91,7 @@ read --corner tt` and reruns its deck for the waveforms). The access figures are
 
 Setup and hold are held by the setup_hold testbench (section 4), which drives A, D and WE
 through kit buffers, valid only in the 1 ns before and the 0.5 ns after each sampling edge.
-In CI's run at a5db94e the window measured at the pins was a setup of 1.018 ns and a hold of
+In CI's run at d7aba8b the window measured at the pins was a setup of 1.018 ns and a hold of
 0.562 ns at ss, and 1.017 and 0.519 ns at ff.
 
 ### 3.2 Power-down and wake
@@ -157,8 +157,14 @@ at -40 C and again at 105 C by `--at temp=105`). The table below gives wake_seq'
 | EN rise before the CLK fall (ns of margin) | 9.7 | 9.6 | 9.6 | 9.8 | 9.7 | 9.7 |
 | wake edge to VDDP at 95%, from 0 V (ns) | 1.49 | 2.11 | 2.18 | 1.18 | 1.79 | 1.78 |
 
-The RTL's own Icarus bench (benches/wake_seq_tb.sv, run as in `make seq-sim`) printed
-checks = 430 and failures = 0, the reset test included, at commit a58978b on 2026-12-24.
+The logic's benches (`make seq-sim`, signoff's bench seq_sim) are two Icarus runs:
+benches/wake_seq_tb.sv checks the RTL against a reference written from the interface's
+rules, and benches/seq_sim_tb.sv checks the macro's model through a reset from unknown
+flops, a wake whose sampling edge presents a write that must not land, a sleep in the
+middle of a pattern with the clock stopped, and 300 random cycles. Together they made 1,029
+checks with no failure in CI's run at d7aba8b (row logic_bench). The stock OpenROAD flow
+routes wake_seq with no violation and 0.58 ns of setup and 0.264 ns of hold slack over the
+slow and fast corners with a 5% derate (section 4).
 
 The header is 16 pfet_01v8 of W = 10 um and L = 0.18 um (160 um in all), loaded by the
 periphery's 2.8 pF. Its ramp from 0 V at tt is plotted below (`make wake-plots`, bench
@@ -201,7 +207,7 @@ the tables name one.
 | fs | fs | 1.62 | -40 | nominal |
 
 Every figure in this section comes from one run of CI's script (`.ci/run`) on a clean clone
-of commit a5db94e on 2026-12-24, the run of the README's results. "worst" is the worst
+of commit d7aba8b on 2026-12-24, the run of the README's results. "worst" is the worst
 corner's figure. The source column gives signoff's label. A row reads "extracted" when
 every block of its testbench is simulated on its extracted layout (capacitance only), and
 "schematic" when any block is. The array testbenches are labelled schematic because ctrl,
@@ -217,24 +223,24 @@ Stretch rows are printed and gate nothing.
 
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
-| read_access | CLK rise to Q valid, 50% to 50% | <= 6 ns | 2.76 ns | ss | schematic | CI a5db94e |
-| read_access_slow_hot | as read_access, ss at 105 C | <= 6 ns | 2.492 ns | ss 105 C | schematic | CI a5db94e |
-| write_time | WL rise to the last storage node past 50%, both values | <= 3 ns | 0.9581 ns | ss | schematic | CI a5db94e |
-| snu_recovery | 30 fC on one storage node to every node within 10% of its rail | <= 2 ns | 0.6125 ns | ss | extracted | CI a5db94e |
-| pattern | checkerboard and inverse through the live row and column, 62 reads at 50 MHz | <= 0 bits | 0 bits | every corner | schematic | CI a5db94e |
-| wake_time | edge that samples PD low to the first read's Q valid, VDDP from its sleep level | <= 30 ns | 22.88 ns | ss | schematic | CI a5db94e |
-| wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 22.62 ns | ss 105 C | schematic | CI a5db94e |
-| pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic | <= 10 uA | 0.3143 uA | ff | schematic | CI a5db94e |
-| active_power | 50 MHz, alternating reads and writes | <= 0.35 mW | 0.4867 mW | tt | schematic | CI a5db94e |
-| bitline_split | abs(V(BL) - V(BLN)) at SAE 50% | >= 60 mV | 393 mV | ss | schematic | CI a5db94e |
-| sa_offset_sigma | sense amplifier offset, sigma of 50 samples (stretch) | none | 29.92 mV | ss | extracted | CI a5db94e |
-| model_read_access | model against transistors, read access | <= 15 % | not yet characterised | tt | model | |
-| logic_bench | self-checking bench around the model and the reset test | <= 0 checks | not yet characterised | tt | model | |
-| logic_route | routing DRC and antenna violations of wake_seq's flow | <= 0 violations | not yet characterised | tt | | |
-| logic_setup_slack | worst setup slack, slow and fast corners, 5% derate | >= 0 ns | not yet characterised | tt | | |
-| logic_hold_slack | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | not yet characterised | tt | | |
-| read_access_slow_stretch | read access at ss (stretch) | <= 4 ns | 2.76 ns | ss | schematic | CI a5db94e |
-| dnu_pairs_stretch | node pairs of 15 that recover from 30 fC on both nodes, smaller count of the two values (stretch) | >= 9 pairs | 9 pairs | ss | extracted | CI a5db94e |
+| read_access | CLK rise to Q valid, 50% to 50% | <= 6 ns | 2.815 ns | ss | schematic | CI d7aba8b |
+| read_access_slow_hot | as read_access, ss at 105 C | <= 6 ns | 2.553 ns | ss 105 C | schematic | CI d7aba8b |
+| write_time | WL rise to the last storage node past 50%, both values | <= 3 ns | 0.9484 ns | ss | schematic | CI d7aba8b |
+| snu_recovery | 30 fC on one storage node to every node within 10% of its rail | <= 2 ns | 0.6125 ns | ss | extracted | CI d7aba8b |
+| pattern | checkerboard and inverse through the live row and column, 62 reads at 50 MHz | <= 0 bits | 0 bits | every corner | schematic | CI d7aba8b |
+| wake_time | edge that samples PD low to the first read's Q valid, VDDP from its sleep level | <= 30 ns | 22.93 ns | ss | schematic | CI d7aba8b |
+| wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 22.67 ns | ss 105 C | schematic | CI d7aba8b |
+| pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic | <= 10 uA | 0.3141 uA | ff | schematic | CI d7aba8b |
+| active_power | 50 MHz, alternating reads and writes | <= 0.35 mW | 0.4919 mW | tt | schematic | CI d7aba8b |
+| bitline_split | abs(V(BL) - V(BLN)) at SAE 50% | >= 60 mV | 456.6 mV | ss | schematic | CI d7aba8b |
+| sa_offset_sigma | sense amplifier offset, sigma of 50 samples (stretch) | none | 29.82 mV | ss | extracted | CI d7aba8b |
+| model_read_access | model against transistors, read access | <= 15 % | 2.924 % | tt | model, from block runs | CI d7aba8b |
+| logic_bench | self-checking bench around the model and the reset test | <= 0 checks | 0 checks | tt | RTL and model in Icarus | CI d7aba8b |
+| logic_route | routing DRC and antenna violations of wake_seq's flow | <= 0 violations | 0 violations | tt | stock flow, routed gates | CI d7aba8b |
+| logic_setup_slack | worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 0.58 ns | tt | stock flow, routed gates | CI d7aba8b |
+| logic_hold_slack | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.264 ns | tt | stock flow, routed gates | CI d7aba8b |
+| read_access_slow_stretch | read access at ss (stretch) | <= 4 ns | 2.815 ns | ss | schematic | CI d7aba8b |
+| dnu_pairs_stretch | node pairs of 15 that recover from 30 fC on both nodes, smaller count of the two values (stretch) | >= 9 pairs | 9 pairs | ss | extracted | CI d7aba8b |
 
 active_power is not met on the drawn core (0.344 mW on the schematic at commit 7a3a705).
 The design notes give its split by block and the attempts made.
@@ -246,34 +252,36 @@ answers to its design reviews.
 
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
-| bitline_split_all | split at SAE 50%, against the largest sense margin of the corners | >= 187 mV | 202.9 mV | ff | schematic | CI a5db94e |
-| bitline_droop | VDDP minus the higher bitline at SAE 50% | >= -60, <= 60 mV | -17.45 mV | fs | schematic | CI a5db94e |
-| setup_hold | wrong bits with inputs valid only from 1 ns before to 0.5 ns after each edge, 34 checked | <= 0 bits | 0 bits | ss, ff | schematic | CI a5db94e |
-| strike_skew_recovery | snu_recovery on a cell skewed 4 sigma against recovery (fs, sf, ss) | <= 2 ns | 0.5825 ns | sf | schematic | CI a5db94e |
-| skew_write_time | write of a cell skewed 4 sigma against the write (sf, fs, ss, ff) | <= 3 ns | 0.9529 ns | sf | schematic | CI a5db94e |
-| skew_write_cells | skewed cells that keep the written value, of 2 | >= 2 cells | 2 cells | sf, fs, ss, ff | schematic | CI a5db94e |
-| skew_disturb_flips | skewed cells that flip with the wordline open 2 ns, of 2 | <= 0 cells | 0 cells | sf, fs, ss, ff | schematic | CI a5db94e |
-| skew_disturb_peak | highest 0-node level in skew_disturb (stretch) | <= 450 mV | 578.2 mV | ff | schematic | CI a5db94e |
-| dnu_exempt_lost | exempt pairs I1/I2, I3/I4, I5/I6 lost for either value | <= 0 pairs | 0 pairs | every corner | extracted | CI a5db94e |
-| sa_offset_mean | sense amplifier offset, mean of 50 samples | >= -10, <= 10 mV | -33.79 mV | ss | extracted | CI a5db94e |
-| sa_resolve | SAE to Q at a 100 mV split on loaded bitlines, 10 fF on Q | <= 500 ps | 798.8 ps | ss | extracted | CI a5db94e |
-| wd_fall | WDEN to the pulled bitline at 10% of VDD, 16 real cells | <= 500 ps | 385.8 ps | ss | extracted | CI a5db94e |
-| seq_transistors | wake_seq on transistors, 28 strobes of 4 outputs and 3 timing checks | <= 0 errors | 0 errors | every corner | schematic | CI a5db94e |
-| header_ramp | SLEEP fall to VDDP at 95% from 0 V | <= 8 ns | 1.198 ns | ss | schematic | CI a5db94e |
-| header_ir_drop | VDDP drop at 0.5 mA DC | <= 50 mV | 14 mV | sf | schematic | CI a5db94e |
-| clamp_holds_wl | wordline with its clamp on against a driver that is on | <= 300 mV | 117 mV | ff | schematic | CI a5db94e |
-| model_sense_margin | the model's split at SAE less abs(mean) + 4 sigma of the offset (tt, ss) | >= 60 mV | not yet characterised | tt, ss | model | |
+| bitline_split_all | split at SAE 50%, against the largest sense margin of the corners | >= 228 mV | 238.9 mV | ff | schematic | CI d7aba8b |
+| bitline_droop | VDDP minus the higher bitline at SAE 50% | >= -60, <= 60 mV | -15.29 mV | fs | schematic | CI d7aba8b |
+| setup_hold | wrong bits with inputs valid only from 1 ns before to 0.5 ns after each edge, 34 checked | <= 0 bits | 0 bits | ss, ff | schematic | CI d7aba8b |
+| strike_skew_recovery | snu_recovery on a cell skewed 4 sigma against recovery (fs, sf, ss) | <= 2 ns | 0.5825 ns | sf | schematic | CI d7aba8b |
+| skew_write_time | write of a cell skewed 4 sigma against the write (sf, fs, ss, ff) | <= 3 ns | 0.9529 ns | sf | schematic | CI d7aba8b |
+| skew_write_cells | skewed cells that keep the written value, of 2 | >= 2 cells | 2 cells | sf, fs, ss, ff | schematic | CI d7aba8b |
+| skew_disturb_flips | skewed cells that flip with the wordline open 2 ns, of 2 | <= 0 cells | 0 cells | sf, fs, ss, ff | schematic | CI d7aba8b |
+| skew_disturb_peak | highest 0-node level in skew_disturb (stretch) | <= 450 mV | 578.2 mV | ff | schematic | CI d7aba8b |
+| dnu_exempt_lost | exempt pairs I1/I2, I3/I4, I5/I6 lost for either value | <= 0 pairs | 0 pairs | every corner | extracted | CI d7aba8b |
+| sa_offset_mean | sense amplifier offset, mean of 50 samples | >= -10, <= 10 mV | -5.098 mV | ss | extracted | CI d7aba8b |
+| sa_resolve | SAE to Q at a 100 mV split on loaded bitlines, 10 fF on Q | <= 500 ps | 757.4 ps | ss | extracted | CI d7aba8b |
+| wd_fall | WDEN to the pulled bitline at 10% of VDD, 16 real cells | <= 500 ps | 385.9 ps | ss | extracted | CI d7aba8b |
+| seq_transistors | wake_seq on transistors, 28 strobes of 4 outputs and 3 timing checks | <= 0 errors | 0 errors | every corner | schematic | CI d7aba8b |
+| header_ramp | SLEEP fall to VDDP at 95% from 0 V | <= 8 ns | 1.198 ns | ss | schematic | CI d7aba8b |
+| header_ir_drop | VDDP drop at 0.5 mA DC | <= 50 mV | 14 mV | sf | schematic | CI d7aba8b |
+| clamp_holds_wl | wordline with its clamp on against a driver that is on | <= 300 mV | 117 mV | ff | schematic | CI d7aba8b |
+| model_sense_margin | the model's split at SAE less abs(mean) + 4 sigma of the offset (tt, ss) | >= 60 mV | 287.9 mV | tt | model, from block runs | CI d7aba8b |
 
-sa_offset_mean and sa_resolve are not met on the drawn sense amplifier. On the schematic
-the mean was -0.4 to +3.3 mV and the resolve 467 ps at ss. The unequal wiring of R1B and
-R0B in the layout acts as a systematic offset and slows the latch (design notes). The
-project's goals subtract the offset from the split at ss. With the figures above they give
-393 - 4 x 29.92 = 273.3 mV for sense_margin_mv and 393 - (33.79 + 4 x 29.92) = 239.5 mV for
-sense_margin_with_mean_mv, each against a minimum of 60 mV.
+sa_resolve is not met on the drawn sense amplifier (467 ps at ss on the schematic). Its
+layout is balanced for the offset's mean at ss (-5.1 mV), where the specification sets the
+sense margin; the mean is +12.6 mV at tt and +15.9 mV at ff (50 samples each, design
+notes). bitline_split_all's bound is the largest of abs(mean) + 4 sigma + 60 mV of the drawn
+sense amplifier over the corners (227.1 mV at ff). The project's goals subtract the offset
+from the split at ss, which gives 456.6 - 4 x 29.82 = 337.3 mV for sense_margin_mv and
+456.6 - (5.10 + 4 x 29.82) = 332.2 mV for sense_margin_with_mean_mv, each against a minimum
+of 60 mV.
 
 The histogram below shows the offset of the drawn sense amplifier at ss over the 50
 fixed-seed samples, from `signoff sim signoff/sram.toml offset --corner ss --samples 50`
-at commit a58978b on 2026-12-24 (in `make plots`). Its mean and sigma, -33.79 and 29.92 mV,
+at commit f4907f5 on 2026-12-24 (in `make plots`). Its mean and sigma, -5.10 and 29.82 mV,
 equal CI's figures above.
 
 ![offset at ss](img/offset.png)
@@ -285,13 +293,13 @@ to the rows below. DRC, LVS and extraction pass on all five cells in the same ru
 
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
-| separation_merged | non-exempt node pairs sharing a diffusion island | <= 0 pairs | 0 pairs | tt (geometric) | extracted | CI a5db94e |
-| separation_distance | least distance between diffusions of non-exempt pairs | >= 1 um | 1.17 um | tt (geometric) | extracted | CI a5db94e |
-| cell_strike_recovery | snu_recovery on the drawn cell alone | <= 2 ns | 0.6125 ns | ss | extracted | CI a5db94e |
-| precharge_restore | PRE_B 50% to a written 60 fF bitline within 50 mV of VDDP | <= 2 ns | 1.611 ns | ss | extracted | CI a5db94e |
-| wd_fall | WDEN to a 60 fF bitline at 10% of VDD against three cell pull-ups | <= 500 ps | 385.8 ps | ss | extracted | CI a5db94e |
-| sa_resolve | SAE to Q at a 100 mV split, 10 fF on Q | <= 500 ps | 798.8 ps | ss | extracted | CI a5db94e |
-| slice_wl_to_q | wordline to Q through the slice and twelve more cells, SAE 200 ps behind the wordline | <= 2 ns | 0.8546 ns | ss | extracted | CI a5db94e |
+| separation_merged | non-exempt node pairs sharing a diffusion island | <= 0 pairs | 0 pairs | tt (geometric) | extracted | CI d7aba8b |
+| separation_distance | least distance between diffusions of non-exempt pairs | >= 1 um | 1.17 um | tt (geometric) | extracted | CI d7aba8b |
+| cell_strike_recovery | snu_recovery on the drawn cell alone | <= 2 ns | 0.6125 ns | ss | extracted | CI d7aba8b |
+| precharge_restore | PRE_B 50% to a written 60 fF bitline within 50 mV of VDDP | <= 2 ns | 1.611 ns | ss | extracted | CI d7aba8b |
+| wd_fall | WDEN to a 60 fF bitline at 10% of VDD against three cell pull-ups | <= 500 ps | 385.9 ps | ss | extracted | CI d7aba8b |
+| sa_resolve | SAE to Q at a 100 mV split, 10 fF on Q | <= 500 ps | 757.4 ps | ss | extracted | CI d7aba8b |
+| slice_wl_to_q | wordline to Q through the slice and twelve more cells, SAE 200 ps behind the wordline | <= 2 ns | 0.8558 ns | ss | extracted | CI d7aba8b |
 
 ## 5 Soft-error tolerance
 
@@ -346,7 +354,7 @@ marks a cell that had not recovered at the end of the 5 ns run.
 At tt 11 pairs recover for stored 1 and 12 for stored 0, and 8 pairs recover for both.
 Every pair that is lost is lost under the short pulse (shape b). Over the five corners the
 smaller count is 9 pairs at ss (dnu_pairs_stretch), and the three exempt pairs recover for
-both values at every corner (dnu_exempt_lost), both in CI's run at a5db94e.
+both values at every corner (dnu_exempt_lost), both in CI's run at d7aba8b.
 
 Because a pair that recovers for one stored value can be lost for the other, the layout
 must keep one strike from reaching both nodes of a non-exempt pair. Only the exempt pairs
@@ -354,7 +362,7 @@ I1/I2, I3/I4 and I5/I6 may share a diffusion island. For every other pair, each 
 of either node (the pull-up and pull-down drains and the access device's cell-side
 diffusion) sits on an island apart from the other node's, at least 1.0 um away, n+ to n+,
 p+ to p+ and n+ to p+. scripts/separation.py checks this on the drawn cell's GDS. In CI's
-run at a5db94e it found no merged non-exempt pair (separation_merged) and a least distance
+run at d7aba8b it found no merged non-exempt pair (separation_merged) and a least distance
 of 1.17 um (separation_distance), p+ to p+ between the PMOS strips of two of the cell's three columns.
 
 ## 6 Layout
@@ -383,23 +391,60 @@ header, the clamps and wake_seq, so the macro has no outline, pin placement or a
 The 256 cells alone occupy 128 x 151.2 um at the cell's pitch. wake_seq's seven kit cells
 take 77.6 um2.
 
-## 7 Not yet characterised
+## 7 Real-number model
 
-The items below are open. signoff/pending lists all of them except model_sense_margin,
-which is being added with the model, and the last two. Its unmet rows are still run and
-printed.
+model/sccs_sram16x16.sv is a SystemVerilog model of the macro for Icarus, with the pins of
+section 2. It instantiates wake_seq's RTL, so sleep, wake and READY follow the logic
+exactly, and it computes a read from the equations below with parameters from block
+simulations.
+
+| quantity | equation |
+|---|---|
+| split at SAE | I_cell x (t(CLK to SAE) - t(CLK to WL at 10%)) / C_BL, at most VDD |
+| sense margin | split - (abs(offset mean) + 4 x offset sigma); a bit reads X when it is not positive |
+| read access | t(CLK to SAE) + t_sa(100 mV) + tau x ln(100 mV / split) |
+| write | t(CLK to WL at 50%) + t(WL to the cell written); X when longer than half the period |
+
+An access whose inputs move within the setup or hold window, or that comes before VDDP has
+ramped, corrupts its word or its Q to X. Q floats low while the macro sleeps. The model
+bench (`make model`, signoff's bench model) runs the block decks of benches/model/ on the
+drawn core at the corner where it runs: the access path with the selected row's cells, one
+cell's read current under that wordline, the live column's C_BL and wordline load, a write
+through the live column, the sense amplifier's resolve at 100 and 400 mV and its offset
+(nominal and 12 mismatch samples on C_BL), and the header with the always-on leakage. It
+then runs the model and the transistor read bench at the same corner. The figures of CI's
+run at d7aba8b are listed below. The model's defaults are the tt column.
+
+| figure | tt | ss |
+|---|---|---|
+| t(CLK to WL at 10%), read (ns) | 0.688 | 1.071 |
+| t(CLK to SAE) (ns) | 1.237 | 2.022 |
+| I_cell over the wordline's rise (uA) | 49.4 | 35.5 |
+| C_BL (fF) | 64.9 | 66.5 |
+| t_sa at 100 mV (ns), tau (ns) | 0.518, 0.062 | 0.755, 0.087 |
+| offset mean, sigma (mV) | +12.1, 29.5 | -5.3, 26.9 |
+| split at SAE, model and transistors (mV) | 418, 365 | 508, 458 |
+| read access, model and transistors (ns) | 1.667, 1.717 | 2.634, 2.793 |
+| read_error_pct (limit 15% at tt) | 2.9 | 5.7 |
+| sense margin of the model (mV, row model_sense_margin) | 288 | 395 |
+
+The model's split is 11-14% above the transistors', because the access-path block's
+wordline peaks about 50 mV higher than the full read's, so its margin is that much
+optimistic. Its power-down leakage is the sum of 256 cells, the off header and wake_seq
+from block runs (4.9 nA at tt); the leak bench of the whole macro is the figure to use
+(pd_leakage, section 4).
+
+## 8 Not yet characterised
+
+The items below are open and listed in signoff/pending, except the last two. The unmet
+rows are still run and printed.
 
 | item | state |
 |---|---|
-| model_read_access, model_sense_margin | the real-number model (model/sccs_sram16x16.sv) and its command bench are being built |
-| logic_bench | the self-checking Icarus bench around the model and its reset test come with the model |
-| logic_route, logic_setup_slack, logic_hold_slack | the stock OpenROAD flow for wake_seq is being built |
-| faults of the sense amplifier's input pair and of an early READY | not built yet |
-| active_power | 0.4867 mW at tt against 0.35 mW on the drawn core (CI a5db94e) |
-| sa_resolve, sa_offset_mean | 798.8 ps and -33.79 mV at ss on the drawn sense amplifier (CI a5db94e) |
-| sense margin from the drawn sense amplifier | bitline_split_all's bound (187 mV) comes from the schematic's offset at each corner, and the drawn sense amplifier's offset is measured at ss only |
+| active_power | 0.4919 mW at tt against 0.35 mW on the drawn core (CI d7aba8b) |
+| sa_resolve | 757.4 ps at ss against 500 ps on the drawn sense amplifier (CI d7aba8b); a larger latch pair in a taller cell is the next attempt |
 | wake from a partly collapsed VDDP | the wake testbench starts from VDDP at 0 V and drives a destructive write at the waking edge, and does not set ctrl's latches to their worst states |
 | write at fs, 1.98 V, 105 C | outside the locked corners, the read testbench's write leaves the live row half written (16 read errors, `make crossings` at commit a5db94e) |
-| split at SAE at 1.62 V, ff and fs hot | 158 and 182 mV against 187 mV, outside the locked corners (`make crossings` at commit a5db94e) |
+| split at SAE at 1.62 V, ff and fs hot | 191 and 221 mV against 228 mV, outside the locked corners (`signoff sim` of the read bench at those crossings, RBL at 80 fF); the offset there is not measured |
 | full array layout | not drawn (section 6) |
 | clock frequency | only 50 MHz is simulated |
