@@ -35,7 +35,12 @@ module model_read_tb;
     #15 A = 4'd15;
     @(posedge CLK);
     t_edge = $realtime;
-    @(Q);
+    // a Q that never moves (a read of X over X) is a failure, not a hang
+    fork : wait_for_q
+      @(Q);
+      #20 failures++;
+    join_any
+    disable wait_for_q;
     t_q = $realtime;
     #5;
     if (Q !== 16'h5555) failures++;

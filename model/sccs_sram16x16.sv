@@ -101,14 +101,6 @@ module sccs_sram16x16 #(
   realtime     period_ns = 20.0;
   integer      access_id = 0;
 
-  function automatic logic [15:0] sensed(input logic [15:0] stored);
-    // a bit is read right when the split exceeds the offset band in its direction
-    logic [15:0] word;
-    for (int bit_index = 0; bit_index < 16; bit_index++)
-      word[bit_index] = (margin_mv > 0.0) ? stored[bit_index] : 1'bx;
-    return word;
-  endfunction
-
   always @(posedge CLK) begin
     if (last_rise > 0.0) period_ns = $realtime - last_rise;
     // ctrl's clock gate passes this edge when EN was latched high and CLAMP is low
@@ -135,8 +127,9 @@ module sccs_sram16x16 #(
       end else if (write === 1'b0) begin
         #(t_access_ns);
         if (id == access_id) begin
-          if (broken || hold_broken || $isunknown(address)) q_value = 'x;
-          else q_value = sensed(memory[address]);
+          // a broken access, or a split that does not clear abs(mean) + 4 sigma, reads X
+          if (broken || hold_broken || $isunknown(address) || margin_mv <= 0.0) q_value = 'x;
+          else q_value = memory[address];
         end
       end else begin
         if (!$isunknown(address)) memory[address] = 'x;

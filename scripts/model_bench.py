@@ -22,6 +22,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+import wake_time
+
 ROOT = Path.cwd()
 KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__and2_1")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -97,21 +101,23 @@ def seeded_header(seed):
 
 def crossing(times, values, level, start, rising=True):
     """First time after start at which values cross level in the given direction."""
-    for k in range(1, len(times)):
-        if times[k] <= start:
-            continue
-        before, after = values[k - 1] - level, values[k] - level
-        if (before < 0 <= after) if rising else (before > 0 >= after):
-            return times[k - 1] + (times[k] - times[k - 1]) * before / (before - after)
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    for t in wake_time.crossings(times, values, level):
+        # the first sample at or past the crossing tells its direction
+        if t > start and (values[np.searchsorted(times, t)] >= level) == rising:
+            return t
     raise BenchError(f"no crossing of {level:.3f} V after {start:.3g} s in path_waves.txt")
 
 
 def read_waves(path):
     """Columns of an ngspice wrdata file: time, then each vector (its own time column dropped)."""
-    rows = [[float(word) for word in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
-    if not rows or any(len(row) != len(rows[0]) or len(row) % 2 for row in rows):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} holds no whole rows of time and value pairs: {error}") from None
+    if data.size == 0 or data.shape[1] % 2:
         raise BenchError(f"{path} holds no whole rows of time and value pairs")
-    return [[row[0] for row in rows]] + [[row[k] for row in rows] for k in range(1, len(rows[0]), 2)]
+    return [data[:, 0], *data[:, 1::2].T]
 
 
 def write_wordline(t_wl_start_ns, t_sae_ns):
@@ -123,11 +129,8 @@ def write_wordline(t_wl_start_ns, t_sae_ns):
     t_start = t_clock + t_wl_start_ns * 1e-9
     t_end = t_clock + t_sae_ns * 1e-9
     points = ["0 0", f"1n {0.1 * vdd:.4f}"]
-    steps = 40
-    for k in range(1, steps + 1):
-        t = t_start + (t_end - t_start) * k / steps
-        j = next(i for i in range(1, len(times)) if times[i] >= t)
-        v = wordline[j - 1] + (wordline[j] - wordline[j - 1]) * (t - times[j - 1]) / (times[j] - times[j - 1])
+    samples = t_start + (t_end - t_start) * np.arange(1, 41) / 40
+    for t, v in zip(samples, np.interp(samples, times, wordline)):
         points.append(f"{1e9 * (t - t_start) + 1:.5f}n {v:.4f}")
     (workdir / "wordline.spice").write_text("Vwl wl 0 pwl(" + " ".join(points) + ")\n")
 

@@ -30,7 +30,8 @@ def write_waves(path, columns):
 
 def test_waves_are_read_by_column(tmp_path):
     write_waves(tmp_path / "case.txt", [[0.0, 1.0, 2.0], [0.0, 0.5, 1.0], [1.0, 1.0, 0.0]])
-    assert model_bench.read_waves(tmp_path / "case.txt") == [[0.0, 1.0, 2.0], [0.0, 0.5, 1.0], [1.0, 1.0, 0.0]]
+    columns = [list(column) for column in model_bench.read_waves(tmp_path / "case.txt")]
+    assert columns == [[0.0, 1.0, 2.0], [0.0, 0.5, 1.0], [1.0, 1.0, 0.0]]
 
 
 def test_ragged_waves_fail(tmp_path):
