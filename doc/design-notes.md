@@ -508,6 +508,11 @@ of this change (base a58978b), drawn core extracted.
   another module read the same signals, and the model's write guard
   `$isunknown({address, data})` turned a good write into X in one build. Fix: one
   $isunknown a signal, or-ed.
+- **The model's read bench could hang.** benches/model_read_tb.sv waited on `@(Q)` for the
+  timed read; with a split under the offset band every read gives X, Q never moves, and
+  the wait never ends (seen with OFFSET_SIGMA_MV forced to 200 mV by a defparam). Fix: the
+  wait gives up 20 ns after the edge and counts a failure, so the model bench exits
+  non-zero instead of running into signoff's time-out.
 
 The logic's sign-off (`seq_sim`, `seq_flow`, both without corners):
 - seq_sim runs benches/wake_seq_tb.sv (the RTL against a reference written from the
