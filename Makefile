@@ -1,5 +1,6 @@
 # tafsextram: SCCS 16 x 16 soft-error-hardened SRAM macro on SKY130.
 # make setup     - install what the project uses (apt and pip); needs root, as CI has
+# make build     - every netlist and layout that signoff's configurations read (netlists layout)
 # make netlists  - xschem leaf cells to SPICE, wake_seq synthesised to kit cells
 # make layout    - Magic Tcl scripts to .mag and GDS in build/layout
 # make benches   - write the generated decks again (array and upset benches)
@@ -20,8 +21,12 @@ BUILD := build
 XSCHEM_CELLS := sccs_cell sense_amp write_driver
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists layout benches test pattern signoff crossings plots clean seq-sim seq-flow model wake-plots
-all: netlists layout
+.PHONY: all build setup netlists layout benches test pattern signoff crossings plots clean seq-sim seq-flow model wake-plots
+all: build
+
+# What the configurations in signoff/ read: the targets below that run signoff, and CI, build
+# through this one.
+build: netlists layout
 
 netlists: $(XSCHEM_NETLISTS) $(BUILD)/xschem/sccs_cell_schematic.spice $(BUILD)/wake_seq/wake_seq.spice
 
@@ -74,7 +79,7 @@ $(BUILD)/layout/column_slice.mag: $(LEAF_LAYOUTS:%=$(BUILD)/layout/%.mag)
 # plot script checks the run's own output instead and fails on a missing or partial run.
 PLOTS := $(BUILD)/plots
 
-plots: netlists layout
+plots: build
 	@mkdir -p $(PLOTS) doc/img
 	signoff sim signoff/sram.toml wake --corner tt -j 1 >/dev/null
 	$(PYTHON) scripts/plot_wake_macro.py $(BUILD)/signoff/sram.sim.wake/spec/wake/tt/wake.txt benches/wake.json doc/img/wake_macro.png
@@ -100,11 +105,11 @@ seq-flow:
 	bash scripts/seq_flow.sh
 
 # The model's parameters from block runs at typical, its read against the transistors'
-model: netlists layout
+model: build
 	signoff sim signoff/sram.toml model --corner tt
 
 # Datasheet plots of the wake path (tt): rerun signoff's own decks with a raw file.
-wake-plots: $(BUILD)/wake_seq/wake_seq.spice
+wake-plots: build
 	@mkdir -p $(BUILD)/plots doc/img
 	@for b in seq header; do \
 	  signoff sim signoff/sram.toml $$b --corner tt >/dev/null || exit 1; \
@@ -124,24 +129,25 @@ benches:
 test:
 	$(PYTHON) -m pytest -q tests
 
-pattern: netlists
+pattern: build
 	signoff sim signoff/sram.toml pattern --corner tt
 
-signoff: netlists
+signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
 
 # Crossings that the locked corners leave out: fast and hot at the low supply, slow and
-# cold at the high supply, the skewed corners at the high supply, and fs hot.
-CROSSINGS := ff:vdd=1.62 ss:vdd=1.98 sf:vdd=1.98 fs:vdd=1.98 fs:temp=105
+# cold at the high supply, sf hot and at the high supply, fs cold and at the low supply.
+# A point is CORNER:NAME=VALUE, with + between settings.
+CROSSINGS := ff:vdd=1.62 ss:vdd=1.98 sf:vdd=1.98 sf:temp=105 fs:vdd=1.62 fs:temp=-40 fs:vdd=1.62+temp=-40
 CROSS_SRAM := strike read write sa_resolve wd_drive header clamp seq
-crossings: netlists layout
+crossings: build
 	@mkdir -p $(BUILD)/crossings
-	@for x in $(CROSSINGS); do c=$${x%%:*}; at=$${x#*:}; \
+	@for x in $(CROSSINGS); do c=$${x%%:*}; at=$${x#*:}; name=$$c.$${at//+/.}; \
 	  for b in $(CROSS_SRAM); do \
-	    signoff sim signoff/sram.toml $$b --corner $$c --at $$at --out $(BUILD)/crossings/$$b.$$c.$$at \
-	      >$(BUILD)/crossings/$$b.$$c.$$at.log 2>&1; grep '^row' $(BUILD)/crossings/$$b.$$c.$$at.log; done; \
-	  signoff sim signoff/slice.toml slice_precharge --corner $$c --at $$at --out $(BUILD)/crossings/pre.$$c.$$at \
-	    >$(BUILD)/crossings/pre.$$c.$$at.log 2>&1; grep '^row' $(BUILD)/crossings/pre.$$c.$$at.log; done
+	    signoff sim signoff/sram.toml $$b --corner $$c --at $${at//+/ --at } --out $(BUILD)/crossings/$$b.$$name \
+	      >$(BUILD)/crossings/$$b.$$name.log 2>&1; grep '^row' $(BUILD)/crossings/$$b.$$name.log; done; \
+	  signoff sim signoff/slice.toml slice_precharge --corner $$c --at $${at//+/ --at } --out $(BUILD)/crossings/pre.$$name \
+	    >$(BUILD)/crossings/pre.$$name.log 2>&1; grep '^row' $(BUILD)/crossings/pre.$$name.log; done
 
 clean:
 	rm -rf $(BUILD)

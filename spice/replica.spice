@@ -29,39 +29,39 @@ XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.243
 * at ff
 Crbl RBL VSS 80f
 
-* read stacks: access 0.42/0.25 as the cell's N7..N12, pull-down 0.42/0.5 as its N1..N6
-XA1 RBL RWL s1 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB1 s1 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA2 RBL RWL s2 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB2 s2 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA3 RBL RWL s3 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB3 s3 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA4 RBL RWL s4 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB4 s4 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA5 RBL RWL s5 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB5 s5 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA6 RBL RWL s6 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB6 s6 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA7 RBL RWL s7 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB7 s7 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA8 RBL RWL s8 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB8 s8 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA9 RBL RWL s9 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB9 s9 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA10 RBL RWL s10 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB10 s10 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA11 RBL RWL s11 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB11 s11 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA12 RBL RWL s12 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB12 s12 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA13 RBL RWL s13 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB13 s13 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA14 RBL RWL s14 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB14 s14 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA15 RBL RWL s15 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB15 s15 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XA16 RBL RWL s16 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XB16 s16 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* read stacks: access 0.55/0.25 as the cell's N7..N12, pull-down 0.42/1.2 as its N1..N6
+XA1 RBL RWL s1 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB1 s1 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA2 RBL RWL s2 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB2 s2 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA3 RBL RWL s3 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB3 s3 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA4 RBL RWL s4 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB4 s4 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA5 RBL RWL s5 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB5 s5 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA6 RBL RWL s6 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB6 s6 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA7 RBL RWL s7 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB7 s7 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA8 RBL RWL s8 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB8 s8 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA9 RBL RWL s9 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB9 s9 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA10 RBL RWL s10 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB10 s10 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA11 RBL RWL s11 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB11 s11 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA12 RBL RWL s12 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB12 s12 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA13 RBL RWL s13 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB13 s13 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA14 RBL RWL s14 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB14 s14 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA15 RBL RWL s15 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB15 s15 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XA16 RBL RWL s16 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XB16 s16 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trip inverter: the PMOS at four times the NMOS raises the trip point toward 0.6 VDD
 XP9 RDONE RBL VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

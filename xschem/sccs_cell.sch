@@ -17,13 +17,13 @@ C {devices/iopin.sym} 60 -730 0 0 {name=p10 lab=I5}
 C {devices/iopin.sym} 60 -700 0 0 {name=p11 lab=I6}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=P1
 L=0.2
-W=2.7
+W=2.0
 nf=1
 mult=1
-ad=0.783
-pd=5.98
-as=0.783
-ps=5.98
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 320 -640 0 0 {name=l3 lab=I1}
 N 320 -700 360 -700 {lab=VDD}
 C {devices/lab_pin.sym} 360 -700 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -520 0 0 {name=N1
-L=0.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -63,13 +63,13 @@ N 320 -520 360 -520 {lab=VSS}
 C {devices/lab_pin.sym} 360 -520 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -340 0 0 {name=N7
 L=0.25
-W=0.42
+W=0.55
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -86,13 +86,13 @@ N 320 -340 360 -340 {lab=VSS}
 C {devices/lab_pin.sym} 360 -340 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -700 0 0 {name=P2
 L=0.2
-W=2.7
+W=2.0
 nf=1
 mult=1
-ad=0.783
-pd=5.98
-as=0.783
-ps=5.98
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 580 -640 0 0 {name=l15 lab=I2}
 N 580 -700 620 -700 {lab=VDD}
 C {devices/lab_pin.sym} 620 -700 0 1 {name=l16 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -520 0 0 {name=N2
-L=0.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -132,13 +132,13 @@ N 580 -520 620 -520 {lab=VSS}
 C {devices/lab_pin.sym} 620 -520 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -340 0 0 {name=N8
 L=0.25
-W=0.42
+W=0.55
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -155,13 +155,13 @@ N 580 -340 620 -340 {lab=VSS}
 C {devices/lab_pin.sym} 620 -340 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -700 0 0 {name=P3
 L=0.2
-W=2.7
+W=2.0
 nf=1
 mult=1
-ad=0.783
-pd=5.98
-as=0.783
-ps=5.98
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 840 -640 0 0 {name=l27 lab=I3}
 N 840 -700 880 -700 {lab=VDD}
 C {devices/lab_pin.sym} 880 -700 0 1 {name=l28 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -520 0 0 {name=N3
-L=0.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -201,13 +201,13 @@ N 840 -520 880 -520 {lab=VSS}
 C {devices/lab_pin.sym} 880 -520 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -340 0 0 {name=N9
 L=0.25
-W=0.42
+W=0.55
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -224,13 +224,13 @@ N 840 -340 880 -340 {lab=VSS}
 C {devices/lab_pin.sym} 880 -340 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -700 0 0 {name=P4
 L=0.2
-W=2.7
+W=2.0
 nf=1
 mult=1
-ad=0.783
-pd=5.98
-as=0.783
-ps=5.98
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 1100 -640 0 0 {name=l39 lab=I4}
 N 1100 -700 1140 -700 {lab=VDD}
 C {devices/lab_pin.sym} 1140 -700 0 1 {name=l40 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -520 0 0 {name=N4
-L=0.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -270,13 +270,13 @@ N 1100 -520 1140 -520 {lab=VSS}
 C {devices/lab_pin.sym} 1140 -520 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -340 0 0 {name=N10
 L=0.25
-W=0.42
+W=0.55
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -293,13 +293,13 @@ N 1100 -340 1140 -340 {lab=VSS}
 C {devices/lab_pin.sym} 1140 -340 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -700 0 0 {name=P5
 L=0.2
-W=2.7
+W=2.0
 nf=1
 mult=1
-ad=0.783
-pd=5.98
-as=0.783
-ps=5.98
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 1360 -640 0 0 {name=l51 lab=I5}
 N 1360 -700 1400 -700 {lab=VDD}
 C {devices/lab_pin.sym} 1400 -700 0 1 {name=l52 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -520 0 0 {name=N5
-L=0.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -339,13 +339,13 @@ N 1360 -520 1400 -520 {lab=VSS}
 C {devices/lab_pin.sym} 1400 -520 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -340 0 0 {name=N11
 L=0.25
-W=0.42
+W=0.55
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -362,13 +362,13 @@ N 1360 -340 1400 -340 {lab=VSS}
 C {devices/lab_pin.sym} 1400 -340 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=P6
 L=0.2
-W=2.7
+W=2.0
 nf=1
 mult=1
-ad=0.783
-pd=5.98
-as=0.783
-ps=5.98
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -384,7 +384,7 @@ C {devices/lab_pin.sym} 1620 -640 0 0 {name=l63 lab=I6}
 N 1620 -700 1660 -700 {lab=VDD}
 C {devices/lab_pin.sym} 1660 -700 0 1 {name=l64 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -520 0 0 {name=N6
-L=0.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -408,13 +408,13 @@ N 1620 -520 1660 -520 {lab=VSS}
 C {devices/lab_pin.sym} 1660 -520 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -340 0 0 {name=N12
 L=0.25
-W=0.42
+W=0.55
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -429,20 +429,21 @@ N 1620 -310 1620 -280 {lab=I6}
 C {devices/lab_pin.sym} 1620 -280 0 0 {name=l71 lab=I6}
 N 1620 -340 1660 -340 {lab=VSS}
 C {devices/lab_pin.sym} 1660 -340 0 1 {name=l72 lab=VSS}
-T {P1..P6 W 2.7 L 0.2. L 0.2, not 0.15: pfet_01v8 at L 0.15 leaks 116 nA/um off at ff, 1.98 V,
-105 C (0.4 nA/um at 0.2), which alone would break the 30 nA cell budget. W 2.7: each PMOS must
-out-drive the NMOS on its node while a struck 0-node overdrives that NMOS's gate to VDD + 0.6 V
-(e.g. I2 hit: P1 against N1); worst at ss and fs, 1.62 V, -40 C. W 2.0 never recovers at ss,
-2.5 recovers in 0.62 ns. Wider slows the write at 105 C (3.5 failed at ff and ss hot
-with a 0.42/0.35 access).} 300 -860 0 0 0.3 0.3 {}
-T {N1..N6 W 0.42 L 0.5. Minimum W; L 0.5 weakens the pull-down that
-a struck 0-node overdrives (150 uA at a 2.2 V gate, ss -40 C, against 236 uA
-at L 0.15), so the PMOS wins without growing further.} 1880 -560 0 0 0.3 0.3 {}
-T {N7..N12 W 0.42 L 0.25: about 2x the pull-down's current. The write
-pulls each 1-node down through its access device while the other bitline
-lifts the 0-nodes, and the loop finishes it. L 0.3 left a stable half-written
-state at fs, 1.62 V, 105 C (1-nodes at 1.35 V, 0-nodes at 0.42 V) and at ff with
-the cell skewed 4 sigma against the write. Any stronger lifts the 0-nodes further
-during a read with both bitlines at VDD (0.59 V at ff, skewed 4 sigma, no flip).} 1880 -380 0 0 0.3 0.3 {}
+T {P1..P6 W 2.0 L 0.2. L 0.2, not 0.15: pfet_01v8 at L 0.15 leaks 116 nA/um off at ff, 1.98 V,
+105 C (0.4 nA/um at 0.2). Each PMOS must out-drive the NMOS on its node while a struck
+0-node overdrives that NMOS's gate (I2 hit: P1 against N1), worst at sf, -40 C, 1.62 V
+(slow PMOS, fast NMOS). With N1..N6 at L 1.2 that needs far less than the old 2.7:
+W 2.0 recovers a 30 fC strike in 0.81 ns at sf cold and writes in 0.58 ns at fs, 1.98 V,
+105 C. W 2.7 with the same pull-down writes slower (0.66 ns) and costs flip energy;
+W 2.0 with N1..N6 at L 0.8 loses 3 exempt pairs (design notes, sizing table).} 300 -860 0 0 0.3 0.3 {}
+T {N1..N6 W 0.42 L 1.2. Minimum W; the long channel weakens the pull-down that a
+struck 0-node overdrives, so the 2.0 pull-up wins at sf cold. L 0.5 (with 2.7/0.2
+pull-ups) recovered in 2.09 ns there and lost 3 exempt pairs; L 1.0 recovers but
+sits on an edge (L 0.9 loses a pair); L 1.5 lifts a read's 0-node further.} 1880 -560 0 0 0.3 0.3 {}
+T {N7..N12 W 0.55 L 0.25. Wider than the old 0.42: the write pulls each 1-node down
+through its access device against the pull-up, weakest at fs, 1.98 V, 105 C,
+where 0.42 never wrote the row; W 0.45 writes in 0.67 ns there, 0.55 in 0.58 ns
+(live column, drawn bitline). L 0.25 keeps the read's 0-node lift to 0.81 V at ff
+(0.85 V at fs skewed 4 sigma, no flip); wider lifts it further.} 1880 -380 0 0 0.3 0.3 {}
 T {sccs_cell: 18T Sextuple Cross-Coupled SRAM cell (SCCS). Stored 1: I1 = I3 = I5 = 1, I2 = I4 = I6 = 0.
 Node Ik: pull-up Pk, pull-down Nk, gates as in the table of architecture.md; N7/N9/N11 to BL, N8/N10/N12 to BLN.} 60 -1060 0 0 0.3 0.3 {}
