@@ -28,13 +28,7 @@ all: build
 # through this one.
 build: netlists layout
 
-netlists: $(XSCHEM_NETLISTS) $(BUILD)/xschem/sccs_cell_schematic.spice $(BUILD)/wake_seq/wake_seq.spice
-
-# The cell's schematic under a name of its own, for the skewed benches: they address its
-# devices by name, which the drawn cell's extracted netlist renumbers.
-$(BUILD)/xschem/sccs_cell_schematic.spice: $(BUILD)/xschem/sccs_cell.spice
-	sed 's/^\(\**\.subckt\) sccs_cell /\1 sccs_cell_schematic /' $< >$@
-	@grep -q 'subckt sccs_cell_schematic ' $@
+netlists: $(XSCHEM_NETLISTS) $(BUILD)/wake_seq/wake_seq.spice
 
 # One leaf a target: xschem runs started together can cut a netlist short.
 $(BUILD)/xschem/%.spice: xschem/%.sch

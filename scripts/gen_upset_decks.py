@@ -20,7 +20,12 @@ Net names are SV_TAG_K: S the pulse shape (a or b), V the stored value, TAG
 the struck node(s), K the node 1..6. scripts/upset.py reads them back from the
 wrdata file; change the two together.
 
-The skewed benches place the cell in two live columns (16 cells, precharge, write
+The skewed benches run the drawn cell as sccs_cell_roles: scripts/skew_extracted.py
+renames the devices of the extracted sccs_cell by role (XP1..XP6, XN1..XN12, as in the
+schematic), so alter can address them. Each device's sigma is taken at the size that
+xschem/sccs_cell.sch gives it.
+
+The column benches place the cell in two live columns (16 cells, precharge, write
 driver and sense amplifier on one bitline pair, written out in the deck) and shift every
 device of cell 0 by 4 sigma of the kit's Pelgrom threshold mismatch. A cell's
 mismatch is fixed, but which devices hurt depends on the value it holds, so
@@ -58,6 +63,7 @@ the latter stronger.
 
 Run from the project's root: python3 scripts/gen_upset_decks.py
 """
+import re
 from itertools import combinations
 from pathlib import Path
 
@@ -140,14 +146,41 @@ def deck(title: str, about: list[str], cases: list[tuple[str, int, tuple[int, ..
 # with sw_mm_vth0 (models_global.spice) in V um:
 PELGROM_VT = {"nfet": 3.356e-3, "pfet": 5.856e-3}
 
+SCHEMATIC = Path(__file__).resolve().parent.parent / "xschem/sccs_cell.sch"
+DEVICE = re.compile(r"^C \{sky130_fd_pr/([pn]fet)_01v8\.sym\}[^{]*\{name=(\w+)\s(.*?)^\}", re.M | re.S)
 
-def shift(device: str, kind: str, stronger: bool, nsigma: float) -> list[str]:
-    """Control lines that move one device's threshold by nsigma of its own
-    Pelgrom sigma. delvto adds to vth0, which is negative on a PMOS, so a
-    negative delvto weakens a PMOS and strengthens an NMOS."""
-    m = f"@m.{device}.msky130_fd_pr__{kind}_01v8"
-    sign = "-" if (kind == "nfet") == stronger else ""
-    return [f"let dv = {sign}{nsigma}*{PELGROM_VT[kind]}/sqrt({m}[w]*{m}[l]*1e12)",
+
+def cell_sizes(path: Path = SCHEMATIC) -> dict[str, tuple[str, float, float]]:
+    """{device: (kind, W, L)} in um, for the 18 devices of the cell's schematic."""
+    sizes = {}
+    for kind, name, body in DEVICE.findall(path.read_text()):
+        values = dict(re.findall(r"^(\w+)=(\S+)", body, re.M))
+        sizes[name.lower()] = (kind, float(values["W"]) * int(values.get("mult", 1)), float(values["L"]))
+    wanted = {f"p{k}" for k in range(1, 7)} | {f"n{k}" for k in range(1, 13)}
+    if set(sizes) != wanted:
+        raise ValueError(f"{path}: devices {sorted(sizes)}, not P1-P6 and N1-N12")
+    return sizes
+
+
+SIZES = cell_sizes()
+
+
+def sigma_mv(device: str) -> float:
+    kind, w, l = SIZES[device]
+    return PELGROM_VT[kind] / (w * l) ** 0.5 * 1e3
+
+
+def shift(cell: str, device: str, stronger: bool, nsigma: float) -> list[str]:
+    """Control lines that move the threshold of DEVICE (p1, n7, ...) of instance
+    CELL by nsigma of its Pelgrom sigma at the schematic's size. delvto adds to
+    vth0, which is negative on a PMOS, so a negative delvto weakens a PMOS and
+    strengthens an NMOS."""
+    kind, w, l = SIZES[device]
+    m = f"@m.{cell}.x{device}.msky130_fd_pr__{kind}_01v8"
+    sign = "-" if (kind == "nfet") == stronger else "+"
+    # The kit puts the process corner's threshold shift in delvto, so the skew is added to
+    # the instance's own value. Setting it outright would undo the corner.
+    return [f"let dv = {m}[delvto]{sign}{nsigma}*{PELGROM_VT[kind]}/sqrt({w:g}*{l:g})",
             f"alter {m}[delvto] = $&dv"]
 
 
@@ -160,9 +193,9 @@ def skew(cases: list[tuple[str, int, tuple[int, ...]]], nsigma: float) -> list[s
     for shape, value, struck in cases:
         cell = f"x{prefix(shape, value, struck)}"
         for k in range(1, 7):
-            out += shift(f"{cell}.xp{k}", "pfet", False, nsigma)
+            out += shift(cell, f"p{k}", False, nsigma)
         for k in range(1, 7):
-            out += shift(f"{cell}.xn{k}", "nfet", True, nsigma)
+            out += shift(cell, f"n{k}", True, nsigma)
     return out
 
 
@@ -171,6 +204,7 @@ def skew(cases: list[tuple[str, int, tuple[int, ...]]], nsigma: float) -> list[s
 # ==============================================================================
 
 NSIGMA = 4
+ROLES_CELL = "sccs_cell_roles"
 
 # stronger (True) or weaker by the role of a device: (device, node holds 1)
 WRITE_SKEW = {("access", True): False, ("access", False): False,
@@ -187,9 +221,9 @@ def role_skew(cell: str, value: int, roles: dict, nsigma: float = NSIGMA) -> lis
     out = []
     for k in range(1, 7):
         one = high(value, k)
-        out += shift(f"{cell}.xp{k}", "pfet", roles[("pullup", one)], nsigma)
-        out += shift(f"{cell}.xn{k}", "nfet", roles[("pulldown", one)], nsigma)
-        out += shift(f"{cell}.xn{k + 6}", "nfet", roles[("access", one)], nsigma)
+        out += shift(cell, f"p{k}", roles[("pullup", one)], nsigma)
+        out += shift(cell, f"n{k}", roles[("pulldown", one)], nsigma)
+        out += shift(cell, f"n{k + 6}", roles[("access", one)], nsigma)
     return out
 
 
@@ -250,8 +284,8 @@ def column_deck(title: str, about: list[str], drives: list[list[str]],
         out += lines
     out += ["", "* ---- columns " + "-" * 65,
             "* cell 0 of each column is skewed and opened by wl; the other rows stay closed.",
-            "* Cell 0 is the cell's schematic, whose devices alter can address by name (the",
-            "* drawn cell's extracted devices are renumbered); the other 15 are the drawn cell"]
+            "* Cell 0 is sccs_cell_roles, the extracted cell with its devices renamed by role",
+            "* (scripts/skew_extracted.py), so alter can address them; the other 15 are sccs_cell"]
     for name, (value, d) in columns.items():
         bitlines = f"x{name}_bl x{name}_bln"
         out += [f"* {name}: its column's periphery and 16 cells on one bitline pair",
@@ -260,7 +294,7 @@ def column_deck(title: str, about: list[str], drives: list[list[str]],
                 f"X{name}_sa {bitlines} sae q_{name} vddp 0 sense_amp",
                 f"Cq_{name} q_{name} 0 10f"]
         for c in range(ROW_CELLS):
-            cell = "sccs_cell_schematic" if c == 0 else "sccs_cell"
+            cell = ROLES_CELL if c == 0 else "sccs_cell"
             out.append(f"X{name}_c{c} {bitlines} {'wl' if c == 0 else '0'} vdd 0 "
                        f"{' '.join(nodes(f'x{name}', c))} {cell}")
     others = ROW_CELLS - len(columns)
@@ -432,15 +466,19 @@ def main(root=None) -> None:
          "cell is back within 10% of every rail, value kept, within 2 ns under both",
          "shapes; the figure is the smaller of the two counts. The tables go to the log."],
         dnu, "dnu.dat"))
+    _, wp, lp = SIZES["p1"]
+    _, wn, ln = SIZES["n1"]
     (root / "benches/strike_skew.sp").write_text(deck(
         "* strike_skew: the strike bench with the cell's thresholds skewed 4 sigma",
         ["As benches/strike.sp, but before the run every storage PMOS of each cell is",
          "made 4 sigma weaker and every storage NMOS 4 sigma stronger (delvto, with",
-         "sigma = sw_mm_vth0 / sqrt(W L) from the kit's mismatch model: 7.3 mV on the",
-         "0.42/0.5 pull-downs, 8.0 mV on the 2.7/0.2 pull-ups). Meant for fs, -40 C",
-         "and sf, 105 C. scripts/upset.py prints t_recover_ns. The cells are the",
-         "cell's schematic, whose devices alter addresses by name."],
-        strike, "strike_skew.dat", skew(strike, NSIGMA), "sccs_cell_schematic"))
+         "sigma = sw_mm_vth0 / sqrt(W L) from the kit's mismatch model at the schematic's",
+         f"sizes: {sigma_mv('n1'):.1f} mV on the {wn:g}/{ln:g} pull-downs, {sigma_mv('p1'):.1f} mV "
+         f"on the {wp:g}/{lp:g} pull-ups).",
+         "Meant for sf and ss, 1.62 V, -40 C. scripts/upset.py prints t_recover_ns.",
+         "The cells are sccs_cell_roles, the extracted cell with its devices renamed by",
+         "role (scripts/skew_extracted.py), so alter can address them."],
+        strike, "strike_skew.dat", skew(strike, NSIGMA), ROLES_CELL))
     (root / "benches/skew_write.sp").write_text(write_deck())
     (root / "benches/skew_disturb.sp").write_text(disturb_deck())
 

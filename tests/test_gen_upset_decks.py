@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import gen_upset_decks as gen  # noqa: E402
 
 SKEW_DECKS = ("skew_write.sp", "skew_disturb.sp")
-ALTER = re.compile(r"let dv = (-?)[\d.]+\*[\d.e-]+/sqrt\(@m\.([\w.]+)\.msky130_fd_pr__(\w+)_01v8\[w\]")
+ALTER = re.compile(r"let dv = @m\.([\w.]+)\.msky130_fd_pr__(\w+)_01v8\[delvto\]([+-])[\d.]+\*[\d.e-]+/sqrt\(([\d.]+)\*([\d.]+)\)")
 
 
 def stronger(lines: list[str]) -> dict[str, bool]:
@@ -21,7 +21,7 @@ def stronger(lines: list[str]) -> dict[str, bool]:
     for line in lines:
         m = ALTER.match(line)
         if m:
-            negative, device, kind = m[1] == "-", m[2], m[3]
+            device, kind, negative = m[1], m[2], m[3] == "-"
             out[device] = negative if kind == "nfet" else not negative
     return out
 
@@ -31,6 +31,29 @@ def test_committed_skew_decks_are_the_generators(tmp_path):
     gen.main(tmp_path)
     for name in SKEW_DECKS:
         assert (tmp_path / "benches" / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
+def test_sizes_come_from_the_schematic():
+    assert gen.SIZES["p3"] == ("pfet", 2.0, 0.2)
+    assert gen.SIZES["n4"] == ("nfet", 0.42, 1.2)
+    assert gen.SIZES["n10"] == ("nfet", 0.55, 0.25)
+    assert gen.sigma_mv("n1") == pytest.approx(3.356 / (0.42 * 1.2) ** 0.5)
+
+
+def test_skew_adds_to_the_corner_and_uses_each_devices_size():
+    lines = gen.role_skew("xc", 1, gen.WRITE_SKEW)
+    sizes = {m[1]: (float(m[4]), float(m[5])) for m in map(ALTER.match, lines) if m}
+    for device, (kind, w, l) in gen.SIZES.items():
+        assert sizes[f"xc.x{device}"] == (w, l)
+    for let, alter in zip(lines[::2], lines[1::2]):
+        path = let.split()[3].split("[")[0]
+        assert alter == f"alter {path}[delvto] = $&dv"
+
+
+def test_skewed_cells_are_the_roles_cell():
+    for deck in (gen.write_deck(), gen.disturb_deck()):
+        cells = [line.split()[-1] for line in deck.splitlines() if line.startswith("X") and "_c" in line.split()[0]]
+        assert cells.count("sccs_cell_roles") == 2 and cells.count("sccs_cell") == 30
 
 
 def test_strike_skew_keeps_its_directions():
