@@ -33,7 +33,8 @@ FET = re.compile(r"(?:sky130_fd_pr__)?([pn])fet_01v8", re.I)
 STORAGE = re.compile(r"I([1-6])", re.I)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|Undefined parameter|Too (few|many) parameters|"
-                   r"IC on non-existent node", re.M)
+                   r"IC on non-existent node")
+FAILED = re.compile(r"^\s*(?:Error: measure\s+(\w+)|(\w+)\s*=\s*failed\s*$)", re.I)
 MEASURE = re.compile(r"^\.meas\w*\s+\w+\s+(\w+)", re.I | re.M)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
@@ -189,10 +190,30 @@ def run_deck(bench: str, folder: Path) -> str:
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if code != 0 or (bad := ERROR.search(text)):
+    bad = errors(text)
+    if code != 0 or bad:
         raise BenchError(f"ngspice failed on {deck} (exit {code}"
-                         + (f", '{bad.group(0).strip()}'" if code == 0 else "") + f"; see {log})")
+                         + (f", '{bad[0]}'" if bad else "") + f"; see {log})")
     return text
+
+
+def failed_measures(log: str) -> set[str]:
+    return {(match[1] or match[2]).lower() for match in map(FAILED.match, log.splitlines()) if match}
+
+
+def errors(log: str) -> list[str]:
+    """Lines of the log that void the run. A failed measure, and the parameters that
+    then go undefined, are the circuit's failure, which measures() reports."""
+    failed = failed_measures(log)
+    follow_on = re.compile(r"undefined parameter \[(\w+)\]", re.I)
+    found = []
+    for line in log.splitlines():
+        if not ERROR.search(line) or FAILED.match(line):
+            continue
+        if (match := follow_on.search(line)) and match[1].lower() in failed:
+            continue
+        found.append(line.strip())
+    return found
 
 
 def measures(deck: str, log: str) -> list[str]:
@@ -203,14 +224,17 @@ def measures(deck: str, log: str) -> list[str]:
         match = FIGURE.match(line)
         if match:
             values.setdefault(match[1].lower(), match[2])
-    out = []
+    out, missing = [], []
     for name in MEASURE.findall(deck):
         value = values.get(name.lower())
         try:
             float(value)
+            out.append(f"{name.lower()} = {value}")
         except (TypeError, ValueError):
-            raise BenchError(f"the measure {name} printed no number") from None
-        out.append(f"{name.lower()} = {value}")
+            missing.append(name.lower())
+    if missing:
+        # Keep what was measured in the message: cells_written tells a failed write apart.
+        raise BenchError(f"the measures {', '.join(missing)} found nothing; measured: {', '.join(out) or 'none'}")
     return out
 
 

@@ -72,3 +72,19 @@ def test_other_ports_fail():
     text = CASE.replace("sccs_cell BL BLN WL", "sccs_cell BLN BL WL")
     with pytest.raises(skew.BenchError, match="ports"):
         roles_of(text)
+
+
+def test_failed_measure_is_a_missing_figure_not_an_ngspice_error():
+    deck = ".meas tran tto0 trig v(wl) val=0.9 rise=1 targ v(a) val=0.9 fall=1\n.meas tran cells param='1'\n"
+    log = ("Error: measure  tto0  trig(TARG) : out of interval\n"
+           "Undefined parameter [tto0]\n"
+           "tto0                =   failed\n"
+           "cells               =  1.00000e+00\n")
+    assert skew.errors(log) == []
+    with pytest.raises(skew.BenchError, match="tto0 found nothing; measured: cells = 1"):
+        skew.measures(deck, log)
+
+
+def test_simulator_error_voids_the_run():
+    log = "Error: no such vector v(xto0_c0_i9)\nTimestep too small\n"
+    assert len(skew.errors(log)) == 2
