@@ -70,17 +70,21 @@ for {set k 0} {$k < 4} {incr k} {
 }
 
 # ---- wordlines ---------------------------------------------------------------
-# Each cell taps its lower metal3 track (2.885 um in its own frame); the upper
-# one (4.555 um) carries the partner row's wordline. Metal4 jumpers join each
-# wordline's two tracks, so no track floats.
-set tap_y     2.885
-set partner_y 4.555
-# The metal3 pad is 0.5 um square for the minimum area of a lone pad (met3.6).
+# Each cell taps its lower metal3 track; the upper one carries the partner
+# row's wordline. Metal4 jumpers join each wordline's two tracks, so no track
+# floats. Heights below are in a cell's own frame.
+set tap_y      2.885
+set partner_y  4.555
+set vdd_y      3.72
+set vss_y      {2.05 5.39}
+
+# The metal3 pad is 0.5 um square, the least area of a lone pad (met3.6).
 proc via3 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     cut via3 $x $y 0.32
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
+
 foreach {k partner x} {0 1 0.6 1 0 1.4 2 3 0.6 3 2 1.4} {
     set y1 [row_y $k $tap_y]
     set y2 [row_y $partner $partner_y]
@@ -90,17 +94,17 @@ foreach {k partner x} {0 1 0.6 1 0 1.4 2 3 0.6 3 2 1.4} {
 }
 
 # ---- supply straps on metal4 -------------------------------------------------
-# Every cell's VDD rail, every VSS rail of the cells, the write driver and the
-# sense amplifier, and the three VDDP rails are each joined by one strap. The
-# straps run on metal4 to pass over the metal3 wordline tracks.
+# Every cell's VDD rail, both VSS rails of every cell with those of the write
+# driver and the sense amplifier, and the three VDDP rails are each joined by
+# one strap. The straps run on metal4 to pass over the wordline tracks.
 set x_vdd  3.0
 set x_vss  4.0
 set x_vddp 5.0
 set vdd_rails {}
 set vss_rails [list 11.59 [expr {$y_wd + 0.49}]]
 for {set k 0} {$k < 4} {incr k} {
-    lappend vdd_rails [row_y $k 3.72]
-    lappend vss_rails [row_y $k 2.05] [row_y $k 5.39]
+    lappend vdd_rails [row_y $k $vdd_y]
+    lappend vss_rails {*}[lmap y $vss_y {row_y $k $y}]
 }
 set vss_rails [lsort -real $vss_rails]
 set vddp_rails [list 6.54 [expr {$y_wd + 10.54}] [expr {$y_pre + 0.49}]]
@@ -125,7 +129,7 @@ pin D     metal2 0.95 0 1.25 0.3 8
 pin Q     metal2 6.52 0 6.82 0.3 9
 pin BL    metal2 [expr {$bl_x - $half}] [expr {$top - 0.3}] [expr {$bl_x + $half}] $top 10
 pin BLN   metal2 [expr {$bln_x - $half}] [expr {$top - 0.3}] [expr {$bln_x + $half}] $top 11
-pin VDD   metal1 0 [expr {$y_cell + 3.58}] 0.3 [expr {$y_cell + 3.86}] 12
+pin VDD   metal1 0 [expr {$y_cell + $vdd_y - 0.14}] 0.3 [expr {$y_cell + $vdd_y + 0.14}] 12
 pin VDDP  metal1 0 [expr {$y_pre + 0.25}] 0.3 [expr {$y_pre + 0.73}] 13
 pin VSS   metal1 0 [expr {$y_wd + 0.25}] 0.3 [expr {$y_wd + 0.73}] 14
 

@@ -46,14 +46,14 @@ set n1_con_y     [expr {([lindex $n1_y 0] + [lindex $n1_y 1]) / 2}]
 
 # PMOS: n+ to n-well 0.34, well around p+ 0.18
 set pmos_bottom  [expr {$strip_top + 0.52}]
-set pmos_top     [expr {$pmos_bottom + $pmos_w}]
 set escape_y     [expr {$pmos_bottom - 0.275}]
 
 # wordline tap on a poly branch, away from the BL connector
 set branch_x     2.8
 set branch_y     0.95
 
-# metal3 wordline tracks, midway between the rails that the slice strap lands on
+# metal3 wordline tracks: keep them midway between the VSS and VDD rails, clear
+# of the metal3 pads that the slice's supply straps land on the rails
 set tap_y        2.885
 set partner_y    [expr {$height - $tap_y}]
 set track_w      0.33
@@ -96,7 +96,7 @@ foreach turn {0 1} {
     mcon {*}[at $branch_x $branch_y]
     via1 {*}[at $branch_x $branch_y]
 
-    # body ties between the first two columns
+    # body ties between two columns
     set tie_x [expr {$first + $spacing / 2}]
     lassign [at [expr {$tie_x - 0.4}] $rail_y] x y
     rect psubdiff [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
