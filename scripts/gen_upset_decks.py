@@ -229,8 +229,7 @@ def role_skew(cell: str, value: int, roles: dict, nsigma: float = NSIGMA) -> lis
 
 EDGE = 0.05          # ns, source edges into the driver inputs
 ROW_CELLS = 16
-C_WL_CELL = "3.1f"   # access gates of one cell on its wordline (cell_loads, as column_stub)
-C_WL_METAL = "19f"   # 96 um of wordline metal at 0.2 fF/um
+C_WL_CELL = "7.1f"   # one drawn cell on its wordline, its metal3 tracks included (cell_loads)
 
 
 def driven(net: str, highs: list[tuple[float, float]], cell: str) -> list[str]:
@@ -298,8 +297,8 @@ def column_deck(title: str, about: list[str], drives: list[list[str]],
             out.append(f"X{name}_c{c} {bitlines} {'wl' if c == 0 else '0'} vdd 0 "
                        f"{' '.join(nodes(f'x{name}', c))} {cell}")
     others = ROW_CELLS - len(columns)
-    out += [f"* the rest of the row: {others} cells' access gates and the wordline metal",
-            f"Cwl wl 0 {{{others}*{C_WL_CELL}+{C_WL_METAL}}}", "",
+    out += [f"* the rest of the row: {others} cells on the wordline",
+            f"Cwl wl 0 {{{others}*{C_WL_CELL}}}", "",
             "* ---- initial state " + "-" * 59]
     out += ic_lines({name: value for name, (value, _) in columns.items()})
     saves = ["v(wl)"]

@@ -1,6 +1,6 @@
 * precharge: PMOS bitline pull-ups and equaliser for one column (VDDP domain)
 * PRE_B low = precharge on. Restores a written bitline (full swing, ~60 fF: 16 drawn cells
-* at 3.10 fF, the column's write driver and sense amplifier) to VDDP-50 mV in 2 ns at ss.
+* at 2.87 fF, the column's write driver and sense amplifier) to VDDP-50 mV in 2 ns at ss.
 .subckt precharge BL BLN PRE_B VDDP
 * pull-ups: W 0.84 um gives ~0.1 mA at ss, -40 C (83 uA in the skew_disturb bench), so a
 * 60 fF line restores in well under the 2 ns budget; not wider, as PRE_B's load (16 columns)

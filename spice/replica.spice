@@ -15,19 +15,18 @@ XN1 w VDDP n1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1
 XN2 n1 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3 RWL w VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XN3 RWL w VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* RWL load: a quarter of a wordline (~103 fF: 16 drawn cells at 6.45 fF by cell_loads), less
-* the stacks' own gates (~8 fF)
+* RWL load: a quarter of a wordline (~114 fF: 16 drawn cells at 7.10 fF by cell_loads), less
+* the stacks' own gates (~10 fF)
 Crwl RWL VSS 18f
 
 * RBL precharge, as a column's pull-up
 XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RBL load sets the split at sense enable, with RWL's lead on the wordline and the trip
-* logic. It tracks the drawn bitline (16 cells at 3.10 fF by cell_loads, ~65 fF with the
-* periphery): 80 fF gives 365 mV at tt and 239 mV at ff, against the drawn sense
-* amplifier's 227 mV sense margin at ff. 70 fF gave 208 mV at ff; 30 fF suited the
-* schematic's ~35 fF bitline; on the drawn one it gave 190 mV at ss, and 55 fF gave 155 mV
-* at ff
-Crbl RBL VSS 80f
+* logic. It tracks the drawn bitline (16 cells at 2.87 fF by cell_loads, ~60 fF with the
+* periphery). With the re-sized stacks 88 fF gives 317 mV at ff and 446 mV at tt against the
+* 228 mV bound, and 264 mV at ff, 1.62 V, 105 C; 80 fF gave 289 mV at ff but 224 mV at that
+* crossing. With the old stacks (0.42/0.25 over 0.42/0.5) 80 fF gave 239 mV at ff
+Crbl RBL VSS 88f
 
 * read stacks: access 0.55/0.25 as the cell's N7..N12, pull-down 0.42/1.2 as its N1..N6
 XA1 RBL RWL s1 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68

@@ -380,9 +380,25 @@ docstring has the table), not its type: a uniform "pull-downs weaker" also weake
 devices that hold the 0-nodes down and eases the lift that the write needs (uniform 4 sigma
 wrote at ff in 1.13 ns, by role not at all with the L 0.3 access devices). At ff the failure
 set in between 3.5 and 4 sigma (1.71 ns at 3.5, 2.69 at 3.75), most of it from the access
-devices (access alone 4 sigma weaker: 1.74 ns). The skewed cells are the cell's schematic,
-because `alter` addresses devices by name and the drawn cell's extracted devices are
-renumbered.
+devices (access alone 4 sigma weaker: 1.74 ns). These figures were taken on the cell's
+schematic with the replacing `alter` described below, so they understate the skew.
+
+**The skewed benches ran the schematic cell (design review, H4).** `alter` addresses
+devices by name, and Magic numbers the extracted devices in its own order. Fix: the three
+benches are command benches (scripts/skew_extracted.py), which give each extracted device
+its role by its terminals (a PMOS on Ik is XPk, an NMOS gated by WL on Ik is XN(k+6), any
+other NMOS on Ik is XNk), fail unless exactly those 18 roles are found, and run the deck on
+the extracted cell renamed (sccs_cell_roles), parasitics kept.
+
+**The skew replaced the corner's own threshold shift.** The kit carries each corner's shift
+in the device's delvto, and `alter ... [delvto] = dv` overwrote it, so at sf a pull-down
+meant to be 4 sigma stronger than the corner's fast NMOS came out weaker (-59 mV at sf,
+-19 mV after the alter). strike_skew at sf read 0.66 ns on the old extracted cell with the
+replacing alter and misses with the skew added. Fix: the generator writes
+`let dv = @m...[delvto] + skew`, checked with a print in ngspice (sf: PMOS -77 to -114 mV,
+NMOS -59 to -78 mV). The sigma of each device now comes from the sizes in
+xschem/sccs_cell.sch (9.3 mV for the pull-ups, 4.7 mV for the pull-downs, 9.0 mV for the
+access devices).
 
 **The precharge does not hold a bitline against an open row at ss.** In skew_disturb (PRE_B
 low, wordline open 2 ns) the 0-nodes' bitline falls to 398 mV at ss: the 0.84 um pull-up gives
