@@ -88,6 +88,8 @@ plots: build
 	-signoff sim signoff/sram.toml offset --corner ss --samples 50 -j 1 --out $(PLOTS)/offset >/dev/null
 	$(PYTHON) scripts/plot_offset.py $(PLOTS)/offset/spec doc/img/offset.png --corner ss --samples 50
 
+	$(PYTHON) scripts/plot_layout.py $(BUILD)/layout/column_slice.gds column_slice doc/img/column_slice.png
+
 # wake_seq's Icarus benches (the RTL alone, and around the model) and its stock flow,
 # as signoff's benches seq_sim and seq_flow run them
 seq-sim:

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed three times by reading it against the specification: once before
 design work (findings R1 to R12), once more for three cases that the first round missed
 (cases 1 to 3), and after the first cut was built and simulated (F1 to F5), with a last
-reading of the revised read timing and layout plan (G1 to G5). Each finding is listed
+reading of the revised read timing and layout plan (G1 to G5). The drawn core and the
+corrected skewed corners were read again (H1 to N3); the findings answered so far are in
+the table, and the README lists the ones still open. Each finding is listed
 below with its failing case, its severity, the fix or the reason for none, and the bench,
 row or test that covers it. Rows are those of ``signoff/sram.toml`` and
 ``signoff/slice.toml``; figures are in the README's results table, which names its run.
@@ -190,3 +192,92 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - low
      - PH idles at VDDP.
      - Read bench's droop_mv.
+   * - H2
+     - At fs, 1.98 V, 105 C the cell's write left the live row half written (16 read
+       errors in the read bench).
+     - high
+     - fs now sits at that point (1.98 V, 105 C), and the cell was re-sized inside the
+       window: access 0.55/0.25, pull-downs 0.42/1.2, pull-ups 2.0/0.2.
+     - Rows write_time, read_access and pattern at fs; skew_write_time at fs.
+   * - H4
+     - The skewed rows ran the cell's schematic, with no wire load, and their skew
+       replaced the corner's own threshold shift.
+     - medium
+     - The skewed benches run the extracted cell, its devices named by role, with the
+       skew added to the corner's delvto.
+     - Rows strike_skew_recovery, skew_write_time, skew_write_cells, skew_disturb_flips
+       (marked extracted); tests/test_skew_extracted.py.
+   * - H6
+     - BL coupled 0.76 fF a cell to the metal1 wordline and BLN 0.13 fF, so each
+       wordline rise lifted BL about 19 mV more than BLN.
+     - medium
+     - Redrawn cell: BL and BLN connectors are 180-degree images of each other on the
+       cell's edges, and the wordline runs on metal3 across the middle.
+     - Bench cell_loads prints both lines and their coupling to the wordline.
+   * - H10
+     - ``make setup pattern`` on a fresh clone built the netlists but not the layouts,
+       and ``signoff sim`` stopped at the missing sccs_cell.mag.
+     - medium
+     - ``make build`` (netlists and layouts) is a prerequisite of pattern, signoff,
+       model, plots and crossings; CI calls the same target.
+     - ``.ci/run`` on a fresh clone with an empty HOME.
+   * - J1
+     - The cells' share of a write cannot drop by a narrower pull-up alone, because
+       at ss and sf cold the pull-up already only just beats a struck pull-down.
+     - high
+     - The window is widened by longer pull-downs (L 1.2) with a 2.0/0.2 pull-up; the
+       power row stays pending for its own work.
+     - Sizing table in the design notes (each cell tried at the four walls, with its
+       energy a flip); power bench.
+   * - J3
+     - The BLN contact sat mid-cell and rows stacked by translation, so only BL's
+       contact could be shared.
+     - medium
+     - New floorplan: BL contacts on the bottom edge, BLN contacts on the top edge,
+       rows mirrored; the cell is 8.00 x 7.44 um.
+     - Bench cell_loads (2.86 fF on BL, 2.87 fF on BLN at tt); separation rows and the
+       fault merged_island on the new cell; LVS of column_slice with rows 1 and 3
+       mirrored.
+   * - L2
+     - No wordline edge wrote the old cell at fs, 1.98 V, 105 C.
+     - high
+     - Fixed by the cell's size, not by the wordline: the chosen cell writes there with
+       the full rail, so no write assist is built.
+     - Rows write_time and skew_write_time at fs.
+   * - M1
+     - The kit's sf has the fast NMOS and the slow PMOS, so the strike rule was never
+       run at its worst point; at sf, 1.62 V, -40 C the old cell recovered in 2.09 ns
+       and lost 3 exempt pairs.
+     - high
+     - Corrected corners (sf 1.62 V -40 C, fs 1.98 V 105 C) and the cell re-sized at
+       those points.
+     - Rows snu_recovery, dnu_exempt_lost and cell_strike_recovery at sf; sizing table
+       with the strike at 20% less and more node capacitance.
+   * - M2
+     - A write-assist rail shared by the two words of a row pair leaves the other word's
+       cells on a lowered rail through a write.
+     - high
+     - No write assist is built, because the chosen cell writes at fs hot on the full
+       rail. If one is built later, it gets one rail for each word and byte.
+     - None needed while there is no assist rail.
+   * - N1
+     - The replica's stacks and loads were those of the old cell.
+     - high
+     - The stacks take the cell's sizes (0.55/0.25 over 0.42/1.2), RWL a quarter of
+       the new wordline (18 fF), RBL retuned to 88 fF.
+     - Row bitline_split_all at every corner; the read bench at ff, 1.62 V, 105 C.
+   * - N2
+     - The clamp's worst case is fs at 1.98 V, 105 C, where its NMOS is weakest against
+       a strong driver PMOS.
+     - high
+     - The clamp bench runs at fs hot with today's driver and clamp. Sizing the clamp
+       on the decoder's own row, against a re-sized wordline driver, is not done yet.
+     - Row clamp_holds_wl at every corner, fs included.
+   * - N3
+     - The write driver's pull-down takes away about as much access current as the
+       step between an access size that writes and one that does not.
+     - high
+     - The sizing table's write column is taken in the live column with the drawn
+       write driver, nominal and skewed. The chosen access W 0.55 keeps a step of
+       margin: W 0.45 still writes there (0.67 ns on the sizing proxy).
+     - Rows write_time and skew_write_time at fs.

@@ -106,8 +106,9 @@ are built and unmet, both pending with their reasons: active power on the drawn 
 
 ![column slice](doc/img/column_slice.png)
 
-The four-cell column slice (8 x 64.5 um): sense amplifier at the bottom, then write driver,
-precharge and four SCCS cells (8.00 x 9.45 um each).
+The four-cell column slice (8 x 56.7 um): sense amplifier at the bottom, then write driver,
+precharge and four SCCS cells (8.00 x 7.44 um each at the pitch, rows 1 and 3 flipped, so
+that neighbours share their bitline contacts).
 
 ![wake at tt](doc/img/wake_macro.png)
 
@@ -161,13 +162,14 @@ tools are ngspice, xschem, magic, netgen, klayout, yosys, iverilog, OpenROAD-flo
 
 On a fresh machine, from the project's root:
 
-- `make setup pattern`: installs what the project uses (apt and pip), builds the netlists and
-  runs the main job, the pattern at typical (`signoff sim signoff/sram.toml pattern --corner tt`).
+- `make setup pattern`: installs what the project uses (apt and pip), builds every netlist
+  and layout that the configurations read (`make build`) and runs the main job, the pattern
+  at typical (`signoff sim signoff/sram.toml pattern --corner tt`).
 - `make setup test`: the same install, then the tests (pytest over the project's own Python).
 
 `make signoff` runs `signoff run` on every configuration in signoff/; `.ci/run` is CI's
-script (install, build, `make test`, `signoff run`, the pending list, each bench's time).
-`make layout` draws the leaves and the slice into build/layout (.mag and GDS), `make seq-sim`
+script (install, `make build`, `make test`, `signoff run`, the pending list, each bench's
+time); every target that runs signoff builds through `make build`. `make layout` draws the leaves and the slice into build/layout (.mag and GDS), `make seq-sim`
 runs wake_seq's Icarus benches, `make seq-flow` its stock OpenROAD flow, `make model` the
 model bench at typical, `make plots` the datasheet's plots, and `make crossings` runs each block's shortest bench at the
 crossings of the supply and temperature ranges (outside CI). The limits are the specification's, locked;
@@ -220,6 +222,31 @@ its severity and its fix, is in doc/design_review.rst.
 | G3 read access on the extracted slice | the live column is the drawn slice plus twelve drawn cells | answered |
 | G4 separation rule | every diffusion of a node counts, three distances; separation rows | answered |
 | G5 PH at VSS | PH is VDDP (no enable device); row bitline_droop | answered |
+| H1 active power on the drawn core | row active_power | open: pending with its figure |
+| H2 write fails at fs 1.98 V 105 C | rows write_time, read_access, pattern at fs (now a locked corner); skew_write_time | answered |
+| H3 READY low at the edge the wake counts | none yet | open |
+| H4 skewed rows without wire load | skewed rows on the extracted cell, devices named by role (scripts/skew_extracted.py) | answered |
+| H5 offset and resolve benches' input loads | none yet | open |
+| H6 BL and BLN unlike | redrawn cell; cell_loads prints both lines and their wordline coupling | answered |
+| H7 read errors and read-back gate nothing | none yet | open |
+| H8 ideal switch on VDDP | none yet | open |
+| H9 power bench's stub loads and data | none yet | open |
+| H10 `make setup pattern` on a fresh clone | `make build` under pattern, signoff, model, plots, crossings and in CI | answered |
+| J1 cells' energy and the pull-up | sizing table in the design notes; power bench | answered for the cell; the power row stays open |
+| J2 read aims under the sense margin | none yet | open |
+| J3 shared bitline contacts | redrawn cell with both contacts on its edges, mirrored rows in the slice; cell_loads; separation rows | answered |
+| J4 two-row wordlines and the replica | metal3 tracks in the cell, cell_loads on it, replica's RWL and RBL retuned, bitline_split_all at every corner and at ff 1.62 V 105 C | answered for the cell; the untapped track's load waits for the drawn array |
+| J5 power row at half-flipping data | none yet | open |
+| K1 to K4 bus, CS and BE | none yet (no access enable or byte write yet) | open |
+| L1 wordline edge and the write's energy | none yet | open |
+| L2 no wordline edge mends the write at fs hot | the cell's size: write_time and skew_write_time at fs on the full rail | answered |
+| M1 strike rule at the wrong corner | corrected corners; rows snu_recovery, dnu_exempt_lost, cell_strike_recovery at sf; sizing table | answered |
+| M2 shared write-assist rail | no write assist built (the cell writes at fs hot without one) | answered |
+| M3, M4 clamp and WLEN after a driver re-size | none yet (no driver re-size yet) | open |
+| M5 energy aims under their bounds | none yet | open |
+| N1 replica after the cell | replica's stacks at the cell's sizes, RWL and RBL from cell_loads; bitline_split_all | answered |
+| N2 clamp's worst case at fs hot | row clamp_holds_wl at fs; the clamp on the decoder's own row is not built yet | open in part |
+| N3 write margin in the live column | write column of the sizing table in the live column; rows write_time, skew_write_time at fs | answered |
 
 ## Benches and run time
 

@@ -145,17 +145,18 @@ wake_seq's outputs on transistors through sleeps and wakes at tt are plotted bel
 
 The wake path's blocks were characterised at every corner on 2026-12-24 with the netlists
 of commit a3cfbde (`signoff sim signoff/sram.toml BENCH --corner C`, schematic, with ss held
-at -40 C and again at 105 C by `--at temp=105`). The table below gives wake_seq's timing
-(bench seq).
+at -40 C and again at 105 C by `--at temp=105`), and again at the corrected sf (1.62 V,
+-40 C) and fs (1.98 V, 105 C) corners on 2026-12-25 at commit c573e35, which give the sf and
+fs columns. The table below gives wake_seq's timing (bench seq).
 
-| figure | tt | ss -40 C | ss 105 C | ff | sf | fs |
+| figure | tt | ss -40 C | ss 105 C | ff | sf -40 C | fs 105 C |
 |---|---|---|---|---|---|---|
 | seq_errors (28 strobes x 4 outputs, 3 timing checks) | 0 | 0 | 0 | 0 | 0 | 0 |
-| CLK rise to SLEEP fall (ps) | 709 | 905 | 1083 | 664 | 827 | 795 |
-| CLAMP rise to SLEEP rise (ps) | 1931 | 3415 | 2644 | 1658 | 2305 | 2277 |
-| SLEEP at 90% before the next CLK rise (ns of margin) | 6.2 | 3.5 | 4.3 | 6.5 | 5.2 | 5.9 |
-| EN rise before the CLK fall (ns of margin) | 9.7 | 9.6 | 9.6 | 9.8 | 9.7 | 9.7 |
-| wake edge to VDDP at 95%, from 0 V (ns) | 1.49 | 2.11 | 2.18 | 1.18 | 1.79 | 1.78 |
+| CLK rise to SLEEP fall (ps) | 709 | 905 | 1083 | 664 | 743 | 829 |
+| CLAMP rise to SLEEP rise (ps) | 1931 | 3415 | 2644 | 1658 | 3155 | 1454 |
+| SLEEP at 90% before the next CLK rise (ns of margin) | 6.2 | 3.5 | 4.3 | 6.5 | 3.5 | 6.8 |
+| EN rise before the CLK fall (ns of margin) | 9.7 | 9.6 | 9.6 | 9.8 | 9.6 | 9.8 |
+| wake edge to VDDP at 95%, from 0 V (ns) | 1.49 | 2.11 | 2.18 | 1.18 | 1.80 | 1.41 |
 
 The logic's benches (`make seq-sim`, signoff's bench seq_sim) are two Icarus runs:
 benches/wake_seq_tb.sv checks the RTL against a reference written from the interface's
@@ -172,13 +173,13 @@ header), and its figures follow in the table.
 
 ![pd_header ramp](img/header.png)
 
-| figure (bench header) | tt | ss -40 C | ss 105 C | ff | sf | fs |
+| figure (bench header) | tt | ss -40 C | ss 105 C | ff | sf -40 C | fs 105 C |
 |---|---|---|---|---|---|---|
-| SLEEP fall to VDDP at 95% (ns) | 0.78 | 1.20 | 1.10 | 0.52 | 0.96 | 0.99 |
-| IR drop at 0.5 mA DC (mV) | 10.7 | 13.9 | 14.0 | 9.2 | 14.0 | 11.3 |
-| IR drop at 3 mA DC (mV) | 67 | 90 | 89 | 57 | 89 | 71 |
-| inrush peak from VDD (mA) | 10.5 | 7.0 | 6.7 | 13.5 | 7.6 | 8.4 |
-| off leakage with VDDP at 0 V (nA) | 0.07 | 0.03 | 1.3 | 73 | 1.3 | 0.03 |
+| SLEEP fall to VDDP at 95% (ns) | 0.78 | 1.20 | 1.10 | 0.52 | 1.05 | 0.58 |
+| IR drop at 0.5 mA DC (mV) | 10.7 | 13.9 | 14.0 | 9.2 | 14.2 | 9.4 |
+| IR drop at 3 mA DC (mV) | 67 | 90 | 89 | 57 | 92 | 58 |
+| inrush peak from VDD (mA) | 10.5 | 7.0 | 6.7 | 13.5 | 7.5 | 11.6 |
+| off leakage with VDDP at 0 V (nA) | 0.07 | 0.03 | 1.3 | 73 | 0.03 | 35 |
 
 0.5 mA is 2.5 times the average current of the active-power limit. 3 mA is an access
 peak held as DC, which overstates the drop because VDDP's 2.8 pF supplies a short peak.
@@ -186,12 +187,14 @@ peak held as DC, which overstates the drop because VDDP's 2.8 pF supplies a shor
 Each wordline has a clamp of one nfet_01v8 (W = 3 um, L = 0.15 um) with its gate on CLAMP.
 The table below gives the clamp against a row driver that is on (PMOS W = 2 um, input low,
 bench clamp). At ff over 20 mismatch samples (`--corner ff --samples 20`) the wordline stayed
-between 114.5 and 119.7 mV.
+between 114.5 and 119.7 mV. The worst corner is fs (1.98 V, 105 C), where the clamp's NMOS
+is slow against a driver PMOS about as strong as at ff: there 20 samples (`--corner fs
+--samples 20`, commit c573e35) kept it between 146.1 and 153.6 mV.
 
-| figure (bench clamp) | tt | ss -40 C | ss 105 C | ff | sf | fs |
+| figure (bench clamp) | tt | ss -40 C | ss 105 C | ff | sf -40 C | fs 105 C |
 |---|---|---|---|---|---|---|
-| WL with CLAMP high and the driver on (mV) | 84 | 47 | 100 | 117 | 84 | 62 |
-| CLAMP fall to WL at 90%, 100 fF (ps) | 643 | 974 | 796 | 531 | 791 | 710 |
+| WL with CLAMP high and the driver on (mV) | 84 | 47 | 100 | 117 | 39 | 150 |
+| CLAMP fall to WL at 90%, 100 fF (ps) | 643 | 974 | 796 | 531 | 1002 | 511 |
 
 ## 4 Electrical characteristics
 
@@ -203,8 +206,8 @@ the tables name one.
 | tt | tt | 1.80 | 27 | nominal |
 | ss | ss | 1.62 | -40 | high R and C |
 | ff | ff | 1.98 | 105 | low R and C |
-| sf | sf | 1.62 | 105 | nominal |
-| fs | fs | 1.62 | -40 | nominal |
+| sf | sf (fast NMOS, slow PMOS) | 1.62 | -40 | nominal |
+| fs | fs (slow NMOS, fast PMOS) | 1.98 | 105 | nominal |
 
 Every figure in this section comes from one run of CI's script (`.ci/run`) on a clean clone
 of commit d7aba8b on 2026-12-24, the run of the README's results. "worst" is the worst
@@ -273,7 +276,8 @@ answers to its design reviews.
 sa_resolve is not met on the drawn sense amplifier (467 ps at ss on the schematic). Its
 layout is balanced for the offset's mean at ss (-5.1 mV), where the specification sets the
 sense margin; the mean is +12.6 mV at tt and +15.9 mV at ff (50 samples each, design
-notes). bitline_split_all's bound is the largest of abs(mean) + 4 sigma + 60 mV of the drawn
+notes), +14.3 mV at fs and +2.5 mV at sf (50 samples each at the corrected corners,
+`signoff sim` at commit c573e35). bitline_split_all's bound is the largest of abs(mean) + 4 sigma + 60 mV of the drawn
 sense amplifier over the corners (227.1 mV at ff). The project's goals subtract the offset
 from the split at ss, which gives 456.6 - 4 x 29.82 = 337.3 mV for sense_margin_mv and
 456.6 - (5.10 + 4 x 29.82) = 332.2 mV for sense_margin_with_mean_mv, each against a minimum
@@ -303,6 +307,23 @@ to the rows below. DRC, LVS and extraction pass on all five cells in the same ru
 
 ## 5 Soft-error tolerance
 
+The cell's devices are sized as in the table below. The sizes hold four limits at once,
+each at its own worst point: strike recovery and the exempt pairs at sf, 1.62 V, -40 C
+(the weakest pull-up against the strongest pull-down), the write at fs, 1.98 V, 105 C (the
+strongest pull-up against the weakest access device), read stability at ff and fs, and
+the energy of a flip at tt. The design notes give every size tried.
+
+| devices | role | W / L (um) |
+|---|---|---|
+| P1 to P6 | pull-ups | 2.0 / 0.2 |
+| N1 to N6 | pull-downs | 0.42 / 1.2 |
+| N7 to N12 | access devices | 0.55 / 0.25 |
+
+The write needs no assist. The cell writes at fs, 1.98 V, 105 C on the full rail through
+the live column's write driver, also with its devices skewed 4 sigma against the write
+(skew_write_time, section 4), so the macro has no lowered write rail and none of the
+hazards that such a rail brings.
+
 A strike is modelled as a double-exponential current of 30 fC on a storage node, with
 either of two shapes, a (rise 5 ps, fall 150 ps) and b (rise 0.1 ps, fall 3 ps). A node
 storing 1 loses the charge and a node storing 0 gains it. Recovery is counted from the
@@ -310,17 +331,17 @@ strike until every node of the cell is back within 10% of its rail. Stored 1 mea
 I1 = I3 = I5 high and I2 = I4 = I6 low.
 
 The single-node recovery times at tt are tabulated below, from `signoff sim
-signoff/sram.toml strike --corner tt` at commit a58978b on 2026-12-24 (the drawn cell,
-extracted). The worst case over the five corners is 0.6125 ns at ss (snu_recovery, section 4).
+signoff/sram.toml strike --corner tt` at commit c573e35 on 2026-12-25 (the drawn cell,
+extracted). The worst case over the five corners is snu_recovery's figure in section 4.
 
 | struck node | stored 1, a (ns) | stored 1, b (ns) | stored 0, a (ns) | stored 0, b (ns) |
 |---|---|---|---|---|
-| I1 | 0.134 | 0.217 | 0.417 | 0.393 |
-| I2 | 0.412 | 0.378 | 0.132 | 0.227 |
-| I3 | 0.130 | 0.242 | 0.407 | 0.352 |
-| I4 | 0.412 | 0.368 | 0.130 | 0.232 |
-| I5 | 0.130 | 0.237 | 0.407 | 0.347 |
-| I6 | 0.412 | 0.372 | 0.130 | 0.223 |
+| I1 | 0.192 | 0.438 | 0.792 | 0.753 |
+| I2 | 0.787 | 0.728 | 0.192 | 0.438 |
+| I3 | 0.188 | 0.472 | 0.787 | 0.688 |
+| I4 | 0.792 | 0.732 | 0.192 | 0.457 |
+| I5 | 0.188 | 0.472 | 0.787 | 0.688 |
+| I6 | 0.792 | 0.742 | 0.192 | 0.442 |
 
 The slowest of these 24 strikes (I1 struck while the cell stores 0, shape a) is plotted
 below from the same run (`make plots`).
@@ -329,41 +350,42 @@ below from the same run (`make plots`).
 
 A double strike puts 30 fC on both nodes of a pair at once. The table below gives every
 pair for both stored values at tt, from `signoff sim signoff/sram.toml dnu --corner tt` at
-commit a58978b on 2026-12-24, on the drawn cell extracted. The run's post.log prints the
+commit c573e35 on 2026-12-25, on the drawn cell extracted. The run's post.log prints the
 table. A pair counts as recovered when both shapes recover within 2 ns, and "lost"
 marks a cell that had not recovered at the end of the 5 ns run.
 
 | pair | stored 1, a (ns) | stored 1, b (ns) | stored 1 | stored 0, a (ns) | stored 0, b (ns) | stored 0 |
 |---|---|---|---|---|---|---|
-| I1/I2 (exempt) | 0.457 | 0.472 | recovered | 0.457 | 0.482 | recovered |
-| I1/I3 | 0.130 | 0.357 | recovered | 0.417 | 0.637 | recovered |
-| I1/I4 | 0.432 | lost | lost | 0.417 | 0.318 | recovered |
-| I1/I5 | 0.130 | 0.378 | recovered | 0.417 | 0.800 | recovered |
-| I1/I6 | 0.412 | 0.304 | recovered | 0.442 | lost | lost |
-| I2/I3 | 0.412 | 0.308 | recovered | 0.438 | lost | lost |
-| I2/I4 | 0.412 | 0.637 | recovered | 0.130 | 0.378 | recovered |
-| I2/I5 | 0.438 | lost | lost | 0.407 | 0.283 | recovered |
-| I2/I6 | 0.412 | lost | lost | 0.130 | 0.343 | recovered |
-| I3/I4 (exempt) | 0.457 | 0.453 | recovered | 0.453 | 0.432 | recovered |
-| I3/I5 | 0.130 | 0.378 | recovered | 0.407 | 0.617 | recovered |
-| I3/I6 | 0.453 | lost | lost | 0.407 | 0.283 | recovered |
-| I4/I5 | 0.412 | 0.300 | recovered | 0.447 | lost | lost |
-| I4/I6 | 0.412 | 0.867 | recovered | 0.130 | 0.347 | recovered |
-| I5/I6 (exempt) | 0.457 | 0.453 | recovered | 0.453 | 0.428 | recovered |
+| I1/I2 (exempt) | 0.887 | 0.858 | recovered | 0.882 | 0.878 | recovered |
+| I1/I3 | 0.188 | 0.693 | recovered | 0.827 | 1.167 | recovered |
+| I1/I4 | 1.328 | lost | lost | 0.792 | 0.612 | recovered |
+| I1/I5 | 0.188 | 0.728 | recovered | 0.917 | 1.167 | recovered |
+| I1/I6 | 0.792 | 0.600 | recovered | 1.278 | lost | lost |
+| I2/I3 | 0.792 | 0.597 | recovered | 1.657 | lost | lost |
+| I2/I4 | 0.862 | 1.173 | recovered | 0.188 | 0.728 | recovered |
+| I2/I5 | 1.417 | lost | lost | 0.787 | 0.562 | recovered |
+| I2/I6 | 0.867 | 1.203 | recovered | 0.188 | 0.677 | recovered |
+| I3/I4 (exempt) | 0.882 | 0.852 | recovered | 0.887 | 0.801 | recovered |
+| I3/I5 | 0.188 | 0.717 | recovered | 0.882 | 1.112 | recovered |
+| I3/I6 | 1.387 | lost | lost | 0.787 | 0.562 | recovered |
+| I4/I5 | 0.792 | 0.597 | recovered | 1.758 | lost | lost |
+| I4/I6 | 0.862 | 1.228 | recovered | 0.188 | 0.662 | recovered |
+| I5/I6 (exempt) | 0.882 | 0.872 | recovered | 0.887 | 0.812 | recovered |
 
-At tt 11 pairs recover for stored 1 and 12 for stored 0, and 8 pairs recover for both.
+At tt 12 pairs recover for stored 1 and 12 for stored 0, and 9 pairs recover for both.
 Every pair that is lost is lost under the short pulse (shape b). Over the five corners the
-smaller count is 9 pairs at ss (dnu_pairs_stretch), and the three exempt pairs recover for
-both values at every corner (dnu_exempt_lost), both in CI's run at d7aba8b.
+smaller count is dnu_pairs_stretch's figure and the three exempt pairs recover for both
+values at every corner (dnu_exempt_lost), both in section 4.
 
 Because a pair that recovers for one stored value can be lost for the other, the layout
 must keep one strike from reaching both nodes of a non-exempt pair. Only the exempt pairs
 I1/I2, I3/I4 and I5/I6 may share a diffusion island. For every other pair, each diffusion
 of either node (the pull-up and pull-down drains and the access device's cell-side
 diffusion) sits on an island apart from the other node's, at least 1.0 um away, n+ to n+,
-p+ to p+ and n+ to p+. scripts/separation.py checks this on the drawn cell's GDS. In CI's
-run at d7aba8b it found no merged non-exempt pair (separation_merged) and a least distance
-of 1.17 um (separation_distance), p+ to p+ between the PMOS strips of two of the cell's three columns.
+p+ to p+ and n+ to p+. scripts/separation.py checks this on the drawn cell's GDS. On the
+cell of commit c573e35 it finds no merged non-exempt pair (separation_merged) and a least
+distance of 1.35 um (separation_distance), p+ to p+ between the PMOS strips of two of the
+cell's three columns.
 
 ## 6 Layout
 
@@ -371,24 +393,31 @@ The cell and the column periphery are drawn in Magic from the Tcl scripts in lay
 checked by signoff (DRC with KLayout and Magic, LVS with Netgen). Each periphery leaf is
 8.0 um wide, the cell's pitch, with BL and BLN on metal2 through it. The drawn blocks have
 the sizes below. The areas are signoff's area_um2 figures of `signoff run signoff/slice.toml
---only drc,lvs` at commit a58978b on 2026-12-24, in which DRC and LVS passed.
+--only drc,lvs` at commit c573e35 on 2026-12-25, in which DRC and LVS passed. The cell's
+pitch is 8.00 x 7.44 um (59.5 um2); its outline is 7.99 um tall because the bitline
+contacts and their implant, shared with the mirrored neighbours, reach past its edges.
 
 | cell | width x height (um) | area (um2) |
 |---|---|---|
-| sccs_cell | 8.00 x 9.45 | 75.6 |
+| sccs_cell | 8.00 x 7.99 | 63.9 |
 | precharge | 8.0 x 3.6 | 28.8 |
 | write_driver | 8.0 x 11.0 | 88.0 |
 | sense_amp | 8.0 x 12.1 | 96.8 |
-| column_slice (four cells and the periphery, 118 devices) | 8 x 64.5 | 516.0 |
+| column_slice (four cells and the periphery, 118 devices) | 8 x 56.7 | 453.9 |
 
-The column slice is rendered below, with the sense amplifier at the bottom, then the
-write driver, the precharge and four cells.
+The cell's NMOS is split into two strips a column, the bitline contacts on its bottom
+(BL) and top (BLN) edges and the PMOS between them, so that mirrored rows share each
+contact. The wordline runs on metal3 on two tracks across the cell, the lower one tapped
+and the upper one left for the partner row's wordline of a row pair. The column slice is
+rendered below, with the sense amplifier at the bottom, then the write driver, the
+precharge and four cells, rows 1 and 3 flipped. Its supply straps run on metal4, and
+metal4 jumpers join each row's untapped wordline track to its partner row's wordline.
 
 ![column slice](img/column_slice.png)
 
 The macro's full array is not drawn yet, nor are ctrl, the row decoder, the replica, the
 header, the clamps and wake_seq, so the macro has no outline, pin placement or area yet.
-The 256 cells alone occupy 128 x 151.2 um at the cell's pitch. wake_seq's seven kit cells
+The 256 cells alone occupy 128 x 119.0 um at the cell's pitch. wake_seq's seven kit cells
 take 77.6 um2.
 
 ## 7 Real-number model

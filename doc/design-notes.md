@@ -243,9 +243,10 @@ out are a cell whose write fights less (weaker pull-ups against the strike-recov
 stronger access against read disturb) and a read path that ends the wordline closer to the
 trip; both change more than this first cut does.
 
-## sccs_cell drawn (layout/sccs_cell.tcl)
+## sccs_cell drawn, first floorplan (layout/sccs_cell.tcl)
 
-The cell is three columns, one for each exempt pair: a vertical NMOS strip
+This floorplan was replaced by the redrawn cell of "The cell at the kit's skewed corners"
+below. The cell was three columns, one for each exempt pair: a vertical NMOS strip
 BL|N7|I1|N1|VSS|N2|I2|N8|BLN under a PMOS strip I1|P1|VDD|P2|I2. The access devices of a
 column share one horizontal poly line with those of the other columns, node wires are
 local interconnect, and the six cross-column gate connections run on five metal1 tracks
@@ -491,6 +492,9 @@ here. Misses, all listed in signoff/pending:
   105 C (182 mV), since the replica's RBL load was tuned at the five corners.
 - The drawn sense amplifier's resolve misses as at the locked corners.
 
+These crossings were run before the corners were corrected; "Crossings at the corrected
+corners" below gives the runs on the redrawn cell.
+
 ## The real-number model and the logic's sign-off
 
 The model (model/sccs_sram16x16.sv) computes a read as t(CLK to SAE) + t_sa(split), with the
@@ -613,3 +617,190 @@ The logic's sign-off (`seq_sim`, `seq_flow`, both without corners):
   writes `set num_threads=1` into a .spiceinit in that run folder first.
 - The read bench runs twice at `--corner tt` (read_access_slow_hot adds 105 C); only the
   tt folder is rerun for the plot.
+
+## The cell at the kit's skewed corners (design review M1, H2, J1, L2, N1-N3)
+
+The kit's sf models have the fast NMOS and the slow PMOS, so the corners first locked (sf
+hot, fs cold, both at 1.62 V) never put the weakest pull-up against the strongest
+pull-down cold, nor the strongest pull-up against the weakest access device at 1.98 V. With
+the corrected corners (sf at 1.62 V, -40 C; fs at 1.98 V, 105 C) the drawn cell of 93cb714
+recovered a 30 fC strike in 2.09 ns at sf, lost 3 exempt pairs there, and was never
+written at fs. The cell's window has four walls, each at its own point: strike recovery and
+the exempt pairs at sf cold, the write at fs hot, read disturb at ff and fs, and the energy
+of a flip at tt.
+
+### Sizing table
+
+Each candidate was simulated on a sizing proxy: the drawn cell of 93cb714, extracted, with
+its 18 devices re-sized in the netlist and their junction areas and perimeters scaled with
+the width, so the wiring stays that of the old drawing. The proxy and its runs were scratch
+work (`signoff sim` of each bench at one corner on signoff/sram.toml with the proxy in place
+of sccs_cell) and are not committed. Columns:
+
+- strike: snu_recovery's figure at sf, 1.62 V, -40 C (worst of 6 nodes, 2 values, 2 pulse
+  shapes).
+- -20% C and +20% C: the same strike with every capacitance of the cell 20% lower or higher.
+  A cell whose capacitances all scale by k behaves as the nominal cell struck by a pulse
+  stretched in time by 1/k at the same peak current, with its recovery time scaled by k, so
+  the columns are the nominal cell struck by 37.5 fC (time constants x1.25) with its
+  recovery x0.8, and by 25 fC (x0.833) with its recovery x1.2. The nodes carry 12-18 fF
+  each at sf cold (a 10 mV step from a source on each node in turn), so 20% is 2.4-3.6 fF.
+  A negative capacitor beside each node, tried first, stopped ngspice at the strike
+  (timestep too small) from -2.4 fF.
+- lost (pairs): dnu's exempt pairs lost and double-node pairs recovered, at sf cold.
+- write: the write bench's t_write at fs, 1.98 V, 105 C, in the live column with the write
+  driver on the bitline, nominal / skew_write (cell skewed 4 sigma against the write).
+- 0-node: the highest 0-node level with the wordline open against precharged bitlines, at
+  ff nominal / skew_disturb at ff and fs (cell skewed 4 sigma against read stability); no
+  cell flipped.
+- The skewed figures of this table were taken before the skew was added to the corner's
+  own threshold shift (see Skewed write and read disturb), so they understate the skew;
+  the chosen cell's skewed rows were rerun on the redrawn cell below.
+- flip: energy of a flip at tt, wordline edge as the drawn row's (0.87 ns 10-90%).
+- area: gate area, the sum of W x L over the 18 devices.
+
+| P1-P6 | N1-N6 | N7-N12 | strike | -20% C | +20% C | lost (pairs) | write nom / skew | 0-node ff / skew ff, fs | flip | area |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2.7/0.2 | 0.42/0.5 | 0.42/0.25 (93cb714) | 2.09 ns | 2.24 ns | 1.10 ns | 3 (6) | never / 1.03 ns | 557 / not run mV | 278 fJ | 5.13 um2 |
+| 2.7/0.2 | 0.42/0.8 | 0.55/0.25 | 0.62 | 0.52 | 0.61 | 0 (9) | 0.74 / 0.56 | 719 / 748, 759 | 263 | 6.08 |
+| 2.7/0.4 | 0.42/1.5 | 0.42/0.25 | 0.98 | 1.31 | 0.92 | 2 (10) | 0.72 / 0.58 | 832 / 852, 856 | 205 | 10.89 |
+| 2.7/0.3 | 0.42/1.5 | 0.42/0.25 | 0.97 | 1.00 | 0.92 | 0 (12) | 0.75 / 0.60 | 851 / 851, 855 | not run | 9.27 |
+| 2.7/0.25 | 0.42/1.0 | 0.55/0.25 | 0.77 | 0.69 | 0.68 | 0 (9) | 0.66 / 0.51 | 766 / 793, 805 | 238 | 7.40 |
+| 2.0/0.2 | 0.42/1.0 | 0.55/0.25 | 0.76 | 0.69 | 0.83 | 0 (9) | 0.58 / 0.46 | 768 / 794, 806 | 222 | 5.75 |
+| 2.0/0.2 | 0.42/0.8 | 0.55/0.25 | 1.12 | not run | not run | 3 (6) | 0.58 / 0.46 | not run | not run | 5.24 |
+| **2.0/0.2** | **0.42/1.2** | **0.55/0.25** | **0.81** | **0.82** | **0.84** | **0 (9)** | **0.58 / 0.47** | **810 / 833, 847** | **224** | **6.25** |
+
+The chosen cell (last row) is the smallest pull-up with a pull-down long enough that the
+exempt pairs hold with margin: at L 1.0 the pairs hold, but L 0.9 loses 3 of them at sf
+cold, so L 1.2 keeps two steps of margin, and a 2.0/0.2 pull-up gives the fastest write at
+fs hot of all the candidates. Its strike on the proxy is 0.79 ns at tt, 0.93 at ss, 0.75 at
+ff, 0.81 at sf and 0.90 at fs; dnu recovers 12, 9, 12, 9 and 12 pairs with no exempt pair
+lost. Access W 0.45 still writes at fs hot (0.67 ns nominal), so the chosen W 0.55 holds a
+margin of about one access-width step against the write driver's pull-down (design review,
+N3). The 0-node rises higher than with today's cell (810 against 557 mV at ff) because
+the pull-downs are longer, and no cell flips, nominal or skewed, at ff or fs; the
+skew_disturb_peak row is a stretch row and stays unmet.
+
+No cell of the table needs a write assist: the chosen cell holds all four walls, so none is
+built, and the write at fs hot is met with the full rail.
+
+### The redrawn cell
+
+Each column's NMOS is split into two strips, BL|N7|I1|N1|VSS from the bottom edge and
+VSS|N2|I2|N8|BLN down from the top edge, with the PMOS pair I1|P1|VDD|P2|I2 between them in
+the n-well. The top half is the bottom half turned 180 degrees, so the BL contacts lie on the
+bottom edge and the BLN contacts on the top edge, and the two metal1 connectors to the
+bitline stripes are images of each other. Rows are mirrored, so vertical neighbours share
+each bitline contact. The wordline moved to metal3: two tracks, symmetric about mid-height,
+of which the lower one is tapped from both access-gate poly lines through metal2 risers at
+x = 2.8 and 5.2 um, and the upper one is left for the partner row's wordline in the array.
+The cell is 8.00 x 7.44 um (59.5 um2 against 75.6 um2 before); signoff's LVS figure,
+63.9 um2, counts the half contacts and implant that the mirrored neighbours share. The
+least distance between the diffusions of a non-exempt pair is 1.35 um (p+ to p+ between
+the PMOS strips; `python3 scripts/separation.py build/layout/sccs_cell.gds`). The slice is
+8 x 56.7 um with rows 1 and 3 flipped; its supply straps moved to metal4, because metal3
+now carries the wordlines, and metal4 jumpers join each row's untapped track to the
+partner row's wordline, so no metal floats.
+
+The untapped track is drawn in the leaf cell unlabelled. The lone cell's extraction keeps
+it as a floating net with only capacitors, which neither ngspice nor netgen minds (the cell
+passes LVS, and cell_loads and strike run on it).
+
+The cell's loads, from cell_loads on the extracted cell at tt (signoff sim, commit
+c573e35), against the drawing of 93cb714:
+
+| figure | redrawn | 93cb714 |
+|---|---|---|
+| BL, a cell | 2.86 fF | 3.10 fF |
+| BLN, a cell | 2.87 fF | 2.92 fF |
+| wordline, a cell | 7.10 fF | 6.45 fF |
+| BL to wordline | 0.70 fF | 1.09 fF |
+| BLN to wordline | 0.73 fF | 0.49 fF |
+
+The wordline load rose with the wider access devices and the metal3 risers. The lone cell
+carries its whole bitline contact, which mirrored rows share, so column_stub's bitline loads
+(2.87 fF) are slightly high. On the redrawn cell, extracted, the strike recovers in 0.82 ns
+at sf cold (0.81 ns on the proxy), dnu keeps its three exempt pairs at sf and ss with 9 pairs
+recovered, strike_skew recovers in 0.89 ns at sf, 0.91 ns at ss and 0.88 ns at fs,
+skew_write writes at fs in 0.68 ns, and skew_disturb flips nothing at ff and fs (0-node
+peak 854 and 804 mV) (signoff sim of each bench at that corner, commit c573e35).
+
+### The replica after the cell
+
+The replica's stacks now copy the cell's access device and pull-down (0.55/0.25 over
+0.42/1.2), which carry less current than the old 0.42/0.25 over 0.42/0.5, so the split at
+sense enable grew with the same RBL. RWL stays at 18 fF: a quarter of the new wordline
+(16 x 7.10 fF) less the stacks' own gates. RBL was set by the read bench at each corner
+(signoff sim, commit c573e35 with Crbl edited):
+
+| RBL | ff | tt | fs | sf | ss | ff, 1.62 V, 105 C |
+|---|---|---|---|---|---|---|
+| 80 fF | 289 mV | 405 mV | 334 mV | 588 mV | 487 mV | 224 mV |
+| 88 fF | 317 mV | 446 mV | 367 mV | 622 mV | 515 mV | 264 mV |
+
+88 fF keeps the 228 mV bound at every corner and at the low-supply crossing at ff, and costs
+about 40 ps of read access (2.96 ns at ss).
+
+### Each bench at the corrected corners
+
+Every bench of both configurations was run once at the corrected sf and fs corners on the
+redrawn cell (`signoff sim` of each bench at that corner, commit c573e35 with RBL at 88 fF;
+the read, write and skewed benches at the same commit). The table below gives each
+bench's main figure there; the rows bound at other corners are printed for information.
+
+| bench | figure | sf, 1.62 V, -40 C | fs, 1.98 V, 105 C |
+|---|---|---|---|
+| strike | snu_recovery | 0.82 ns | 0.89 ns |
+| dnu | exempt pairs lost (pairs recovered) | 0 (9) | 0 (12) |
+| write | write_time | 0.65 ns | 0.58 ns |
+| read | read_access, split at SAE | 2.67 ns, 622 mV | 1.59 ns, 367 mV |
+| pattern | wrong bits | 0 | 0 |
+| wake | wake_time | 22.8 ns | 21.7 ns |
+| setup_hold | wrong bits (row at ss and ff) | 0 | 0 |
+| power | active power (row at tt: 0.438 mW) | 0.335 mW | 0.583 mW |
+| leak | PD-high current (row at ff) | 0.0063 uA | 0.29 uA |
+| strike_skew | recovery | 0.89 ns | 0.88 ns |
+| skew_write | write time, cells written | 0.76 ns, 2 | 0.68 ns, 2 |
+| skew_disturb | flips, 0-node peak | 0, 494 mV | 0, 804 mV |
+| offset | mean, sigma (row at ss) | 2.5, 32.5 mV | 14.3, 35.8 mV |
+| sa_resolve | SAE to Q (pending) | 654 ps | 484 ps |
+| wd_drive | wd_fall | 352 ps | 256 ps |
+| clamp | clamp_holds_wl | 39 mV | 150 mV |
+| header | ramp, IR drop at 0.5 mA | 1.05 ns, 14.2 mV | 0.58 ns, 9.4 mV |
+| seq | errors | 0 | 0 |
+| model | read access against transistors, sense margin | 5.9%, 627 mV | 3.2%, 319 mV |
+| slice_precharge, slice_read (slice) | restore, WL to Q | 1.66 ns, 0.74 ns | 0.91 ns, 0.60 ns |
+
+Only sa_resolve misses, as at the other corners (pending). The leak bench at sf prints
+6.3 nA, which `signoff sim` declines to judge against the 10 uA row ("seems not to be
+printed in uA"); pd_leakage is bound at ff only, where the current is 0.3 uA, so nothing
+gates on it.
+
+### Crossings at the corrected corners
+
+Each block's shortest bench ran once at the crossings that the corrected corners leave out
+(`make crossings` points, run in parallel by the same `signoff sim` commands, commit
+c573e35 with RBL at 88 fF): ff at 1.62 V (105 C), ss
+at 1.98 V (-40 C), sf at 1.98 V and at 105 C, fs at 1.62 V, at -40 C, and at 1.62 V with
+-40 C. The points that left the corners are sf at 1.62 V, 105 C (sf at 105 C here) and fs at
+1.62 V, -40 C.
+
+| block, bench | ff 1.62 V | ss 1.98 V | sf 1.98 V | sf 105 C | fs 1.62 V | fs -40 C | fs 1.62 V -40 C |
+|---|---|---|---|---|---|---|---|
+| cell, strike (ns) | 1.09 | 0.59 | 0.50 | 1.19 | 1.36 | 0.55 | 0.86 |
+| array, read access (ns) | 1.86 | 1.83 | 1.62 | 2.30 | 2.24 | 1.46 | 2.29 |
+| array, split at SAE (mV, row 228) | 264 | 624 | 688 | 467 | 303 | 398 | 330 |
+| array, write (ns) | 0.62 | 0.51 | 0.43 | 0.64 | 0.81 | 0.50 | 0.71 |
+| sense amplifier, resolve (ps, row 500) | **534** | 492 | 419 | **639** | **662** | 414 | **615** |
+| write driver, fall (ps) | 288 | 251 | 227 | 337 | 338 | 219 | 317 |
+| precharge, restore (ns) | 1.02 | 1.19 | 1.20 | 1.34 | 1.07 | 0.91 | 1.14 |
+| header ramp (ns), clamp (mV), wake_seq errors | 0.75, 94, 0 | 0.76, 69, 0 | 0.68, 58, 0 | 0.96, 84, 0 | 0.88, 121, 0 | 0.62, 83, 0 | 0.99, 62, 0 |
+
+The cell writes at every crossing, so the old crossing fs, 1.98 V, 105 C, where the first
+cell was never written, is now the fs corner and met there. The split at SAE held its bound
+at both low-supply crossings only after RBL went from 80 to 88 fF (224 mV at ff, 1.62 V
+with 80 fF). The offset measured at those two points (`signoff sim` of offset with
+`--at vdd=1.62`, 50 samples) gives a sense margin of abs(mean) + 4 sigma + 60 mV = 208.3 mV
+at ff (mean 11.6, sigma 34.2 mV) and 194.7 mV at fs (8.9, 31.5 mV), under the split, so the
+case is kept as the row bitline_split_low_supply. The sense amplifier's resolve misses
+where it misses at the corners (pending).
