@@ -723,7 +723,11 @@ carries its whole bitline contact, which mirrored rows share, so column_stub's b
 at sf cold (0.81 ns on the proxy), dnu keeps its three exempt pairs at sf and ss with 9 pairs
 recovered, strike_skew recovers in 0.89 ns at sf, 0.91 ns at ss and 0.88 ns at fs,
 skew_write writes at fs in 0.68 ns, and skew_disturb flips nothing at ff and fs (0-node
-peak 854 and 804 mV) (signoff sim of each bench at that corner, commit c573e35).
+peak 854 and 804 mV) (signoff sim of each bench at that corner, commit c573e35). The margin
+columns rerun on the redrawn cell's extracted netlist (a scratch copy of the strike and dnu
+decks with the scaled pulses, same method as the table) give 0.81 ns with 20% less
+capacitance and 0.85 ns with 20% more, and dnu at 20% less still keeps the three exempt
+pairs with 9 pairs recovered (node capacitance 12.3-18.2 fF at sf cold).
 
 ### The replica after the cell
 
