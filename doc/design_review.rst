@@ -32,8 +32,9 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
        0-node turns on its neighbour's NMOS, which wins, and the node floats high for
        microseconds.
      - high
-     - Every storage PMOS out-drives the NMOS on its node at fs and ss cold (P 2.7/0.2,
-       N 0.42/0.5); the access device (0.42/0.3) beats the PMOS at sf hot.
+     - Every storage PMOS out-drives the NMOS on its node at sf and ss cold (P 2.0/0.2,
+       N 0.42/1.2); the access device (0.55/0.25) beats the PMOS at fs hot (see M1 and
+       H2 below).
      - Rows snu_recovery (6 nodes, 2 values, 2 pulse shapes, every corner), write_time,
        pattern.
    * - R3
