@@ -12,7 +12,6 @@ set y_sa   0
 set y_wd   12.1
 set y_pre  23.1
 set y_cell 26.7
-set cell_height 7.44
 place sense_amp    xsa  0 $y_sa
 place write_driver xwd  0 $y_wd
 place precharge    xpre 0 $y_pre
@@ -73,10 +72,10 @@ for {set k 0} {$k < 4} {incr k} {
 # Each cell taps its lower metal3 track; the upper one carries the partner
 # row's wordline. Metal4 jumpers join each wordline's two tracks, so no track
 # floats. Heights below are in a cell's own frame.
-set tap_y      2.885
-set partner_y  4.555
-set vdd_y      3.72
-set vss_y      {2.05 5.39}
+set tap_y      $cell_wl_y
+set partner_y  [expr {$cell_height - $cell_wl_y}]
+set vdd_y      [expr {$cell_height / 2}]
+set vss_y      [list $cell_vss_y [expr {$cell_height - $cell_vss_y}]]
 
 # The metal3 pad is 0.5 um square, the least area of a lone pad (met3.6).
 proc via3 {x y} {

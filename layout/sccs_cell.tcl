@@ -21,7 +21,7 @@ source [file join [file dirname [info script]] pitch.tcl]
 source [file join [file dirname [info script]] devices.tcl]
 
 # ---- floorplan -----------------------------------------------------------------
-set height       7.44     ;# two NMOS strips of 2.2, two n+ to p+ gaps of 0.52, the PMOS
+set height       $cell_height
 set mid          [expr {$height / 2}]
 set spacing      2.6      ;# column centres; sets the 1.35 um between PMOS strips
 set columns      [list [expr {$column_pitch / 2 - $spacing}] [expr {$column_pitch / 2}] [expr {$column_pitch / 2 + $spacing}]]
@@ -39,7 +39,7 @@ set bl_y         0
 set node_y       0.54
 set jog_y        0.64     ;# the access width reaches 0.25 past its gate
 set vss_y        2.055
-set rail_y       2.05     ;# the VSS rail, 0.14 below the lowest node track
+set rail_y       $cell_vss_y    ;# the VSS rail, 0.14 below the lowest node track
 set n7_y         {0.14 0.39}
 set n1_y         {0.715 1.915}
 set n1_con_y     [expr {([lindex $n1_y 0] + [lindex $n1_y 1]) / 2}]
@@ -54,7 +54,7 @@ set branch_y     0.95
 
 # metal3 wordline tracks: keep them midway between the VSS and VDD rails, clear
 # of the metal3 pads that the slice's supply straps land on the rails
-set tap_y        2.885
+set tap_y        $cell_wl_y
 set partner_y    [expr {$height - $tap_y}]
 set track_w      0.33
 
