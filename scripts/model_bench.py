@@ -24,6 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
+import kit_library
 import wake_time
 
 ROOT = Path.cwd()
@@ -38,21 +39,6 @@ class BenchError(RuntimeError):
 
 
 # ---- decks ------------------------------------------------------------------
-
-def kit_cells(netlist_text):
-    """Subcircuits of the kit cells that the decks use and the netlist lacks."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = library.read_text()
-    found = []
-    for name in KIT_CELLS:
-        if re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I):
-            continue
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"kit cell {name} not in {library}")
-        found.append(match.group(0))
-    return "\n".join(found) + "\n"
-
 
 def deck_text(source, header, params):
     """The deck's title, then the corner's header, the cells and the parameters."""
@@ -214,7 +200,7 @@ def main():
     args = parser.parse_args()
     workdir = Path(os.environ["SIGNOFF_DIR"])
     (workdir / ".spiceinit").write_text("set num_threads=1\n")
-    (workdir / "kit_cells.spice").write_text(kit_cells(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    (workdir / "kit_cells.spice").write_text(kit_library.subcircuits(KIT_CELLS, Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
 
     params = block_parameters(args.samples)
     for name, value in params.items():
@@ -237,6 +223,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, subprocess.CalledProcessError, KeyError, OSError) as error:
+    except (BenchError, subprocess.CalledProcessError, LookupError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

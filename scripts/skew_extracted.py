@@ -21,6 +21,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import kit_library
+
 CELL = "sccs_cell"
 ROLES_CELL = "sccs_cell_roles"
 PORTS = ["BL", "BLN", "WL", "VDD", "VSS", "I1", "I2", "I3", "I4", "I5", "I6"]
@@ -28,7 +30,6 @@ ROLES = [f"XP{k}" for k in range(1, 7)] + [f"XN{k}" for k in range(1, 13)]
 BENCHES = ("strike_skew", "skew_write", "skew_disturb")
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FET = re.compile(r"(?:sky130_fd_pr__)?([pn])fet_01v8", re.I)
 STORAGE = re.compile(r"I([1-6])", re.I)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
@@ -152,18 +153,7 @@ def roles_netlist(text: str) -> str:
 
 def kit_cells(deck: str, netlist: str) -> str:
     """Subcircuits of the kit cells that drive the deck's inputs, from the kit's SPICE."""
-    names = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", deck, re.I)))
-    wanted = [name for name in names if not re.search(rf"^\.subckt\s+{name}\s", netlist, re.M | re.I)]
-    if not wanted:
-        return ""
-    library = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBRARY).read_text()
-    found = []
-    for name in wanted:
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", library, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"kit cell {name} is not in {KIT_LIBRARY}")
-        found.append(match[0])
-    return "\n".join(found) + "\n"
+    return kit_library.subcircuits(sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", deck, re.I))), netlist)
 
 
 def run_deck(bench: str, folder: Path) -> str:
@@ -261,7 +251,7 @@ def main(argv: list[str]) -> int:
             lines = strike_figures(folder)
         else:
             lines = measures((ROOT / "benches" / f"{bench}.sp").read_text(), log)
-    except (BenchError, OSError) as error:
+    except (BenchError, LookupError, OSError) as error:
         print(f"skew_extracted {bench} failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

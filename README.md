@@ -190,7 +190,7 @@ crossings of the supply and temperature ranges (outside CI). The limits are the 
 | `rtl/`, `syn/`, `flow/` | wake_seq in SystemVerilog, its yosys script (sky130_fd_sc_hd), its stock OpenROAD flow's configuration and constraints |
 | `model/` | the macro's real-number model |
 | `benches/` | ngspice decks of the rows; the array decks are written by `scripts/gen_benches.py`, the upset and skewed-cell decks by `scripts/gen_upset_decks.py`; `benches/model/` the model bench's block decks; the Icarus benches of wake_seq and the model |
-| `scripts/` | the generators, measurement scripts (upset.py, wake_time.py, separation.py), netlist_to_spice.py, the command benches (model_bench.py, seq_sim.sh, seq_flow.sh), the plots |
+| `scripts/` | the generators, measurement scripts (upset.py, wake_time.py, separation.py), netlist_to_spice.py, the command benches (model_bench.py, skew_extracted.py, seq_sim.sh, seq_flow.sh) and the kit cells they include (kit_library.py), the plots |
 | `signoff/` | sram.toml (kind models, the whole macro), slice.toml (kind analog, the drawn core), the locked limits, pending |
 | `tests/` | pytest tests; `tests/cases/` their inputs; `tests/faults/` the planted faults |
 | `doc/` | design notes, the design review table, block pages and plots |
