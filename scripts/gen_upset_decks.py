@@ -229,7 +229,18 @@ def role_skew(cell: str, value: int, roles: dict, nsigma: float = NSIGMA) -> lis
 
 EDGE = 0.05          # ns, source edges into the driver inputs
 ROW_CELLS = 16
-C_WL_CELL = "7.1f"   # one drawn cell on its wordline, its metal3 tracks included (cell_loads)
+COLUMN_STUB = Path(__file__).resolve().parent.parent / "spice/column_stub.spice"
+
+
+def stub_load(name: str, path: Path = COLUMN_STUB) -> str:
+    """A cell's load as column_stub carries it (from cell_loads on the drawn cell)."""
+    match = re.search(rf"^\.param\b.*\b{name}=(\S+)", path.read_text(), re.M)
+    if not match:
+        raise ValueError(f"{path}: no .param {name}")
+    return match[1]
+
+
+C_WL_CELL = stub_load("c_wl_cell")   # one drawn cell on its wordline, its metal3 tracks included
 
 
 def driven(net: str, highs: list[tuple[float, float]], cell: str) -> list[str]:

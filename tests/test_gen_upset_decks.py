@@ -40,6 +40,17 @@ def test_sizes_come_from_the_schematic():
     assert gen.sigma_mv("n1") == pytest.approx(3.356 / (0.42 * 1.2) ** 0.5)
 
 
+def test_wordline_load_comes_from_column_stub(tmp_path):
+    assert gen.C_WL_CELL == "7.10f"
+    stub = tmp_path / "column_stub.spice"
+    stub.write_text(".param c_bl_cell=2.87f c_wl_cell=6.5f\n")
+    assert gen.stub_load("c_wl_cell", stub) == "6.5f"
+    assert gen.stub_load("c_bl_cell", stub) == "2.87f"
+    stub.write_text(".param c_bl_cell=2.87f\n")
+    with pytest.raises(ValueError, match="c_wl_cell"):
+        gen.stub_load("c_wl_cell", stub)
+
+
 def test_skew_adds_to_the_corner_and_uses_each_devices_size():
     lines = gen.role_skew("xc", 1, gen.WRITE_SKEW)
     sizes = {m[1]: (float(m[4]), float(m[5])) for m in map(ALTER.match, lines) if m}
