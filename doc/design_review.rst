@@ -266,7 +266,8 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - high
      - The stacks take the cell's sizes (0.55/0.25 over 0.42/1.2), RWL a quarter of
        the new wordline (18 fF), RBL retuned to 88 fF.
-     - Row bitline_split_all at every corner; the read bench at ff, 1.62 V, 105 C.
+     - Rows bitline_split_all at every corner and bitline_split_low_supply at ff and fs,
+       1.62 V, 105 C.
    * - N2
      - The clamp's worst case is fs at 1.98 V, 105 C, where its NMOS is weakest against
        a strong driver PMOS.

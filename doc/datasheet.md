@@ -256,7 +256,7 @@ answers to its design reviews.
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
 | bitline_split_all | split at SAE 50%, against the largest sense margin of the corners | >= 228 mV | 317.4 mV | ff | schematic | CI fbe9ae6 |
-| bitline_split_low_supply | split at SAE 50% at ff and fs with VDD at 1.62 V, 105 C | >= 228 mV | 264.1 mV | ff 1.62 V | schematic | CI fbe9ae6 |
+| bitline_split_low_supply | split at SAE 50% at ff and fs with VDD at 1.62 V, 105 C | >= 228 mV | 264.1 mV | ff 1.62 V 105 C | schematic | CI fbe9ae6 |
 | bitline_droop | VDDP minus the higher bitline at SAE 50% | >= -60, <= 60 mV | -26.9 mV | fs | schematic | CI fbe9ae6 |
 | setup_hold | wrong bits with inputs valid only from 1 ns before to 0.5 ns after each edge, 34 checked | <= 0 bits | 0 bits | ss, ff | schematic | CI fbe9ae6 |
 | strike_skew_recovery | snu_recovery on a cell skewed 4 sigma against recovery (fs, sf, ss) | <= 2 ns | 0.9125 ns | ss | extracted | CI fbe9ae6 |

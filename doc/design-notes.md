@@ -784,12 +784,11 @@ gates on it.
 
 Each block's shortest bench ran once at the crossings that the corrected corners leave out
 (`make crossings` points, run in parallel by the same `signoff sim` commands, commit
-c573e35 with RBL at 88 fF): ff at 1.62 V (105 C), ss
-at 1.98 V (-40 C), sf at 1.98 V and at 105 C, fs at 1.62 V, at -40 C, and at 1.62 V with
--40 C. The points that left the corners are sf at 1.62 V, 105 C (sf at 105 C here) and fs at
-1.62 V, -40 C.
+c573e35 with RBL at 88 fF): ff at 1.62 V, 105 C; ss at 1.98 V, -40 C; sf at 1.98 V, -40 C
+and at 1.62 V, 105 C; fs at 1.62 V, 105 C, at 1.98 V, -40 C and at 1.62 V, -40 C. The
+points that left the corners are sf at 1.62 V, 105 C and fs at 1.62 V, -40 C.
 
-| block, bench | ff 1.62 V | ss 1.98 V | sf 1.98 V | sf 105 C | fs 1.62 V | fs -40 C | fs 1.62 V -40 C |
+| block, bench | ff 1.62 V 105 C | ss 1.98 V -40 C | sf 1.98 V -40 C | sf 1.62 V 105 C | fs 1.62 V 105 C | fs 1.98 V -40 C | fs 1.62 V -40 C |
 |---|---|---|---|---|---|---|---|
 | cell, strike (ns) | 1.09 | 0.59 | 0.50 | 1.19 | 1.36 | 0.55 | 0.86 |
 | array, read access (ns) | 1.86 | 1.83 | 1.62 | 2.30 | 2.24 | 1.46 | 2.29 |
@@ -802,7 +801,7 @@ at 1.98 V (-40 C), sf at 1.98 V and at 105 C, fs at 1.62 V, at -40 C, and at 1.6
 
 The cell writes at every crossing, so the old crossing fs, 1.98 V, 105 C, where the first
 cell was never written, is now the fs corner and met there. The split at SAE held its bound
-at both low-supply crossings only after RBL went from 80 to 88 fF (224 mV at ff, 1.62 V
+at both low-supply crossings only after RBL went from 80 to 88 fF (224 mV at ff, 1.62 V, 105 C
 with 80 fF). The offset measured at those two points (`signoff sim` of offset with
 `--at vdd=1.62`, 50 samples) gives a sense margin of abs(mean) + 4 sigma + 60 mV = 208.3 mV
 at ff (mean 11.6, sigma 34.2 mV) and 194.7 mV at fs (8.9, 31.5 mV), under the split, so the
