@@ -8,7 +8,7 @@
 
 .subckt ctrl CLK EN CLAMP WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ RDONE PRE_B WLEN RWLEN WDEN SAE AL0 AL1 AL2 AL3
++ RDONE PRE_B WLEN WEL WDEN SAE AL0 AL1 AL2 AL3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + VDDP VSS
 
@@ -71,12 +71,10 @@ Xpb3 pb2 PRE_B VDDP VSS ctrl_inv8
 * ACTB = !ACT, for the enables below
 Xacb act actb VDDP VSS ctrl_inv2
 
-* WLEN = ACT & !RDONE: RDONE rises on reads only (RWLEN), and the row driver takes
-* WLEN's fall, so the wordline closes three stages after the replica trips
+* WLEN = ACT & !RDONE: RDONE rises on reads only (the replica's row gate takes WEL), and
+* the row gates take WLEN's fall, so every wordline and the replica's close together
+* five stages after the replica trips
 Xwl actb RDONE WLEN VDDP VSS ctrl_nor2x
-* RWLEN = ACT & !WE: the replica fires on reads only. A small gate is enough, as RWLEN
-* carries one row gate against WLEN's sixteen; RWL therefore leads the wordline
-Xrwl actb WEL RWLEN VDDP VSS ctrl_nor2
 
 * SAE = ACT & RDONE: 16 sense amplifiers (tail and four reset devices, ~2.7 um of gate
 * each) and the metal, ~75 fF, two stages from RDONE

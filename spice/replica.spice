@@ -5,18 +5,17 @@
 * fall tracks the cell current, and RDONE rises once RBL is below the trip inverter's
 * threshold. RWL leads the selected wordline by ~180 ps, about the delay of the trip
 * inverter and SAE's two stages, so the split at sense enable rests mostly on the stacks.
-.subckt replica RBL RWLEN PRE_B RDONE VDDP VSS
+.subckt replica RBL WLEN WEL PRE_B RDONE VDDP VSS
 
-* replica wordline: RWL = RWLEN, dec_row's WLEN gate and driver at a quarter of their
-* size and load. RWLEN is far lighter than WLEN (one gate against 16), hence the lead
-XP1 w RWLEN VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 w VDDP VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 w VDDP n1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 n1 RWLEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3 RWL w VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN3 RWL w VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* RWL load: a quarter of a wordline (~114 fF: 16 drawn cells at 7.10 fF by cell_loads), less
-* the stacks' own gates (~10 fF)
+* replica wordline: the rows' own gate and taper from WLEN, selected on reads (WEL = 0),
+* then their driver at a quarter of its size into a quarter of a wordline's load. RWL
+* therefore rises and falls with WLEN as every row's wordline does, and ends once the
+* replica has tripped, so RBL is not discharged further than the trip needs
+Xg WEL VSS WLEN rwlb VDDP VSS dec_row_gate
+XP3 RWL rwlb VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.75 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XN3 RWL rwlb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RWL load: a quarter of a wordline (~120 fF: 16 drawn cells at 7.10 fF by cell_loads, the
+* clamp's drain), less the stacks' own gates (~12 fF)
 Crwl RWL VSS 18f
 
 * RBL precharge, as a column's pull-up

@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------------------
 * row_decoder: 4-to-16 wordline decoder (VDDP domain)
 * ------------------------------------------------------------------------------
-* WLEN enters at the row driver, not at the predecoder, so a wordline ends two stages
+* WLEN enters at the row gate, not at the predecoder, so a wordline ends four stages
 * after WLEN falls: a read's wordline closes with sense enable, not a decoder delay later.
-* Budget WLEN to WL 1.0 ns at ss (0.64 ns in the write bench). A wordline carries 16 cells
-* x 6 access gates, ~96 um of metal and its clamp, ~76 fF.
+* Budget WLEN to WL 1.0 ns at ss. A wordline carries 16 drawn cells (7.10 fF each by
+* cell_loads) and its clamp's drain, ~120 fF.
 .subckt row_decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VSS
 
 * address complements
@@ -46,27 +46,21 @@ Xr15 pa3 pb3 WLEN WL15 VDDP VSS dec_row
 
 * ---- gates of row_decoder -------------------------------------------------------
 
-* one row: SEL = PA NOR PB, W = SEL NAND WLEN, WL = !W
+* one row: the select gate and its taper, then the wordline driver
 .subckt dec_row PA PB WLEN WL VDDP VSS
-XP1 m PA VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XP2 sel PB m VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XN1 sel PA VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 sel PB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WLEN gate: 16 rows load WLEN, so both its devices stay at 0.84 um. XP4 at 1.26 um
-* closed the row faster but slowed WLEN's rise, and the split at ff fell to 111 mV
-XP3 W sel VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP4 W WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN3 W sel n3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN4 n3 WLEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* wordline driver: PMOS 2 um rises the wordline in ~0.2 ns at ss, and the clamp (3 um) still
-* beats it. NMOS 4 um ends a read's wordline ~70 ps after sense enable at tt, because
-* the cells keep discharging the bitline until WL is below their threshold (3 um left the
-* low bitline ~90 mV lower)
-XP5 WL W VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN5 WL W VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xg PA PB WLEN wlb VDDP VSS dec_row_gate
+Xd wlb WL VDDP VSS dec_wl_driver
 .ends dec_row
+
+* wordline driver: PMOS 7 um rises the drawn wordline (16 cells at 7.10 fF, the clamp) in
+* about 0.2 ns 10-90% at tt, where a sharp edge cuts the write's contention in the cells
+* (4 um: 0.35 ns, 2 um: 0.87 ns). The clamp is sized against this PMOS at fs, 1.98 V,
+* 105 C. NMOS 4 um ends a read's wordline soon after sense enable, because the cells keep
+* discharging the bitline until WL is below their threshold
+.subckt dec_wl_driver WLB WL VDDP VSS
+XP5 WL WLB VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XN5 WL WLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends dec_wl_driver
 
 .subckt dec_inv A Y VDDP VSS
 XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
