@@ -2,8 +2,9 @@
 * ctrl: input latches, clock gate and self-timed access (VDDP domain)
 * ------------------------------------------------------------------------------
 * CLAMP (always-on, high in sleep and while VDDP ramps) is an asynchronous reset: the
-* clock-gate latch is forced to 0, so GCLK, ACT, WLEN, WDEN and SAE are low and PRE_B is
-* low (precharge on) whatever state the latches power up in.
+* clock-gate latch is forced to 0, so GCLK, ACT, WLEN and WDEN are low and PRE_B is low
+* (precharge on) whatever state the latches power up in; the precharged replica then
+* holds SAE low.
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 
 .subckt ctrl CLK EN CLAMP WE A0 A1 A2 A3
@@ -76,12 +77,8 @@ Xacb act actb VDDP VSS ctrl_inv2
 * five stages after the replica trips
 Xwl actb RDONE WLEN VDDP VSS ctrl_nor2x
 
-* SAE = ACT & RDONE: 16 sense amplifiers (tail and four reset devices, ~2.7 um of gate
-* each) and the metal, ~75 fF, two stages from RDONE
-Xsan RDONE act saeb VDDP VSS ctrl_nand2x
-Xsa saeb SAE VDDP VSS ctrl_inv8
-
-* read DONE: SAE delayed by about the sense amplifier's resolve and latch time
+* read DONE: SAE (from the replica) delayed by about the sense amplifier's resolve and
+* latch time
 Xrdd1 SAE rdd1 VDDP VSS ctrl_invd
 Xrdd2 rdd1 rdd2 VDDP VSS ctrl_invd
 Xrdd3 rdd2 rdd3 VDDP VSS ctrl_invd
@@ -125,7 +122,7 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26
 XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
-* final drivers of PRE_B, SAE, WDEN: fan-out ~4 from inv4 into ~120 fF
+* final drivers of PRE_B and WDEN: fan-out ~4 from inv4 into ~120 fF
 .subckt ctrl_inv8 A Y VDDP VSS
 XP1 Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XP2 Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -160,13 +157,6 @@ XP1 m A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7
 XP2 Y B m VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-* SAE's first stage: drives the inv8's 10 um of gate
-.subckt ctrl_nand2x A B Y VDDP VSS
-XP1 Y A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XP2 Y B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XN1 Y A m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XN2 m B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 .ends
 * static latch, transparent while CK is low. The input D comes from the always-on side and
 * must meet only a gate: on a transmission gate's diffusion it would forward-bias the PMOS

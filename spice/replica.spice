@@ -2,10 +2,10 @@
 * replica: dummy column that fires sense enable and ends a read
 * ------------------------------------------------------------------------------
 * RBL is discharged by 16 stacks of the cell's own access and pull-down devices, so its
-* fall tracks the cell current, and RDONE rises once RBL is below the trip inverter's
-* threshold. RWL leads the selected wordline by ~180 ps, about the delay of the trip
-* inverter and SAE's two stages, so the split at sense enable rests mostly on the stacks.
-.subckt replica RBL WLEN WEL PRE_B RDONE VDDP VSS
+* fall tracks the cell current. SAE is one stage from RBL: the 16 sense amplifiers fire
+* as RBL crosses the SAE driver's threshold, with no logic delay after the trip. RDONE,
+* from a small inverter on the same line, ends the wordlines through ctrl's WLEN.
+.subckt replica RBL WLEN WEL PRE_B RDONE SAE VDDP VSS
 
 * replica wordline: the rows' own gate and taper from WLEN, selected on reads (WEL = 0),
 * then their driver at a quarter of its size into a quarter of a wordline's load. RWL
@@ -20,12 +20,9 @@ Crwl RWL VSS 18f
 
 * RBL precharge, as a column's pull-up
 XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* RBL load sets the split at sense enable, with RWL's lead on the wordline and the trip
-* logic. It tracks the drawn bitline (16 cells at 2.87 fF by cell_loads, ~60 fF with the
-* periphery). With the re-sized stacks 88 fF gives 317 mV at ff and 446 mV at tt against the
-* 228 mV bound, and 264 mV at ff, 1.62 V, 105 C; 80 fF gave 289 mV at ff but 224 mV at that
-* crossing. With the old stacks (0.42/0.25 over 0.42/0.5) 80 fF gave 239 mV at ff
-Crbl RBL VSS 88f
+* RBL load sets the split at sense enable with the stacks: RBL is the stacks' junctions, the
+* two trip inverters' gates and this capacitor, ~35 fF
+Crbl RBL VSS 10f
 
 * read stacks: access 0.55/0.25 as the cell's N7..N12, pull-down 0.42/1.2 as its N1..N6
 XA1 RBL RWL s1 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
@@ -61,7 +58,11 @@ XB15 s15 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 p
 XA16 RBL RWL s16 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XB16 s16 VDDP VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trip inverter: the PMOS at four times the NMOS raises the trip point toward 0.6 VDD
-XP9 RDONE RBL VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XN9 RDONE RBL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SAE driver: 16 sense amplifiers and the line, ~80 fF. The PMOS at four times the NMOS
+* raises the trip point toward 0.6 VDD, so SAE fires early on RBL's fall
+XP9 SAE RBL VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XN9 SAE RBL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* RDONE: light, so it trips ahead of SAE's slower edge and the wordlines end sooner
+XP10 RDONE RBL VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN10 RDONE RBL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends replica

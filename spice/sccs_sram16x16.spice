@@ -25,7 +25,7 @@ Xcl15 WL15 clamp VSS wl_clamp
 * gated periphery on vddp
 Xctrl CLK en clamp WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 rdone pre_b wlen wel wden sae al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vddp VSS ctrl
 Xdec al0 al1 al2 al3 wlen WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 vddp VSS row_decoder
-Xrep rbl wlen wel pre_b rdone vddp VSS replica
+Xrep rbl wlen wel pre_b rdone sae vddp VSS replica
 Xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl0 Q0 VDD vddp VSS column
 Xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl1 Q1 VDD vddp VSS column
 Xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 pre_b wden sae dl2 Q2 VDD vddp VSS column

@@ -18,7 +18,7 @@ Xhdr vdd vddp sleep pd_header
 Xctrl clk en clamp we a a a a d d d d d d d d d d d d d d d d rdone pre_b wlen wel wden sae
 + al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vddp 0 ctrl
 Xdec al0 al1 al2 al3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
-Xrep rbl wlen wel pre_b rdone vddp 0 replica
+Xrep rbl wlen wel pre_b rdone sae vddp 0 replica
 
 * wordlines: clamp and 16 cells' load each, the selected one its own cells
 Xcl0 wl0 clamp 0 wl_clamp
