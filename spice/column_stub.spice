@@ -3,12 +3,20 @@
 * on each bitline 3 access drains a cell, on each wordline 6 access gates a cell
 * (design review R10: live row and live column as transistors, other cells as capacitance).
 * The load values are the drawn cell's, extracted with its metal, from the bench cell_loads
-* at tt (2.86 fF on BL and 2.87 fF on BLN for a 0.3 V swing, 7.10 fF on the wordline for a
-* full edge; ss and ff within 4%): signoff sim signoff/sram.toml cell_loads --corner tt.
+* at tt: signoff sim signoff/sram.toml cell_loads --corner tt (ss and ff below).
+* A bitline's load a cell depends on its swing (the access junctions' capacitance grows as
+* their reverse bias falls), so there are two, and each bench picks the one for its swing
+* through the subcircuit parameter c_bl_cell (default: the read's):
+* - c_bl_read_cell: 2.86 fF on BL and 2.87 fF on BLN from VDD to VDD - 0.3 V (a read's
+*   swing; cell_loads c_bl_cell_ff, c_bln_cell_ff; ss 2.98, ff 2.76 fF on BLN);
+* - c_bl_full_cell: 3.02 fF on BL and 3.03 fF on BLN from VDD to 0 (a write's swing;
+*   cell_loads c_bl_full_cell_ff, c_bln_full_cell_ff; ss 3.14, ff 2.90 fF on BLN).
+* The wordline load, 7.10 fF a cell, is for a full edge (cell_loads c_wl_cell_ff).
 * The lone cell carries its whole bitline contact, which mirrored rows share, so the
 * bitline loads here are slightly high.
-.subckt column_stub WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDEN SAE D Q VDD VDDP VSS
-.param c_bl_cell=2.87f c_wl_cell=7.10f
+.param c_bl_read_cell=2.87f c_bl_full_cell=3.03f
+.subckt column_stub WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDEN SAE D Q VDD VDDP VSS params: c_bl_cell={c_bl_read_cell}
+.param c_wl_cell=7.10f
 Xc15 BL BLN WL15 VDD VSS c15_i1 c15_i2 c15_i3 c15_i4 c15_i5 c15_i6 sccs_cell
 Cbl BL VSS {15*c_bl_cell}
 Cbln BLN VSS {15*c_bl_cell}

@@ -90,3 +90,23 @@ def test_leak_counts_the_inputs_at_the_pins():
     for name in gb.BUS:
         assert f"Vin_{name.lower()} {name.lower()}_drive {name} 0" in text
         assert f"avg i(Vin_{name.lower()})" in text
+
+
+def test_stub_bitlines_take_the_load_of_their_swing():
+    stub = (ROOT / "spice" / "column_stub.spice").read_text()
+    assert re.search(r"(?m)^\.param c_bl_read_cell=\S+ c_bl_full_cell=\S+$", stub)
+    assert "params: c_bl_cell={c_bl_read_cell}" in stub
+    live = (ROOT / "spice" / "sccs_sram16x16_live.spice").read_text()
+    assert "params: c_bl_cell={c_bl_read_cell}" in live
+    assert len(re.findall(r"(?m)^Xcol\d+ .* column_stub c_bl_cell=\{c_bl_cell\}$", live)) == 15
+    full = "c_bl_cell={c_bl_full_cell}"
+    for make in (gb.write_bench, gb.pattern_bench, gb.setup_hold_bench, gb.power_bench):
+        bench, analysis = make()
+        xtop = next(l for l in gb.deck(bench, analysis).splitlines() if l.startswith("Xtop "))
+        assert xtop.endswith(f"sccs_sram16x16_live {full}"), bench.name
+    bench, control, _ = gb.wake_bench()
+    assert full in gb.deck(bench, control)
+    for make in (gb.read_bench, gb.leak_bench):
+        bench, analysis = make()
+        xtop = next(l for l in gb.deck(bench, analysis).splitlines() if l.startswith("Xtop "))
+        assert xtop.endswith("sccs_sram16x16_live"), bench.name
