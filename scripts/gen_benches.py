@@ -439,16 +439,17 @@ def leak_bench():
 
 def power_bench():
     """Alternating writes and reads of row 15, whose cell is a transistor cell in every column,
-    so all 16 columns are live; data toggles every write. Power is the supply's average over
-    eight cycles (edges 2-9) times VDD."""
+    so all 16 columns are live. The row starts at the complement of the first write and the data
+    toggles every write, so each of the four measured writes flips all 16 bits. Power is the
+    supply's average over eight cycles (edges 2-9) times VDD."""
     word = checkerboard(LIVE_ROW)
-    cells = {rc: 0 for rc in live_cells()}
+    cells = live_row_holding(word ^ 0xFFFF)
     cycles = [Cycle()]
     for n in range(4):
         data = word if n % 2 == 0 else word ^ 0xFFFF
         cycles += [Cycle(1, LIVE_ROW, data), Cycle(0, LIVE_ROW, check=True)]
     cycles.append(Cycle())
-    bench = Bench("power", "* power: alternating reads and writes at 50 MHz, all 16 columns live",
+    bench = Bench("power", "* power: alternating reads and writes at 50 MHz, all 16 columns live, every bit flipped",
                   cycles, cells, end=edge(len(cycles)), c_bl_cell=STUB_FULL_SWING)
     terms = read_checks(bench)
     error_sum(bench, "power_read_errors", terms)

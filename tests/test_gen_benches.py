@@ -92,6 +92,33 @@ def test_leak_counts_the_inputs_at_the_pins():
         assert f"avg i(Vin_{name.lower()})" in text
 
 
+def live_row_word(cells):
+    return sum(bit << col for (row, col), bit in cells.items() if row == gb.LIVE_ROW)
+
+
+def test_power_flips_every_bit_of_the_live_row_in_every_write():
+    bench, _ = gb.power_bench()
+    writes = [c for c in bench.cycles if c.we == 1]
+    reads = [c for c in bench.cycles if c.we == 0 and c.check]
+    assert len(writes) == 4 and len(reads) == 4
+    assert all(c.addr == gb.LIVE_ROW for c in writes + reads)
+    # the row starts at the complement of the first write; the rest of column 15 holds 0
+    assert live_row_word(bench.cells) == writes[0].data ^ 0xFFFF
+    assert set(bench.cells) == set(gb.live_cells())
+    assert all(bit == 0 for (row, _), bit in bench.cells.items() if row != gb.LIVE_ROW)
+    word = live_row_word(bench.cells)
+    for write in writes:
+        assert bin(word ^ write.data).count("1") == 16
+        word = write.data
+    # the .ic cards hold that word: column 0 stores bit 0 of the complement of 0x5555
+    text = gb.deck(bench, gb.tran(bench))
+    assert writes[0].data == 0x5555
+    assert ".ic v(xtop.xcol0.c15_i1)=0 v(xtop.xcol0.c15_i2)={vdd}" in text
+    assert ".ic v(xtop.xcol1.c15_i1)={vdd} v(xtop.xcol1.c15_i2)=0" in text
+    # every read follows a write and is checked against it: Q0 after the first write is 1
+    assert "(q3_0 < vdd/2)" in text and "(q3_1 > vdd/2)" in text
+
+
 def test_stub_bitlines_take_the_load_of_their_swing():
     stub = (ROOT / "spice" / "column_stub.spice").read_text()
     assert re.search(r"(?m)^\.param c_bl_read_cell=\S+ c_bl_full_cell=\S+$", stub)
