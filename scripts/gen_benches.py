@@ -437,11 +437,30 @@ def leak_bench():
     return bench, tran(bench)
 
 
+# Each block's supply pin on its own 0 V source (sccs_sram16x16_live, column_stub): the block's
+# name in the figures and its sources, each with the sign its current counts in. The header's
+# own figure is what enters its VDD pin less what it gives to VDDP.
+POWER_BLOCKS = (
+    ("cells", [(1, "v.xtop.vcells")]),                       # VDD of all 16 columns' cells
+    ("stub_pre", [(1, f"v.xtop.xcol{c}.vpre") for c in STUB_COLS]),
+    ("stub_wd", [(1, f"v.xtop.xcol{c}.vwd") for c in STUB_COLS]),
+    ("stub_sa", [(1, f"v.xtop.xcol{c}.vsa") for c in STUB_COLS]),
+    ("col15", [(1, "v.xtop.vcol15")]),                       # the live column's slice periphery
+    ("ctrl", [(1, "v.xtop.vctrl")]),
+    ("row_decoder", [(1, "v.xtop.vdec")]),
+    ("replica", [(1, "v.xtop.vrep")]),
+    ("wake_seq", [(1, "v.xtop.vseq")]),
+    ("header", [(1, "v.xtop.vhdr"), (-1, "v.xtop.vhdrp")]),
+)
+
+
 def power_bench():
     """Alternating writes and reads of row 15, whose cell is a transistor cell in every column,
     so all 16 columns are live. The row starts at the complement of the first write and the data
     toggles every write, so each of the four measured writes flips all 16 bits. Power is the
-    supply's average over eight cycles (edges 2-9) times VDD."""
+    supply's average over eight cycles (edges 2-9) times VDD. Each block's energy a write and a
+    read is the average over the four of each, cycle k running from the CLK fall before edge k
+    to the one after it; the blocks' sum is printed beside the supply's own figure."""
     word = checkerboard(LIVE_ROW)
     cells = live_row_holding(word ^ 0xFFFF)
     cycles = [Cycle()]
@@ -457,8 +476,46 @@ def power_bench():
     bench.lines += [f".meas tran i_avg avg i(Vdd) from={ns(start)} to={ns(stop)}",
                     ".meas tran p_active_mw param='-i_avg*vdd*1e3'",
                     ".meas tran e_cycle_pj param='-i_avg*vdd*tper*1e12'"]
+    bench.lines += energy_by_block(bench)
     stub_load_figures(bench)
     return bench, tran(bench)
+
+
+def signed_sum(terms):
+    """'a + b - c' from (sign, name) pairs."""
+    text = ("-" if terms[0][0] < 0 else "") + terms[0][1]
+    return text + "".join(f" {'-' if sign < 0 else '+'} {name}" for sign, name in terms[1:])
+
+
+def energy_by_block(bench):
+    """Measures of each block's charge in every measured cycle (its sources' currents integrated
+    from the CLK fall before the edge to the one after it), then its energy a write and a read
+    in pJ: the average over the measured writes (every write) and reads (every checked read)."""
+    accesses = {"write": [k for k, c in enumerate(bench.cycles, start=1) if c.we == 1 and not c.pd_blocks],
+                "read": [k for k, c in enumerate(bench.cycles, start=1) if c.we == 0 and c.check]}
+    lines = []
+    for k in sorted(accesses["write"] + accesses["read"]):
+        window = f"from={ns(edge(k) - TPER / 2)} to={ns(edge(k) + TPER / 2)}"
+        lines.append(f".meas tran q_total_{k} integ i(Vdd) {window}")
+        for block, sources in POWER_BLOCKS:
+            if len(sources) == 1 and sources[0][0] > 0:
+                lines.append(f".meas tran q_{block}_{k} integ i({sources[0][1]}) {window}")
+                continue
+            terms = []
+            for n, (sign, source) in enumerate(sources):
+                lines.append(f".meas tran q_{block}_s{n}_{k} integ i({source}) {window}")
+                terms.append((sign, f"q_{block}_s{n}_{k}"))
+            lines.append(f".meas tran q_{block}_{k} param='{signed_sum(terms)}'")
+    for access, ks in accesses.items():
+        for block, _ in POWER_BLOCKS:
+            charges = " + ".join(f"q_{block}_{k}" for k in ks)
+            lines.append(f".meas tran e_{access}_{block}_pj param='({charges})/{len(ks)}*vdd*1e12'")
+        blocks = " + ".join(f"e_{access}_{block}_pj" for block, _ in POWER_BLOCKS)
+        supply = " + ".join(f"q_total_{k}" for k in ks)
+        lines += [f".meas tran e_{access}_blocks_pj param='{blocks}'",
+                  f".meas tran e_{access}_total_pj param='-({supply})/{len(ks)}*vdd*1e12'",
+                  f".meas tran {access}_blocks_gap_pct param='(e_{access}_blocks_pj - e_{access}_total_pj)/e_{access}_total_pj*100'"]
+    return lines
 
 
 def main(outdir):

@@ -14,6 +14,8 @@
 * The wordline load, 7.10 fF a cell, is for a full edge (cell_loads c_wl_cell_ff).
 * The lone cell carries its whole bitline contact, which mirrored rows share, so the
 * bitline loads here are slightly high.
+* Each kind of periphery is on its own 0 V source from VDDP (Vpre, Vwd, Vsa), so a bench
+* can integrate its current, e.g. i(v.xtop.xcol0.vpre); they change nothing else.
 .param c_bl_read_cell=2.87f c_bl_full_cell=3.03f
 .subckt column_stub WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B WDEN SAE D Q VDD VDDP VSS params: c_bl_cell={c_bl_read_cell}
 .param c_wl_cell=7.10f
@@ -35,7 +37,10 @@ Cwl11 WL11 VSS {c_wl_cell}
 Cwl12 WL12 VSS {c_wl_cell}
 Cwl13 WL13 VSS {c_wl_cell}
 Cwl14 WL14 VSS {c_wl_cell}
-Xpre BL BLN PRE_B VDDP precharge
-Xwd BL BLN D WDEN VDDP VSS write_driver
-Xsa BL BLN SAE Q VDDP VSS sense_amp
+Vpre VDDP vddp_pre 0
+Vwd VDDP vddp_wd 0
+Vsa VDDP vddp_sa 0
+Xpre BL BLN PRE_B vddp_pre precharge
+Xwd BL BLN D WDEN vddp_wd VSS write_driver
+Xsa BL BLN SAE Q vddp_sa VSS sense_amp
 .ends

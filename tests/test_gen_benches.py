@@ -119,6 +119,71 @@ def test_power_flips_every_bit_of_the_live_row_in_every_write():
     assert "(q3_0 < vdd/2)" in text and "(q3_1 > vdd/2)" in text
 
 
+def test_power_measures_every_block_in_every_write_and_read():
+    bench, analysis = gb.power_bench()
+    text = gb.deck(bench, analysis)
+    save = next(line for line in text.splitlines() if line.startswith(".save")).split()[1:]
+    meas = {m[1]: m[2] for m in re.finditer(r"(?m)^\.meas tran (\w+) (.*)$", text)}
+    sources = {"cells": ["vcells"], "col15": ["vcol15"], "ctrl": ["vctrl"], "row_decoder": ["vdec"],
+               "replica": ["vrep"], "wake_seq": ["vseq"], "header": ["vhdr", "vhdrp"],
+               **{f"stub_{kind}": [f"xcol{c}.v{kind}" for c in range(15)] for kind in ("pre", "wd", "sa")}}
+    assert {block for block, _ in gb.POWER_BLOCKS} == set(sources)
+    writes, reads = [2, 4, 6, 8], [3, 5, 7, 9]
+    for k in writes + reads:
+        window = f"from={gb.ns(gb.edge(k) - gb.TPER / 2)} to={gb.ns(gb.edge(k) + gb.TPER / 2)}"
+        assert meas[f"q_total_{k}"] == f"integ i(Vdd) {window}"
+        for block, names in sources.items():
+            if len(names) == 1 and block != "header":
+                assert meas[f"q_{block}_{k}"] == f"integ i(v.xtop.{names[0]}) {window}", (block, k)
+            else:
+                for n, name in enumerate(names):
+                    assert meas[f"q_{block}_s{n}_{k}"] == f"integ i(v.xtop.{name}) {window}", (block, name, k)
+            for name in names:
+                assert f"i(v.xtop.{name})" in save, name
+        # the stub kinds sum their 15 columns; the header's own figure is its input less its output
+        for kind in ("pre", "wd", "sa"):
+            assert meas[f"q_stub_{kind}_{k}"] == "param='" + " + ".join(f"q_stub_{kind}_s{c}_{k}" for c in range(15)) + "'"
+        assert meas[f"q_header_{k}"] == f"param='q_header_s0_{k} - q_header_s1_{k}'"
+    for access, ks in (("write", writes), ("read", reads)):
+        for block in sources:
+            charges = " + ".join(f"q_{block}_{k}" for k in ks)
+            assert meas[f"e_{access}_{block}_pj"] == f"param='({charges})/4*vdd*1e12'"
+        terms = meas[f"e_{access}_blocks_pj"][len("param='"):-1].split(" + ")
+        assert sorted(terms) == sorted(f"e_{access}_{block}_pj" for block in sources)
+        assert meas[f"e_{access}_total_pj"] == f"param='-({' + '.join(f'q_total_{k}' for k in ks)})/4*vdd*1e12'"
+        assert f"{access}_blocks_gap_pct" in meas
+    assert "i(Vdd)" in save
+
+
+def test_each_block_supply_pin_is_on_its_own_zero_volt_source():
+    def cards(path):
+        return [line.split() for line in (ROOT / "spice" / path).read_text().splitlines() if line[:1] in "VX"]
+    live, stub = cards("sccs_sram16x16_live.spice"), cards("column_stub.spice")
+    sources = {c[0]: c[1:] for c in live + stub if c[0].startswith("V")}
+    for name, rail, node in (("Vcells", "VDD", "vdd_cells"), ("Vseq", "VDD", "vdd_seq"), ("Vhdr", "VDD", "vdd_hdr"),
+                             ("Vctrl", "VDDP", "vddp_ctrl"), ("Vdec", "VDDP", "vddp_dec"), ("Vrep", "VDDP", "vddp_rep"),
+                             ("Vcol15", "VDDP", "vddp_col15"), ("Vpre", "VDDP", "vddp_pre"), ("Vwd", "VDDP", "vddp_wd"),
+                             ("Vsa", "VDDP", "vddp_sa")):
+        assert sources[name] == [rail, node, "0"], name
+    assert sources["Vhdrp"] == ["vddp_hdr", "VDDP", "0"]
+    # each block's supply pin (the pin before VSS, or the last for the header and precharge)
+    instances = {c[0]: c for c in live + stub if c[0].startswith("X")}
+    assert instances["Xseq"][-3] == "vdd_seq" and instances["Xhdr"][1:3] == ["vdd_hdr", "vddp_hdr"]
+    for name, node in (("Xctrl", "vddp_ctrl"), ("Xdec", "vddp_dec"), ("Xrep", "vddp_rep"), ("Xwd", "vddp_wd"), ("Xsa", "vddp_sa")):
+        assert instances[name][-3] == node, name
+    assert instances["Xpre"][-2] == "vddp_pre"
+    columns = [c for c in live if re.fullmatch(r"Xcol\d+", c[0])]
+    assert len(columns) == 16
+    for c in columns:
+        supply = c[-5:-2] if c[-1].startswith("c_bl_cell=") else c[-4:-1]
+        assert supply == ["vdd_cells", "vddp_col15" if c[0] == "Xcol15" else "VDDP", "VSS"], c[0]
+    # no instance of the live netlist is on VDD itself, and only the stub columns (whose sources
+    # are inside) are on VDDP: every supply path is on a source
+    assert not [c[0] for c in live if c[0].startswith("X") and "VDD" in c]
+    assert sorted(c[0] for c in live if c[0].startswith("X") and "VDDP" in c) == sorted(f"Xcol{k}" for k in range(15))
+    assert not [c[0] for c in stub if c[0].startswith("X") and "VDDP" in c]
+
+
 def test_stub_bitlines_take_the_load_of_their_swing():
     stub = (ROOT / "spice" / "column_stub.spice").read_text()
     assert re.search(r"(?m)^\.param c_bl_read_cell=\S+ c_bl_full_cell=\S+$", stub)
