@@ -315,6 +315,10 @@ def write_bench():
             names.append(name)
     bench.lines.append(f".meas tran t_write param='{nested('max', names)}'")
     bench.lines.append(".meas tran t_write_ns param='t_write*1e9'")
+    # the live row's wordline edge on the measured write, 10% to 90% (design review L1)
+    wl = f"v(xtop.wl{LIVE_ROW})"
+    bench.lines += [f".meas tran wl_rise trig {wl} val='0.1*vdd' rise=1 td={ns(t2)} targ {wl} val='0.9*vdd' rise=1 td={ns(t2)}",
+                    ".meas tran wl_rise_ps param='wl_rise*1e12'"]
     stub_load_figures(bench)
     return bench, tran(bench)
 

@@ -202,3 +202,13 @@ def test_stub_bitlines_take_the_load_of_their_swing():
         bench, analysis = make()
         xtop = next(l for l in gb.deck(bench, analysis).splitlines() if l.startswith("Xtop "))
         assert xtop.endswith("sccs_sram16x16_live"), bench.name
+
+
+def test_write_prints_the_wordline_rise():
+    bench, analysis = gb.write_bench()
+    text = gb.deck(bench, analysis)
+    t2 = gb.ns(gb.edge(2))
+    assert (f".meas tran wl_rise trig v(xtop.wl15) val='0.1*vdd' rise=1 td={t2} "
+            f"targ v(xtop.wl15) val='0.9*vdd' rise=1 td={t2}") in text
+    assert ".meas tran wl_rise_ps param='wl_rise*1e12'" in text
+    assert bench.cycles[1].we == 1 and bench.cycles[1].addr == gb.LIVE_ROW
