@@ -1,4 +1,4 @@
-* column_stub: a column of sccs_sram16x16 for the pattern, wake, leak and power benches:
+* column_stub: a column of sccs_sram16x16 for the array benches (scripts/gen_benches.py):
 * the cell of row 15 (the live row) is transistors, the other 15 cells are their loads:
 * on each bitline 3 access drains a cell, on each wordline 6 access gates a cell
 * (design review R10: live row and live column as transistors, other cells as capacitance).
