@@ -1,7 +1,8 @@
 wake_seq: transistor-level self-check of the synthesised netlist through sleep and wake
 * The yosys netlist of kit cells (build/wake_seq/wake_seq.spice) at 50 MHz, with its
-* real loads: SLEEP drives pd_header (VDDP with 2.8 pF), CLAMP drives 16 wl_clamp
-* gates, EN and READY 10 fF each. No reset: PD is high over the first two edges.
+* real loads: SLEEP drives pd_header (VDDP with 2.8 pF), CLAMP drives the macro's buf_8
+* and through it 16 wl_clamp gates, EN and READY 10 fF each. No reset: PD is high over
+* the first two edges.
 * CLK rises at 10 + 20n ns (edges e1..e15), falls 10 ns later. PD (set 5 ns
 * after a fall): 1 to 35 ns; 0 (wake at e3 = 50 ns); 1 from 115 (sleep at e7 =
 * 130); 0 from 175 (wake at e10 = 190); 1 from 235 to 255 (one-cycle pulse: sleep
@@ -25,7 +26,9 @@ vsup vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 10n 50p 50p 9.95n {tper})
 vpd pd 0 pwl(0 {vdd} 35n {vdd} 35.05n 0 115n 0 115.05n {vdd} 175n {vdd} 175.05n 0
 + 235n 0 235.05n {vdd} 255n {vdd} 255.05n 0)
-xdut clk pd ready en clamp sleep vdd 0 wake_seq
+xdut clk pd ready en clamp_seq sleep vdd 0 wake_seq
+* CLAMP through the macro's buffer to its loads; the checks below read the buffered net
+xclamp_buf clamp_seq 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_8
 * loads
 cready ready 0 10f
 cen en 0 10f

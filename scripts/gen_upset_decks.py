@@ -371,6 +371,9 @@ def holds(column: str, value: int, at: float) -> tuple[list[str], str]:
     return out, "*".join(terms)
 
 
+# the wordline's kit inverter: inv_6 has 6 um of pull-up, the nearest to the row driver's
+# 7 um PMOS, so WL rises at about its pace
+WL_DRIVER = "inv_6"
 # write: precharge off, WDEN, then the wordline; WL held past the 3 ns limit
 W_PRE_OFF, W_WDEN_ON, W_WL_ON, W_WL_WIDTH = 1.0, 1.2, 1.3, 3.5
 # read disturb: precharge on throughout, the wordline open 2 ns
@@ -381,11 +384,10 @@ def write_deck() -> str:
     wl_off = W_WL_ON + W_WL_WIDTH
     wden_off, pre_on, tstop = wl_off + 0.2, wl_off + 0.6, wl_off + 3.0
     columns = {"to0": (1, "d0"), "to1": (0, "d1")}
-    # the wordline's inv_2 has the row driver's 2 um pull-up, so WL rises at its pace
     drives = [driven("pre_b", [(W_PRE_OFF, pre_on)], "inv_4"),
               driven("wden", [(W_WDEN_ON, wden_off)], "inv_4"),
               held("sae", 0, "inv_2"),
-              driven("wl", [(W_WL_ON, wl_off)], "inv_2"),
+              driven("wl", [(W_WL_ON, wl_off)], WL_DRIVER),
               held("d0", 0, "inv_2"),
               held("d1", 1, "inv_2")]
     measures = ["* wordline 50% to the last node of each cell past VDD/2"]
@@ -421,7 +423,7 @@ def disturb_deck() -> str:
     drives = [held("pre_b", 0, "inv_4"),
               held("wden", 0, "inv_4"),
               held("sae", 0, "inv_2"),
-              driven("wl", [(D_WL_ON, wl_off)], "inv_2"),
+              driven("wl", [(D_WL_ON, wl_off)], WL_DRIVER),
               held("d", 0, "inv_2")]
     measures = ["* highest 0-node level from the wordline's rise to the end of its fall"]
     peaks = []

@@ -12,13 +12,14 @@
 * therefore rises and falls with WLEN as every row's wordline does, and ends once the
 * replica has tripped, so RBL is not discharged further than the trip needs
 Xg WEL VSS WLEN rwlb VDDP VSS dec_row_gate
-XP3 RWL rwlb VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.75 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-XN3 RWL rwlb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 RWL rwlb VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN3 RWL rwlb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * RWL load: a quarter of a wordline (~120 fF: 16 drawn cells at 7.10 fF by cell_loads, the
 * clamp's drain), less the stacks' own gates (~12 fF)
 Crwl RWL VSS 18f
 
-* RBL precharge, as a column's pull-up
+* RBL precharge, as a column's pull-up. At three times this width the SAE driver's
+* current through its switching point while RBL rises again did not fall
 XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RBL load sets the split at sense enable with the stacks: RBL is the stacks' junctions, the
 * two trip inverters' gates and this capacitor, ~35 fF

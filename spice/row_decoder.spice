@@ -52,14 +52,16 @@ Xg PA PB WLEN wlb VDDP VSS dec_row_gate
 Xd wlb WL VDDP VSS dec_wl_driver
 .ends dec_row
 
-* wordline driver: PMOS 7 um rises the drawn wordline (16 cells at 7.10 fF, the clamp) in
-* about 0.2 ns 10-90% at tt, where a sharp edge cuts the write's contention in the cells
-* (4 um: 0.35 ns, 2 um: 0.87 ns). The clamp is sized against this PMOS at fs, 1.98 V,
-* 105 C. NMOS 4 um ends a read's wordline soon after sense enable, because the cells keep
-* discharging the bitline until WL is below their threshold
+* wordline driver: PMOS 12 um rises the drawn wordline in a write in 0.20 ns 10-90% at tt,
+* where a sharp edge cuts the write's contention in the cells (7 um: 0.31 ns, 2 um: 0.87
+* ns). A write turns on all six access devices of each of its 16 cells, so the wordline
+* carries ~170 fF then, against the 7.10 fF a cell that cell_loads measures with the
+* bitlines high. The clamp is sized against this PMOS at fs, 1.98 V, 105 C. NMOS 6 um ends
+* a read's wordline soon after sense enable, because the cells keep discharging the
+* bitline until WL is below their threshold (4 um: 113 ps 90-10% against 78 ps)
 .subckt dec_wl_driver WLB WL VDDP VSS
-XP5 WL WLB VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XN5 WL WLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP5 WL WLB VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XN5 WL WLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends dec_wl_driver
 
 .subckt dec_inv A Y VDDP VSS

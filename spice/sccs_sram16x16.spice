@@ -4,7 +4,9 @@
 * macro with the live row and column as transistors, for them.
 .subckt sccs_sram16x16 CLK PD WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 READY VDD VSS
 * always-on: wake-up sequencer, header, wordline clamps (and the array, in the columns)
-Xseq CLK PD READY en clamp sleep VDD VSS wake_seq
+Xseq CLK PD READY en clamp_seq sleep VDD VSS wake_seq
+* CLAMP's buffer: the 16 clamps carry 256 um of gate, which wake_seq's flop raised in 3.8 ns at ss
+Xclamp_buf clamp_seq VSS VSS VDD VDD clamp sky130_fd_sc_hd__buf_8
 Xhdr VDD vddp sleep pd_header
 Xcl0 WL0 clamp VSS wl_clamp
 Xcl1 WL1 clamp VSS wl_clamp

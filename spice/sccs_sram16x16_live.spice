@@ -17,7 +17,9 @@ Vcells VDD vdd_cells 0
 Vseq VDD vdd_seq 0
 Vhdr VDD vdd_hdr 0
 Vhdrp vddp_hdr VDDP 0
-Xseq CLK PD READY en clamp sleep vdd_seq VSS wake_seq
+Xseq CLK PD READY en clamp_seq sleep vdd_seq VSS wake_seq
+* CLAMP's buffer: the 16 clamps carry 256 um of gate, which wake_seq's flop raised in 3.8 ns at ss
+Xclamp_buf clamp_seq VSS VSS vdd_seq vdd_seq clamp sky130_fd_sc_hd__buf_8
 Xhdr vdd_hdr vddp_hdr sleep pd_header
 Xcl0 WL0 clamp VSS wl_clamp
 Xcl1 WL1 clamp VSS wl_clamp

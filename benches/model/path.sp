@@ -13,7 +13,8 @@ Vwe we 0 pwl(0 0 35n 0 35.1n {vdd} 55n {vdd} 55.1n 0)
 Va a 0 pwl(0 0 15n 0 15.1n {vdd})
 Vd d 0 0
 
-Xseq clk pd ready en clamp sleep vdd 0 wake_seq
+Xseq clk pd ready en clamp_seq sleep vdd 0 wake_seq
+Xclamp_buf clamp_seq 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_8
 Xhdr vdd vddp sleep pd_header
 Xctrl clk en clamp we a a a a d d d d d d d d d d d d d d d d rdone pre_b wlen wel wden sae
 + al0 al1 al2 al3 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vddp 0 ctrl
