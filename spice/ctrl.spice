@@ -13,9 +13,15 @@
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + VDDP VSS
 
-* latch clocks: CK follows CLK; 21 latches load each with ~42 TG gates (~35 fF)
+* latch clocks: CK follows CLK into the WE and A latches (~10 fF)
 Xck1 CLK ckb VDDP VSS ctrl_inv2
 Xck2 ckb ck VDDP VSS ctrl_inv2
+
+* D latches' clock: transparent only while CLK is low and WE is high, so a read keeps
+* DL and the write drivers' D inputs still whatever the bus does (DCKB = CK NOR !WE)
+Xdwe WE web VDDP VSS ctrl_inv1
+Xdck1 ck web dckb VDDP VSS ctrl_nor2
+Xdck2 dckb dck VDDP VSS ctrl_inv2
 
 * input latches, transparent while CLK is low
 XlWE WE ck ckb WEL VDDP VSS ctrl_latch
@@ -23,22 +29,22 @@ XlA0 A0 ck ckb AL0 VDDP VSS ctrl_latch
 XlA1 A1 ck ckb AL1 VDDP VSS ctrl_latch
 XlA2 A2 ck ckb AL2 VDDP VSS ctrl_latch
 XlA3 A3 ck ckb AL3 VDDP VSS ctrl_latch
-XlD0 D0 ck ckb DL0 VDDP VSS ctrl_latch
-XlD1 D1 ck ckb DL1 VDDP VSS ctrl_latch
-XlD2 D2 ck ckb DL2 VDDP VSS ctrl_latch
-XlD3 D3 ck ckb DL3 VDDP VSS ctrl_latch
-XlD4 D4 ck ckb DL4 VDDP VSS ctrl_latch
-XlD5 D5 ck ckb DL5 VDDP VSS ctrl_latch
-XlD6 D6 ck ckb DL6 VDDP VSS ctrl_latch
-XlD7 D7 ck ckb DL7 VDDP VSS ctrl_latch
-XlD8 D8 ck ckb DL8 VDDP VSS ctrl_latch
-XlD9 D9 ck ckb DL9 VDDP VSS ctrl_latch
-XlD10 D10 ck ckb DL10 VDDP VSS ctrl_latch
-XlD11 D11 ck ckb DL11 VDDP VSS ctrl_latch
-XlD12 D12 ck ckb DL12 VDDP VSS ctrl_latch
-XlD13 D13 ck ckb DL13 VDDP VSS ctrl_latch
-XlD14 D14 ck ckb DL14 VDDP VSS ctrl_latch
-XlD15 D15 ck ckb DL15 VDDP VSS ctrl_latch
+XlD0 D0 dck dckb DL0 VDDP VSS ctrl_latch
+XlD1 D1 dck dckb DL1 VDDP VSS ctrl_latch
+XlD2 D2 dck dckb DL2 VDDP VSS ctrl_latch
+XlD3 D3 dck dckb DL3 VDDP VSS ctrl_latch
+XlD4 D4 dck dckb DL4 VDDP VSS ctrl_latch
+XlD5 D5 dck dckb DL5 VDDP VSS ctrl_latch
+XlD6 D6 dck dckb DL6 VDDP VSS ctrl_latch
+XlD7 D7 dck dckb DL7 VDDP VSS ctrl_latch
+XlD8 D8 dck dckb DL8 VDDP VSS ctrl_latch
+XlD9 D9 dck dckb DL9 VDDP VSS ctrl_latch
+XlD10 D10 dck dckb DL10 VDDP VSS ctrl_latch
+XlD11 D11 dck dckb DL11 VDDP VSS ctrl_latch
+XlD12 D12 dck dckb DL12 VDDP VSS ctrl_latch
+XlD13 D13 dck dckb DL13 VDDP VSS ctrl_latch
+XlD14 D14 dck dckb DL14 VDDP VSS ctrl_latch
+XlD15 D15 dck dckb DL15 VDDP VSS ctrl_latch
 
 * clock gate: enb -> X while CLK low; ENL = NOR(X, CLAMP) = EN & !CLAMP
 Xen1 EN enb VDDP VSS ctrl_inv1
