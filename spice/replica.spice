@@ -23,7 +23,7 @@ Crwl RWL VSS 18f
 XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RBL load sets the split at sense enable with the stacks: RBL is the stacks' junctions, the
 * two trip inverters' gates and this capacitor, ~35 fF
-Crbl RBL VSS 10f
+Crbl RBL VSS 4f
 
 * read stacks: access 0.55/0.25 as the cell's N7..N12, pull-down 0.42/1.2 as its N1..N6
 XA1 RBL RWL s1 VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
