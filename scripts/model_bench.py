@@ -28,7 +28,7 @@ import kit_library
 import wake_time
 
 ROOT = Path.cwd()
-KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__and2_1")
+KIT_CELLS = ("sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__and2_1")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 SPLIT_REF_MV = 100.0
 SPLIT_WIDE_MV = 400.0

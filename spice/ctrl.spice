@@ -79,8 +79,8 @@ Xpb3 pb2 PRE_B VDDP VSS ctrl_inv8
 Xacb act actb VDDP VSS ctrl_inv2
 
 * WLEN = ACT & !RDONE: RDONE rises on reads only (the replica's row gate takes WEL), and
-* the row gates take WLEN's fall, so every wordline and the replica's close together
-* five stages after the replica trips
+* the row gates take WLEN's fall, so every wordline and the replica's close together,
+* five stages after RDONE
 Xwl actb RDONE WLEN VDDP VSS ctrl_nor2x
 
 * read DONE: SAE (from the replica) delayed by about the sense amplifier's resolve and
@@ -155,9 +155,9 @@ XP2 Y B m VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94
 XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
-* WLEN's driver: 16 row gates (~27 um of gate, ~50 fF). The 4 um NMOS take WLEN down
-* at the trip: every 10 ps there costs ~30 mV of low-bitline swing. The series PMOS raise
-* it with ACT, and their rise sets how far RWL leads the wordline
+* WLEN's driver: 16 row gates and the replica's (~28 um of gate, ~50 fF). The 4 um NMOS
+* take WLEN down at the trip: every 10 ps there costs ~25 mV of low-bitline swing. The
+* series PMOS raise it with ACT
 .subckt ctrl_nor2x A B Y VDDP VSS
 XP1 m A VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XP2 Y B m VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3

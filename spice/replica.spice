@@ -9,8 +9,8 @@
 
 * replica wordline: the rows' own gate and taper from WLEN, selected on reads (WEL = 0),
 * then their driver at a quarter of its size into a quarter of a wordline's load. RWL
-* therefore rises and falls with WLEN as every row's wordline does, and ends once the
-* replica has tripped, so RBL is not discharged further than the trip needs
+* therefore rises and falls with WLEN as every row's wordline does. It ends, with the
+* rows', about 250 ps after RDONE, by when RBL has reached ground
 Xg WEL VSS WLEN rwlb VDDP VSS dec_row_gate
 XP3 RWL rwlb VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN3 RWL rwlb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -18,11 +18,11 @@ XN3 RWL rwlb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3
 * clamp's drain), less the stacks' own gates (~12 fF)
 Crwl RWL VSS 18f
 
-* RBL precharge, as a column's pull-up. At three times this width the SAE driver's
-* current through its switching point while RBL rises again did not fall
+* RBL precharge, as a column's pull-up: three times this width did not lower the
+* replica's energy a read (0.87 against 0.85 pJ at tt)
 XP8 RBL PRE_B VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * RBL load sets the split at sense enable with the stacks: RBL is the stacks' junctions, the
-* two trip inverters' gates and this capacitor, ~35 fF
+* two trip inverters' gates and this capacitor, ~30 fF
 Crbl RBL VSS 4f
 
 * read stacks: access 0.55/0.25 as the cell's N7..N12, pull-down 0.42/1.2 as its N1..N6
