@@ -193,6 +193,17 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - low
      - PH idles at VDDP.
      - Read bench's droop_mv.
+   * - H1
+     - Active power missed by 40% on the drawn core: 14.99 pJ a write and 5.68 pJ a read
+       at tt, 0.492 mW against 0.35.
+     - high
+     - The power bench prints each block's energy a write and a read beside the row; the
+       wordline sharpened, the replica and sense enable re-timed, ctrl's D latches gated,
+       in three recorded attempts (0.457 mW on the corrected bench before them, 0.419 mW
+       after). The row stays unmet and pending, with the bound of each block; the aims
+       themselves add up to 0.43 mW.
+     - Row active_power (pending); power bench's e_write_* and e_read_* figures; the
+       attempts' table in the design notes.
    * - H2
      - At fs, 1.98 V, 105 C the cell's write left the live row half written (16 read
        errors in the read bench).
@@ -215,6 +226,21 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - Redrawn cell: BL and BLN connectors are 180-degree images of each other on the
        cell's edges, and the wordline runs on metal3 across the middle.
      - Bench cell_loads prints both lines and their coupling to the wordline.
+   * - H7
+     - The read bench's read errors and the write bench's read-back were printed and
+       gated nothing, so a write that did not hold could still give a write time.
+     - low
+     - Rows on both at every corner.
+     - Rows read_errors and write_readback.
+   * - H9
+     - The power bench's stub columns carried a 0.3 V swing's bitline load for full-swing
+       writes, and its first measured write flipped 8 of 16 bits.
+     - low
+     - cell_loads measures the full-swing load too (3.03 fF a cell at tt against 2.87 fF);
+       the stub columns of every bench that writes them take it, and the live row starts
+       at the complement of the first write.
+     - Power bench (c_stub_bl_cell_ff printed; 16 of 16 bits flip in each of its four
+       writes); tests/test_gen_benches.py.
    * - H10
      - ``make setup pattern`` on a fresh clone built the netlists but not the layouts,
        and ``signoff sim`` stopped at the missing sccs_cell.mag.
@@ -239,6 +265,30 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - Bench cell_loads (2.86 fF on BL, 2.87 fF on BLN at tt); separation rows and the
        fault merged_island on the new cell; LVS of column_slice with rows 1 and 3
        mirrored.
+   * - J4
+     - A second wordline track adds load to every wordline while the replica's wordline
+       stays put, and the split at ff sat 11 mV over its bound.
+     - high
+     - The replica's wordline runs through the rows' own gate and taper from WLEN into a
+       quarter driver and load, and SAE is one stage from RBL; the split is 343-447 mV over
+       the corners and 271 mV at fs, 1.62 V, 105 C. The untapped track's load waits for
+       the drawn array.
+     - Rows bitline_split_all (every corner) and bitline_split_low_supply (ff and fs,
+       1.62 V, 105 C).
+   * - J5
+     - The power row averaged in a write that flipped half its bits.
+     - medium
+     - The live row starts at the complement of the first measured write, so every
+       measured write flips all 16 bits.
+     - Row active_power; tests/test_gen_benches.py checks the 16 flips of each write.
+   * - L1
+     - The wordline's slow edge (0.87 ns 10-90% at tt) set most of the write's
+       contention in the cells.
+     - high
+     - A taper of two inverters behind the row's select gate into a 12 um driver: 0.20 ns
+       at tt in the write bench. The cells' energy a write fell from 3.93 to 2.13 pJ.
+     - Row wl_rise (write bench's 10-90% rise, every corner); power bench's
+       e_write_cells_pj.
    * - L2
      - No wordline edge wrote the old cell at fs, 1.98 V, 105 C.
      - high
@@ -261,6 +311,26 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - No write assist is built, because the chosen cell writes at fs hot on the full
        rail. If one is built later, it gets one rail for each word and byte.
      - None needed while there is no assist rail.
+   * - M3
+     - The clamp bench held a copy of the old 2 um driver, so a re-sized driver would not
+       have been seen.
+     - high
+     - The clamp bench instantiates row_decoder, selected with WLEN high, on a wordline of
+       16 extracted cells; wl_clamp is 16 um against the 12 um driver.
+     - Row clamp_holds_wl at every corner.
+   * - M4
+     - WLEN was left out of the driver's re-size, and the replica's single-gate RWLEN did
+       not track a heavier WLEN.
+     - high
+     - The row's NAND stays small and a taper drives the driver, so WLEN keeps its 17
+       small gates; the replica copies the row's gate from WLEN.
+     - Rows bitline_split_all and bitline_split_low_supply.
+   * - M5
+     - Three energy aims sat below their own bounds.
+     - medium
+     - The aims were raised to the measured floors; the power bench's per-block table is
+       held against them in the design notes.
+     - Power bench; the attempts' table in the design notes.
    * - N1
      - The replica's stacks and loads were those of the old cell.
      - high
@@ -272,9 +342,11 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - The clamp's worst case is fs at 1.98 V, 105 C, where its NMOS is weakest against
        a strong driver PMOS.
      - high
-     - The clamp bench runs at fs hot with today's driver and clamp. Sizing the clamp
-       on the decoder's own row, against a re-sized wordline driver, is not done yet.
-     - Row clamp_holds_wl at every corner, fs included.
+     - The clamp is sized there against the decoder's own row (16 um: 191 mV against
+       300); its junctions are on every wordline in the benches, and CLAMP goes through a
+       kit buf_8, which the seq and wake benches carry.
+     - Row clamp_holds_wl at every corner, fs included; rows seq_transistors and
+       wake_time.
    * - N3
      - The write driver's pull-down takes away about as much access current as the
        step between an access size that writes and one that does not.

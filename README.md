@@ -14,7 +14,7 @@ periphery is schematic.
                │ EN    │ SLEEP (1 = header off) ─► pd_header ─► VDDP
                │       └ CLAMP (1 = WL held low, ctrl reset) ─► wl_clamp x16, ctrl
  A[3:0] WE ─► ctrl (latches, clock gate, access timing; VDDP; reset by CLAMP)
- D[15:0] ─►   │ PRE_B  WLEN  WDEN  SAE ◄── replica column (RDONE: SAE and the read WL's end)
+ D[15:0] ─►   │ PRE_B  WLEN  WDEN ──► replica column ─► SAE, RDONE (the read WL's end)
               ▼
         row_decoder (NAND-NOR + inverter drivers) ─► WL[15:0]
               │                 ┌──────── array 16 x 16 sccs_cell (VDD) ────────┐
@@ -227,30 +227,30 @@ its severity and its fix, is in doc/design_review.rst.
 | G3 read access on the extracted slice | the live column is the drawn slice plus twelve drawn cells | answered |
 | G4 separation rule | every diffusion of a node counts, three distances; separation rows | answered |
 | G5 PH at VSS | PH is VDDP (no enable device); row bitline_droop | answered |
-| H1 active power on the drawn core | row active_power | open: pending with its figure |
+| H1 active power on the drawn core | row active_power; the power bench's energy by block; three attempts in the design notes | open: pending after three attempts (0.419 mW), out of reach without the write assist and lighter bitlines |
 | H2 write fails at fs 1.98 V 105 C | rows write_time, read_access, pattern at fs (now a locked corner); skew_write_time | answered |
 | H3 READY low at the edge the wake counts | none yet | open |
 | H4 skewed rows without wire load | skewed rows on the extracted cell, devices named by role (scripts/skew_extracted.py) | answered |
 | H5 offset and resolve benches' input loads | none yet | open |
 | H6 BL and BLN unlike | redrawn cell; cell_loads prints both lines and their wordline coupling | answered |
-| H7 read errors and read-back gate nothing | none yet | open |
+| H7 read errors and read-back gate nothing | rows read_errors, write_readback (every corner) | answered |
 | H8 ideal switch on VDDP | none yet | open |
-| H9 power bench's stub loads and data | none yet | open |
+| H9 power bench's stub loads and data | cell_loads' full-swing load on the stub columns; the power bench's start word | answered |
 | H10 `make setup pattern` on a fresh clone | `make build` under pattern, signoff, model, plots, crossings and in CI | answered |
 | J1 cells' energy and the pull-up | sizing table in the design notes; power bench | answered for the cell; the power row stays open |
 | J2 read aims under the sense margin | none yet | open |
 | J3 shared bitline contacts | redrawn cell with both contacts on its edges, mirrored rows in the slice; cell_loads; separation rows | answered |
-| J4 two-row wordlines and the replica | metal3 tracks in the cell, cell_loads on it, replica's RWL and RBL retuned, bitline_split_all at every corner and at ff 1.62 V 105 C | answered for the cell; the untapped track's load waits for the drawn array |
-| J5 power row at half-flipping data | none yet | open |
+| J4 two-row wordlines and the replica | metal3 tracks in the cell, cell_loads on it; the replica's wordline through the rows' gate from WLEN, SAE one stage from RBL; rows bitline_split_all, bitline_split_low_supply | answered for the cell; the untapped track's load waits for the drawn array |
+| J5 power row at half-flipping data | power bench (16 of 16 bits flip in each write); tests/test_gen_benches.py | answered |
 | K1 to K4 bus, CS and BE | none yet (no access enable or byte write yet) | open |
-| L1 wordline edge and the write's energy | none yet | open |
+| L1 wordline edge and the write's energy | tapered row chain into a 12 um driver; row wl_rise; the power bench's cells | answered |
 | L2 no wordline edge mends the write at fs hot | the cell's size: write_time and skew_write_time at fs on the full rail | answered |
 | M1 strike rule at the wrong corner | corrected corners; rows snu_recovery, dnu_exempt_lost, cell_strike_recovery at sf; sizing table | answered |
 | M2 shared write-assist rail | no write assist built (the cell writes at fs hot without one) | answered |
-| M3, M4 clamp and WLEN after a driver re-size | none yet (no driver re-size yet) | open |
-| M5 energy aims under their bounds | none yet | open |
+| M3, M4 clamp and WLEN after a driver re-size | clamp bench on row_decoder and 16 extracted cells; WLEN's load kept by the taper; rows clamp_holds_wl, bitline_split_all | answered |
+| M5 energy aims under their bounds | the attempts' table against the aims in the design notes | answered |
 | N1 replica after the cell | replica's stacks at the cell's sizes, RWL and RBL from cell_loads; bitline_split_all | answered |
-| N2 clamp's worst case at fs hot | row clamp_holds_wl at fs; the clamp on the decoder's own row is not built yet | open in part |
+| N2 clamp's worst case at fs hot | row clamp_holds_wl at every corner on the decoder's own row; CLAMP's buf_8 in the seq and wake benches | answered |
 | N3 write margin in the live column | write column of the sizing table in the live column; rows write_time, skew_write_time at fs | answered |
 
 ## Benches and run time

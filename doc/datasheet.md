@@ -19,7 +19,7 @@ each read.
                │ EN    │ SLEEP (1 = header off) ─► pd_header ─► VDDP
                │       └ CLAMP (1 = WL held low, ctrl reset) ─► wl_clamp x16, ctrl
  A[3:0] WE ─► ctrl (latches, clock gate, access timing, VDDP, reset by CLAMP)
- D[15:0] ─►   │ PRE_B  WLEN  WDEN  SAE ◄── replica column (RDONE: SAE and the read WL's end)
+ D[15:0] ─►   │ PRE_B  WLEN  WDEN ──► replica column ─► SAE, RDONE (the read WL's end)
               ▼
         row_decoder (NAND-NOR + inverter drivers) ─► WL[15:0]
               │                 ┌──────── array 16 x 16 sccs_cell (VDD) ────────┐
@@ -64,11 +64,14 @@ select. Every awake edge is an access, so an idle bus must hold WE low. The test
 run the macro at 50 MHz, and no other clock frequency is characterised.
 
 Within a cycle, the rising edge closes ctrl's input latches and clock gate and turns the
-precharge off. WLEN then opens the selected wordline, and a replica bitline, discharged by
-the same stacks as a cell, starts to fall with it. When the replica trips, SAE fires and the
-wordline ends, so a read splits the bitlines by a few hundred millivolts only. A write
-holds WDEN and the wordline for a self-timed pulse. The precharge restores the bitlines
-before CLK falls. The diagram below shows one read, not to scale.
+precharge off. WLEN then opens the selected wordline through the row's gate, a taper and a
+12 um driver (0.2 ns 10-90% at tt), and a replica wordline through a copy of the same gate.
+A replica bitline, discharged by the same stacks as a cell, falls with it and drives SAE
+in one stage, and the wordline ends from the same bitline, so a read splits the bitlines
+by a few hundred millivolts only. A write holds WDEN and the wordline for a self-timed
+pulse. The precharge restores the bitlines before CLK falls. ctrl's D latches are
+transparent only while CLK is low and WE is high, so a read leaves the write drivers'
+inputs still. The diagram below shows one read, not to scale.
 
 ```
                   edge n (read of A)              edge n+1

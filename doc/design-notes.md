@@ -807,3 +807,142 @@ with 80 fF). The offset measured at those two points (`signoff sim` of offset wi
 at ff (mean 11.6, sigma 34.2 mV) and 194.7 mV at fs (8.9, 31.5 mV), under the split, so the
 case is kept as the row bitline_split_low_supply. The sense amplifier's resolve misses
 where it misses at the corners (pending).
+
+## The write's energy: a sharp wordline and the power row's attempts (design review H1, H7, H9, J4, J5, L1, M3-M5, N2)
+
+Figures in this section are `signoff sim signoff/sram.toml BENCH --corner C` on main at
+the commits named, unless a note says otherwise.
+
+### The power bench at the row's worst data
+
+The power bench now starts the live row at 0xAAAA, the complement of its first write, so
+each of its four measured writes flips all 16 bits, and its stub columns carry the cell's
+full-swing bitline load, 3.03 fF a cell against 2.87 fF for a read's 0.3 V swing (bench
+cell_loads at tt; 3.14 and 2.98 fF at ss, 2.90 and 2.76 fF at ff). The write, pattern,
+setup_hold and wake benches take the full-swing load too, which is right for their writes
+and conservative for their reads; read and leak keep the read's value. Every block's
+supply pin sits on its own 0 V source in sccs_sram16x16_live and column_stub, and the bench
+prints each block's energy a write and a read, averaged over the four of each, beside the
+row. The blocks add up to the supply's total (the bench prints both), and the sources
+alone leave the figure as it was (0.4301 mW before and after on the same netlist).
+
+The design of adee9f8, run on this bench with its own ctrl and replica (a scratch
+worktree), draws 0.457 mW, against 0.438 mW on the old bench with 56 of 64 bit-writes
+flipping and the read's stub loads.
+
+### Sharp wordline, replica and sense enable
+
+**The wordline driver took 0.87 ns 10-90%.** Its 2 um PMOS hung straight off the row's
+NAND. The row is now a select gate (NOR of the predecodes, NAND with WLEN) and a taper of
+two inverters into the driver (dec_row_gate, its own cell, so that the replica can
+instantiate it), which keeps WLEN's load at 17 small gates. A 7 um PMOS, sized on the
+clamp bench's wordline of 16 extracted cells with their bitlines high, gave 0.21 ns there
+but 0.31 ns in the write bench (`write.wl_rise_ps`, a figure added for this, at 8108c29).
+Cause: a write turns on all six access devices of each cell on the row, three of them from
+the low bitline, so the wordline carries about 170 fF then, against the 7.10 fF a cell
+that cell_loads measures with the bitlines high. Fix: PMOS 12 um, 0.20 ns at tt, 0.30 ns at
+ss, 0.31 ns at sf and 0.17 ns at ff and fs (7a31c68). A row of the project's own, wl_rise,
+holds it under 350 ps at every corner.
+
+**The replica lost its lead once its wordline followed WLEN.** The replica's wordline now
+goes through dec_row_gate, selected on reads by WEL, and a quarter-size driver into a
+quarter of a wordline's load, so it rises and falls with WLEN as the rows do (design review
+J4, M4). Before, RWLEN led the wordline by about 180 ps. With the sharp wordline and no
+lead, sense enable came 485 ps after the wordline's 50% point and the split at SAE was
+820-1145 mV over the corners (67d6920). RBL at 20 fF still gave 678 mV at tt, because the
+trip inverter, the NAND and SAE's driver took 300 ps after RBL had crossed. Fix: SAE is
+one stage from RBL, the replica's trip inverter (PMOS 12, NMOS 3 um) driving the 16 sense
+amplifiers itself, and a light second inverter on RBL gives RDONE, which ends the
+wordlines through WLEN. The split at SAE is 343-447 mV over the corners and 271 mV at fs,
+1.62 V, 105 C (bitline_split_low_supply's bound is 228 mV), 379 mV at tt, with RBL's own
+capacitor at 4 fF (452852d; 10 fF gave 379-488 and 298 mV at 7a31c68). SAE no
+longer waits for ACT: it falls when PRE_B restores RBL, about 0.5 ns after ACT, with Q
+held by the output latch. The read access fell from 2.96 to 2.09 ns at ss.
+
+**The sharp wordline lengthened the read's discharge after SAE.** The low bitline kept
+falling at full cell current for the 190-250 ps that WLEN takes through the row's four
+stages, so it reached 0.95 V at tt where the old, slow wordline left it at 1.55 V at ff;
+the read's precharge rose from 0.86 to 1.35 pJ (15 stub columns). The taper and the
+driver's NMOS were skewed for the fall (WLEN to WL fall 230 to 191 ps), which took
+0.09 pJ off the read's precharge and gave it back in the decoder. An RDONE inverter with a
+high trip point (PMOS 4 um over an NMOS at L 0.5) fired 77 ps ahead of SAE in a scratch run
+at tt, but its gate slowed RBL, so the split rose 16 mV and the low line ended only 60 mV
+higher; it was not taken.
+
+**CLAMP rose in 3.8 ns at ss.** The 16 clamps, sized against the 12 um driver at fs,
+1.98 V, 105 C (16 um each: 191 mV on the wordline against the 300 mV row, 14 um gave
+225 mV and 12 um 269 mV in a scratch sweep), carry 256 um of gate on wake_seq's flop, and
+SLEEP reached 90% only 0.25 ns before the next clock edge in the seq bench. Fix: CLAMP
+goes through a kit buf_8 on VDD to the clamps and ctrl; it now rises in about 1 ns at ss,
+with 4.3 ns of SLEEP margin. The clamp bench now instantiates row_decoder itself, selected
+with WLEN high, on a wordline of 16 extracted cells, and prints the wordline's rise once
+CLAMP falls.
+
+**Twenty-five ngspice runs at once were killed for memory.** Each array run holds about
+1.9 GB, so a read and a write bench at every corner with three other benches overran the
+machine's 23 GB. Runs while designing are now held to six at once.
+
+signoff assembles dec_row_gate once for row_decoder and once for the replica, so every
+array run logs "redefinition of .subckt dec_row_gate, ignored". The two copies are the same
+file, so nothing is lost.
+
+### The power row's three attempts
+
+Each attempt is the power bench at tt on the design named, every bit flipping; energy in
+pJ a write and a read. The aims are the architecture's, scaled to 15 columns for the stub
+rows and to one column for the live column's slice, whose precharge, write driver and
+sense amplifier share one supply pin.
+
+| block | adee9f8 write / read | attempt 1 | attempt 2 | attempt 3 | aim |
+|---|---|---|---|---|---|
+| cells | 3.93 / 0.00 | 2.39 / 0.00 | 2.40 / 0.00 | 2.13 / 0.00 | 3.60 / 0.00 |
+| precharges, 15 stub columns | 3.01 / 0.86 | 3.01 / 1.35 | 3.00 / 1.26 | 3.01 / 1.31 | 2.63 / 0.61 |
+| write drivers, 15 stub columns | 2.57 / 0.16 | 2.31 / 0.18 | 2.34 / 0.17 | 2.45 / 0.02 | 2.81 / 0.09 |
+| sense amplifiers, 15 stub columns | 0.01 / 1.91 | 0.01 / 1.85 | 0.01 / 1.83 | 0.01 / 1.83 | 0.01 / 1.97 |
+| live column's slice periphery | 0.37 / 0.19 | 0.35 / 0.24 | 0.35 / 0.23 | 0.36 / 0.22 | 0.36 / 0.18 |
+| ctrl | 1.94 / 1.75 | 1.93 / 1.18 | 1.94 / 1.18 | 2.10 / 0.94 | 1.70 / 1.60 |
+| row decoder | 0.57 / 0.37 | 0.65 / 0.54 | 0.68 / 0.57 | 0.74 / 0.63 | 0.60 / 0.60 |
+| replica | 0.00 / 0.51 | 0.01 / 0.85 | 0.01 / 0.87 | 0.01 / 0.88 | 0.00 / 0.20 |
+| wake_seq | 0.06 / 0.06 | 0.06 / 0.06 | 0.06 / 0.06 | 0.06 / 0.06 | 0.06 / 0.06 |
+| total | 12.46 / 5.83 | 10.71 / 6.24 | 10.80 / 6.17 | 10.86 / 5.90 | 11.8 / 5.3 |
+| active power | 0.457 mW | 0.424 mW | 0.424 mW | 0.419 mW | 0.43 mW |
+
+1. Attempt 1, the sharp wordline (7 um driver behind the taper), the replica's wordline
+   through the rows' gate and SAE one stage from RBL (75d9a7f, 8108c29 with the power
+   bench merged): 0.424 mW. The cells' share fell by 1.5 pJ a write, as the write's contention
+   ended sooner. SAE's drive moved from ctrl to the replica, so the read's ctrl and
+   replica together fell from 2.26 to 2.03 pJ, while the read's precharge rose by 0.49 pJ
+   (previous note).
+2. Attempt 2, the taper and driver skewed for the wordline's fall and the replica's
+   pull-up at three times its width (a scratch state of the working tree after the merge):
+   0.424 mW. The read's precharge fell by 0.09 pJ and the decoder and replica took it back.
+3. Attempt 3, the 12 um driver (the in-situ 0.2 ns edge), the clamps at 16 um behind a
+   buf_8, the D latches transparent only while WE is high, and RBL at 4 fF (452852d):
+   0.419 mW. The cells fell by 0.27 pJ more, and the write drivers' read
+   share went (their D inputs no longer follow the bus on reads). On this bench's data the
+   D latches move their toggles from the reads to the writes, because DL now goes from one
+   written word to the next: ctrl lost 0.24 pJ a read and gained 0.17 pJ a write.
+
+The row is unmet after the three attempts: 16.76 pJ a pair against 14.0 pJ. What bounds
+each block that is over its aim:
+
+- Precharges, writes: a write swings one bitline of every column fully, 0.20 pJ a column
+  on the drawn bitline of about 62 fF (15 x 3.03 fF of cells and the periphery).
+- Precharges, reads: the low bitline ends about 0.85 V down at tt, the split at SAE
+  (379 mV, held at 228 mV at fs, 1.62 V, 105 C, by the replica's spread over the
+  corners) plus what the cells discharge while the wordline closes through the row's four
+  stages after WLEN.
+- ctrl, writes: the enables of the drawn column periphery, WDEN into 16 write drivers
+  (0.47 pJ) and PRE_B into 16 precharges (0.41 pJ), the D latches as the bus moves
+  (0.29 pJ) and the write pulse's delay chain (0.21 pJ) (a scratch split of ctrl's
+  supply in the power deck of attempt 1).
+- Row decoder: a 12 um driver and its taper on a wordline of about 170 fF in a write and
+  120 fF in a read.
+- Replica: it now drives SAE (16 sense amplifiers and the line, about 0.48 pJ of its
+  0.88 pJ); with ctrl, the read's control costs 1.82 pJ against the aims' 1.80 pJ.
+
+The aims add up to 17.1 pJ a pair (0.43 mW), over the limit by themselves. Of the levers
+the architecture names, the write assist and bitlines of 50 fF are not built. The assist
+would take the cells from 2.13 pJ a write to about 1.0 pJ (the architecture's 1.3-1.5 pJ
+at the old edge), and 50 fF against about 62 fF would take about 0.9 pJ a pair off the
+precharges; with both the pair comes to about 14.8 pJ (0.37 mW), still over the limit.
