@@ -11,7 +11,10 @@
 *   swing; cell_loads c_bl_cell_ff, c_bln_cell_ff; ss 2.98, ff 2.76 fF on BLN);
 * - c_bl_full_cell: 3.02 fF on BL and 3.03 fF on BLN from VDD to 0 (a write's swing;
 *   cell_loads c_bl_full_cell_ff, c_bln_full_cell_ff; ss 3.14, ff 2.90 fF on BLN).
-* The wordline load, 7.10 fF a cell, is for a full edge (cell_loads c_wl_cell_ff).
+* The wordline load, 7.10 fF a cell, is for a full edge with the bitlines high, as in a read
+* (cell_loads c_wl_cell_ff). A write turns on all six access devices and loads the wordline
+* more (a row driver that rose 16 x 7.10 fF in 0.20 ns took 0.31 ns on the write bench's
+* real row 15), so rows 0-14 are light in the pattern bench's writes.
 * The lone cell carries its whole bitline contact, which mirrored rows share, so the
 * bitline loads here are slightly high.
 * Each kind of periphery is on its own 0 V source from VDDP (Vpre, Vwd, Vsa), so a bench

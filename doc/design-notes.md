@@ -835,9 +835,9 @@ flipping and the read's stub loads.
 **The wordline driver took 0.87 ns 10-90%.** Its 2 um PMOS hung straight off the row's
 NAND. The row is now a select gate (NOR of the predecodes, NAND with WLEN) and a taper of
 two inverters into the driver (dec_row_gate, its own cell, so that the replica can
-instantiate it), which keeps WLEN's load at 17 small gates. A 7 um PMOS, sized on the
-clamp bench's wordline of 16 extracted cells with their bitlines high, gave 0.21 ns there
-but 0.31 ns in the write bench (`write.wl_rise_ps`, a figure added for this, at 8108c29).
+instantiate it), which keeps WLEN's load at 17 small gates. A 7 um PMOS, sized in a
+scratch deck of the row with 16 x 7.10 fF on its wordline, gave 0.20 ns there but 0.31 ns
+in the write bench (`write.wl_rise_ps`, a figure added for this, at 8108c29).
 Cause: a write turns on all six access devices of each cell on the row, three of them from
 the low bitline, so the wordline carries about 170 fF then, against the 7.10 fF a cell
 that cell_loads measures with the bitlines high. Fix: PMOS 12 um, 0.20 ns at tt, 0.30 ns at
