@@ -2,17 +2,17 @@
 // -----------------------------------------------------------------------------
 // sccs_sram16x16: real-number model of the SCCS 16 x 16 macro
 // -----------------------------------------------------------------------------
-// The defaults are the block figures at tt (1.8 V, 27 C) from the model bench in CI's run
-// at commit fbe9ae6; the bench overrides every one of them at the corner where it runs.
+// The defaults are the block figures at tt (1.8 V, 27 C) from the model bench at commit
+// 452852d (signoff sim); the bench overrides every one of them at the corner where it runs.
 module sccs_sram16x16 #(
     parameter real VDD_V             = 1.8,
     // access path: CLK at the pin to the selected wordline (10% on a read, where the
     // cell starts to draw, and 50% on a write) and to sense enable
-    parameter real T_CLK_WL_START_NS = 0.696,
-    parameter real T_CLK_SAE_NS      = 1.360,
-    parameter real T_CLK_WL_WRITE_NS = 1.093,
+    parameter real T_CLK_WL_START_NS = 0.655,
+    parameter real T_CLK_SAE_NS      = 0.872,
+    parameter real T_CLK_WL_WRITE_NS = 0.737,
     // bitline: one cell's mean read current over the wordline's rise into C_BL
-    parameter real I_CELL_UA         = 47.40,
+    parameter real I_CELL_UA         = 110.8,
     parameter real C_BL_FF           = 59.93,
     // sense amplifier: t_sa = T_SA_REF + TAU_SA * ln(SPLIT_REF / split)
     parameter real T_SA_REF_NS       = 0.518,
