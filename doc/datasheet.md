@@ -146,20 +146,19 @@ wake_seq's outputs on transistors through sleeps and wakes at tt are plotted bel
 
 ![wake_seq at tt](img/seq.png)
 
-The wake path's blocks were characterised at every corner on 2026-12-24 with the netlists
-of commit a3cfbde (`signoff sim signoff/sram.toml BENCH --corner C`, schematic, with ss held
-at -40 C and again at 105 C by `--at temp=105`), and again at the corrected sf (1.62 V,
--40 C) and fs (1.98 V, 105 C) corners on 2026-12-25 at commit c573e35, which give the sf and
-fs columns. The table below gives wake_seq's timing (bench seq).
+The wake path's blocks were characterised at every corner with `signoff sim
+signoff/sram.toml BENCH --corner C` (schematic, with ss held at -40 C and again at 105 C by
+`--at temp=105`). wake_seq's table below is from commit 7a31c68, where CLAMP reaches its
+16 clamps and ctrl through a kit buf_8 (bench seq, which carries the buffer).
 
 | figure | tt | ss -40 C | ss 105 C | ff | sf -40 C | fs 105 C |
 |---|---|---|---|---|---|---|
 | seq_errors (28 strobes x 4 outputs, 3 timing checks) | 0 | 0 | 0 | 0 | 0 | 0 |
 | CLK rise to SLEEP fall (ps) | 709 | 905 | 1083 | 664 | 743 | 829 |
-| CLAMP rise to SLEEP rise (ps) | 1931 | 3415 | 2644 | 1658 | 3155 | 1454 |
-| SLEEP at 90% before the next CLK rise (ns of margin) | 6.2 | 3.5 | 4.3 | 6.5 | 3.5 | 6.8 |
+| CLAMP (buffered) rise to SLEEP rise (ps) | 1522 | 2531 | 2001 | 1352 | 2509 | 1111 |
+| SLEEP at 90% before the next CLK rise (ns of margin) | 6.7 | 4.3 | 5.5 | 6.9 | 4.2 | 7.2 |
 | EN rise before the CLK fall (ns of margin) | 9.7 | 9.6 | 9.6 | 9.8 | 9.6 | 9.8 |
-| wake edge to VDDP at 95%, from 0 V (ns) | 1.49 | 2.11 | 2.18 | 1.18 | 1.80 | 1.41 |
+| wake edge to VDDP at 95%, from 0 V (ns) | 1.49 | 2.10 | 2.18 | 1.18 | 1.80 | 1.41 |
 
 The logic's benches (`make seq-sim`, signoff's bench seq_sim) are two Icarus runs:
 benches/wake_seq_tb.sv checks the RTL against a reference written from the interface's
@@ -172,7 +171,9 @@ slow and fast corners with a 5% derate (section 4).
 
 The header is 16 pfet_01v8 of W = 10 um and L = 0.18 um (160 um in all), loaded by the
 periphery's 2.8 pF. Its ramp from 0 V at tt is plotted below (`make wake-plots`, bench
-header), and its figures follow in the table.
+header), and its figures follow in the table, from the netlists of commit a3cfbde on
+2026-12-24 and, for the sf and fs columns, of commit c573e35 at the corrected corners (the
+header has not changed since).
 
 ![pd_header ramp](img/header.png)
 
@@ -187,17 +188,18 @@ header), and its figures follow in the table.
 0.5 mA is 2.5 times the average current of the active-power limit. 3 mA is an access
 peak held as DC, which overstates the drop because VDDP's 2.8 pF supplies a short peak.
 
-Each wordline has a clamp of one nfet_01v8 (W = 3 um, L = 0.15 um) with its gate on CLAMP.
-The table below gives the clamp against a row driver that is on (PMOS W = 2 um, input low,
-bench clamp). At ff over 20 mismatch samples (`--corner ff --samples 20`) the wordline stayed
-between 114.5 and 119.7 mV. The worst corner is fs (1.98 V, 105 C), where the clamp's NMOS
-is slow against a driver PMOS about as strong as at ff: there 20 samples (`--corner fs
---samples 20`, commit c573e35) kept it between 146.1 and 153.6 mV.
+Each wordline has a clamp of four nfet_01v8 fingers (W = 4 um each, L = 0.15 um, 16 um in
+all) with their gate on CLAMP. The table below gives the clamp against the decoder's own
+row driving the wordline high (row_decoder selected with WLEN high, its 12 um PMOS on a
+wordline of 16 extracted cells, bench clamp, commit 7a31c68), and the wordline's rise once
+CLAMP falls. The worst corner is fs (1.98 V, 105 C), where the clamp's NMOS is slow
+against a driver PMOS about as strong as at ff. Over 20 mismatch samples (`--samples 20`)
+the wordline stayed between 189.6 and 193.0 mV at fs and between 162.8 and 165.4 mV at ff.
 
 | figure (bench clamp) | tt | ss -40 C | ss 105 C | ff | sf -40 C | fs 105 C |
 |---|---|---|---|---|---|---|
-| WL with CLAMP high and the driver on (mV) | 84 | 47 | 100 | 117 | 39 | 150 |
-| CLAMP fall to WL at 90%, 100 fF (ps) | 643 | 974 | 796 | 531 | 1002 | 511 |
+| WL with CLAMP high and the driver on (mV) | 116 | 66 | 125 | 164 | 59 | 191 |
+| CLAMP fall, WL 10% to 90% (ps) | 132 | 192 | 167 | 114 | 192 | 118 |
 
 ## 4 Electrical characteristics
 
