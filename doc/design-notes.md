@@ -946,3 +946,18 @@ the architecture names, the write assist and bitlines of 50 fF are not built. Th
 would take the cells from 2.13 pJ a write to about 1.0 pJ (the architecture's 1.3-1.5 pJ
 at the old edge), and 50 fF against about 62 fF would take about 0.9 pJ a pair off the
 precharges; with both the pair comes to about 14.8 pJ (0.37 mW), still over the limit.
+
+### Crossings after the re-timed read
+
+The blocks that changed (row decoder, clamp, replica, ctrl, the CLAMP buffer) ran their
+benches once at the `make crossings` points (`signoff sim` of read, write, clamp and seq at
+each point, commit 452852d). Every row held.
+
+| bench | ff 1.62 V 105 C | ss 1.98 V -40 C | sf 1.98 V -40 C | sf 1.62 V 105 C | fs 1.62 V 105 C | fs 1.98 V -40 C | fs 1.62 V -40 C |
+|---|---|---|---|---|---|---|---|
+| read access (ns) | 1.42 | 1.29 | 1.13 | 1.67 | 1.70 | 1.09 | 1.68 |
+| split at SAE (mV, row 228) | 319 | 441 | 499 | 378 | 271 | 377 | 306 |
+| write (ns) | 0.28 | 0.22 | 0.19 | 0.30 | 0.37 | 0.21 | 0.30 |
+| wordline rise, 10-90% (ps, row 350) | 210 | 193 | 199 | 256 | 212 | 156 | 215 |
+| clamp (mV, row 300) | 126 | 103 | 94 | 107 | 148 | 127 | 88 |
+| wake_seq errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
