@@ -26,9 +26,8 @@ periphery is schematic.
 ## Results
 
 Every figure below is from one run of CI's script (`.ci/run`) on a clean clone of commit
-fbe9ae6 on 2026-12-25 with an empty HOME (SIGNOFF OPEN for both configurations, 26 minutes
-on 8 cores),
-written into this page by `python3 scripts/results_table.py CONFIG` from that run's
+7280d30 on 2026-12-25 with an empty HOME (SIGNOFF OPEN for both configurations, 23 minutes
+on 8 cores), written into this page by `python3 scripts/results_table.py CONFIG` from that run's
 reports. The cell, the precharge, the write driver, the sense amplifier and the column slice
 are drawn and simulated extracted; ctrl, the row decoder, the replica, the header, the
 clamps and wake_seq are schematic. signoff labels a figure "schematic" when any block of its
@@ -43,33 +42,36 @@ The macro, signoff/sram.toml:
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
-| read_access | <= 6 ns | 2.962 ns | ss | met (schematic) |
-| read_access_slow_hot | <= 6 ns | 2.724 ns | ss temp=105 | met (schematic) |
-| write_time | <= 3 ns | 0.7827 ns | ss | met (schematic) |
+| read_access | <= 6 ns | 2.086 ns | ss | met (schematic) |
+| read_access_slow_hot | <= 6 ns | 1.994 ns | ss temp=105 | met (schematic) |
+| write_time | <= 3 ns | 0.33 ns | ss | met (schematic) |
 | snu_recovery | <= 2 ns | 0.9325 ns | ss | met (extracted) |
 | pattern | <= 0 bits | 0 bits | tt | met (schematic) |
-| wake_time | <= 30 ns | 23.1 ns | ss | met (schematic) |
-| wake_time_slow_hot | <= 30 ns | 22.86 ns | ss temp=105 | met (schematic) |
-| pd_leakage | <= 10 uA | 0.3059 uA | ff | met (schematic) |
-| active_power | <= 0.35 mW | 0.4378 mW | tt | pending: 0.438 mW at tt against 0.35 on the drawn core with the redrawn cell (signoff sim of power at tt, commit c573e35; 0.492 mW in CI's run at d7aba8b with the first floorplan). On the schematic it was met at 0.344 mW (commit 7a3a705); the redrawn cell carries 2.87 fF a bitline and 7.10 fF a wordline (bench cell_loads, extracted) against 1.5 and 4.0 fF estimated. Energy a cycle by block at d7aba8b, extracted, each on its own 0 V source in a scratch copy of the power deck: cells 2.37 pJ, precharges of the 15 stub columns 1.88, their write drivers 1.74, their sense amplifiers 0.95, the live column's slice periphery 0.30, ctrl 1.81, row decoder 0.41, replica 0.22, wake_seq 0.06. Attempts recorded in the design notes (0.561, 0.485, 0.472, 0.398, 0.364, 0.344 mW schematic; 0.487 mW extracted; 0.438 mW with the redrawn, re-sized cell). What stays is the write's contention under the wordline's slow edge and the precharge and write drivers of the stub columns |
-| bitline_split | >= 60 mV | 514.8 mV | ss | met (schematic) |
+| wake_time | <= 30 ns | 22.21 ns | ss | met (schematic) |
+| wake_time_slow_hot | <= 30 ns | 22.11 ns | ss temp=105 | met (schematic) |
+| pd_leakage | <= 10 uA | 0.3046 uA | ff | met (schematic) |
+| active_power | <= 0.35 mW | 0.4192 mW | tt | pending: 0.419 mW at tt with every bit flipping on every write (signoff sim of power at tt, commit 452852d), 16.76 pJ a write-read pair against 14.0, after three recorded attempts on the drawn core (design notes, The power row's three attempts): 0.424 mW (sharp wordline, replica wordline through the rows' gate, SAE one stage from RBL), 0.424 mW (taper skewed for the wordline's fall), 0.419 mW (12 um wordline driver, D latches gated by WE, RBL 4 fF); 0.457 mW for the design before them on the same bench. By block, pJ a write / a read against the architecture's aims: cells 2.13 / 0 (3.6 / 0), precharges of the 15 stub columns 3.01 / 1.31 (2.63 / 0.61), their write drivers 2.45 / 0.02 (2.81 / 0.09), their sense amplifiers 0.01 / 1.83 (0.01 / 1.97), the live column's slice 0.36 / 0.22, ctrl 2.10 / 0.94 (1.7 / 1.6), row decoder 0.74 / 0.63 (0.6 / 0.6), replica 0.01 / 0.88 (0 / 0.2, it now drives SAE), wake_seq 0.06 / 0.06. Bounds: a write swings one ~62 fF bitline of every column fully (0.20 pJ a column); a read's low bitline ends ~0.85 V down (379 mV split held at 228 mV at fs 1.62 V 105 C, then the cells' discharge while the wordline closes through the row's four stages); ctrl's WDEN and PRE_B into the drawn column periphery; the aims themselves add up to 0.43 mW. The write assist and 50 fF bitlines, not built, would leave about 0.37 mW: out of reach on this cell and column |
+| bitline_split | >= 60 mV | 378 mV | ss | met (schematic) |
 | sa_offset_sigma | no limit (sigma of 50 samples) (stretch) | 29.82 mV | ss, sigma of 50 samples | stretch, measured |
-| model_read_access | <= 15 % | 3.644 % | tt | met (model, from block runs) |
+| model_read_access | <= 15 % | 3.755 % | tt | met (model, from block runs) |
 | logic_bench | <= 0 checks | 0 checks | tt | met (RTL and model in Icarus) |
 | logic_route | <= 0 violations | 0 violations | tt | met (stock flow, routed gates) |
 | logic_setup_slack | >= 0 ns | 0.58 ns | tt | met (stock flow, routed gates) |
 | logic_hold_slack | >= 0 ns | 0.264 ns | tt | met (stock flow, routed gates) |
-| read_access_slow_stretch | <= 4 ns (stretch) | 2.962 ns | ss | stretch, met on the schematic |
+| read_access_slow_stretch | <= 4 ns (stretch) | 2.086 ns | ss | stretch, met on the schematic |
 | dnu_pairs_stretch | >= 9 pairs (stretch) | 9 pairs | ss | stretch, met |
-| bitline_split_all | >= 228 mV | 317.4 mV | ff | met (schematic) |
-| bitline_split_low_supply | >= 228 mV | 264.1 mV | ff vdd=1.62 | met (schematic) |
-| bitline_droop | >= -60 and <= 60 mV | -26.9 mV | fs | met (schematic) |
+| bitline_split_all | >= 228 mV | 342.6 mV | fs | met (schematic) |
+| bitline_split_low_supply | >= 228 mV | 270.7 mV | fs vdd=1.62 | met (schematic) |
+| read_errors | <= 0 bits | 0 bits | tt | met (schematic) |
+| write_readback | <= 0 bits | 0 bits | tt | met (schematic) |
+| wl_rise | <= 350 ps | 318.5 ps | sf | met (schematic) |
+| bitline_droop | >= -60 and <= 60 mV | -38.53 mV | fs | met (schematic) |
 | setup_hold | <= 0 bits | 0 bits | ss | met (schematic) |
 | strike_skew_recovery | <= 2 ns | 0.9125 ns | ss | met (extracted) |
-| skew_write_time | <= 3 ns | 0.9126 ns | ss | met (extracted) |
+| skew_write_time | <= 3 ns | 0.4783 ns | ss | met (extracted) |
 | skew_write_cells | >= 2 cells | 2 cells | sf | met (extracted) |
 | skew_disturb_flips | <= 0 cells | 0 cells | sf | met (extracted) |
-| skew_disturb_peak | <= 450 mV (stretch) | 854.4 mV | ff | stretch, missed |
+| skew_disturb_peak | <= 450 mV (stretch) | 859.4 mV | ff | stretch, missed |
 | dnu_exempt_lost | <= 0 pairs | 0 pairs | tt | met (extracted) |
 | sa_offset_mean | >= -10 and <= 10 mV (mean of 50 samples) | -5.098 mV | ss, mean of 50 samples | met (extracted) |
 | sa_resolve | <= 500 ps | 757.4 ps | ss | pending: 757 ps at ss, 518 at tt and 398 at ff (CI's run at d7aba8b), 654 at sf (1.62 V, -40 C) and 484 at fs (1.98 V, 105 C) (signoff sim of sa_resolve at the corrected corners) on the drawn sense amplifier (extracted, after the layout balance of R1B and R0B; 467 ps at ss on the schematic). R1B and R0B carry ~4.8 fF of wiring each and the matched pairs' fingers sit in other model bins than the schematic's single devices (design notes). Three recorded attempts: the sense amplifier resized for energy (467 ps at ss, schematic); the R0B bar and R1B riser moved (840 -> 800 ps at ss, extracted); Q taken from the latch node with keeper-release devices and the latch NMOS at L 0.15 (492 ps at ss extracted, but abs(mean) + 4 sigma of the offset rose to 130 mV at ss and 160 mV at ff on the schematic, so it was not taken). A latch pair of W 3 at L 0.15 in a taller cell is the next attempt, which would also cut the offset's 4 sigma |
@@ -77,8 +79,8 @@ The macro, signoff/sram.toml:
 | seq_transistors | <= 0 errors | 0 errors | tt | met (schematic) |
 | header_ramp | <= 8 ns | 1.198 ns | ss | met (schematic) |
 | header_ir_drop | <= 50 mV | 14.18 mV | sf | met (schematic) |
-| clamp_holds_wl | <= 300 mV | 149.7 mV | fs | met (schematic) |
-| model_sense_margin | >= 60 mV | 395.5 mV | tt | met (model, from block runs) |
+| clamp_holds_wl | <= 300 mV | 191.4 mV | fs | met (schematic) |
+| model_sense_margin | >= 60 mV | 270.6 mV | ss | met (model, from block runs) |
 
 The drawn core alone, signoff/slice.toml (DRC, LVS and extraction pass on all five cells;
 the merged-island fault is caught by separation_merged):
@@ -93,21 +95,23 @@ the merged-island fault is caught by separation_merged):
 | sa_resolve | <= 500 ps | 757.4 ps | ss | pending: as sram:spec:sa_resolve: 518-757 ps at tt-ss against 500 on the drawn sense amplifier alone |
 | slice_wl_to_q | <= 2 ns | 0.8473 ns | ss | met (extracted) |
 
-Headline: a wake from the edge that samples PD low to a correct read takes 23.1 ns at worst
+Headline: a wake from the edge that samples PD low to a correct read takes 22.2 ns at worst
 (ss); the pattern reads all 62 checked bits right at all five corners; every strike of 30 fC
 on one node of the drawn cell recovers within 0.93 ns (ss; 0.82 ns at sf, 1.62 V, -40 C,
 where the first cell took 2.09 ns); nine node pairs of fifteen recover from double strikes
 at every corner, and the three exempt pairs are the only ones that share a diffusion
-island, with 1.35 um between the others. The cell writes in 0.58 ns at fs, 1.98 V, 105 C
-without a write assist (0.91 ns at worst, ss, with its devices skewed 4 sigma against the
-write). The read ends at a split of 317-622 mV at sense enable, above the drawn sense
-amplifier's sense margin at every corner and at ff and fs at 1.62 V. The real-number
-model's read access is within 3.6% of the transistors' at tt (6.0% at ss), and wake_seq
-passes its Icarus benches (1,029 checks) and the stock flow with 0.58 ns of setup and
-0.264 ns of hold slack and no violation. All four planted faults are caught. Two rows are
-built and unmet, both pending with their reasons: active power on the drawn core
-(0.438 mW against 0.35; 0.344 mW on the schematic) and the drawn sense amplifier's resolve
-(757 ps at ss against 500).
+island, with 1.35 um between the others. The row's wordline rises in 0.20 ns 10-90% at tt
+(0.32 ns at worst, sf), and the cell writes in 0.33 ns at worst (ss) without a write assist
+(0.48 ns with its devices skewed 4 sigma against the write). The replica bitline drives
+sense enable in one stage, and the read ends at a split of 343-447 mV at sense enable, above
+the drawn sense amplifier's sense margin at every corner and at ff and fs at 1.62 V; read
+access is 2.09 ns at ss. The real-number model's read access is within 3.8% of the
+transistors' at tt, and wake_seq passes its Icarus benches (1,029 checks) and the stock
+flow with 0.58 ns of setup and 0.264 ns of hold slack and no violation. All four planted
+faults are caught. Two rows are built and unmet, both pending with their reasons: active
+power on the drawn core (0.419 mW against 0.35 with every bit flipping, after three
+recorded attempts; the energy by block is in the datasheet) and the drawn sense amplifier's
+resolve (757 ps at ss against 500).
 
 ![column slice](doc/img/column_slice.png)
 
@@ -185,7 +189,7 @@ crossings of the supply and temperature ranges (outside CI). The limits are the 
 | path | what |
 |---|---|
 | `xschem/` | leaf cells in xschem: sccs_cell, sense_amp, write_driver |
-| `spice/` | hand-written leaves (precharge, row_decoder, wl_clamp, replica, ctrl, pd_header) and the levels above them (column_slice, column, column_stub, sccs_sram16x16, sccs_sram16x16_live) |
+| `spice/` | hand-written leaves (precharge, dec_row_gate, row_decoder, wl_clamp, replica, ctrl, pd_header) and the levels above them (column_slice, column, column_stub, sccs_sram16x16, sccs_sram16x16_live) |
 | `layout/` | Magic Tcl scripts of the drawn cells and the slice, their shared procedures (devices.tcl), the column pitch (pitch.tcl) and the batch wrapper |
 | `rtl/`, `syn/`, `flow/` | wake_seq in SystemVerilog, its yosys script (sky130_fd_sc_hd), its stock OpenROAD flow's configuration and constraints |
 | `model/` | the macro's real-number model |
@@ -209,7 +213,7 @@ its severity and its fix, is in doc/design_review.rst.
 | R5 warm periphery in the wake bench | wake bench (VDDP collapsed to 0 V), leak bench | answered |
 | R6 sense enable tracking the cell | replica column; rows bitline_split, bitline_split_all (every corner) | answered |
 | R7 systematic offset | row sa_offset_mean; goal sense_margin_with_mean_mv; fault sense_amp_pair | answered (mean -5.1 mV at ss on the drawn sense amplifier; the fault gives +38.9 mV and is caught) |
-| R8 read power at a small swing | read bench (split_mv, v_low_after_mv); row active_power | the read ends at a 0.24-0.46 V split; power unmet on the drawn core (pending) |
+| R8 read power at a small swing | read bench (split_mv, v_low_after_mv); row active_power | the read ends at a 0.34-0.45 V split; power unmet on the drawn core (pending) |
 | R9 model's read mechanism | model bench: t(CLK to SAE) and t_sa from block runs; rows model_read_access, model_sense_margin | answered (3.6% at tt) |
 | R10 CI time | live row and column as transistors; each bench's time below | answered |
 | R11 corners | locked rows read_access_slow_hot, wake_time_slow_hot | answered |
@@ -255,21 +259,36 @@ its severity and its fix, is in doc/design_review.rst.
 
 ## Benches and run time
 
-`.ci/run` prints this for its own run. From the run above (8 cores, 1,584 s for the whole of
-`.ci/run`: install, build, tests, the slice's run in 66 s and the macro's; each run a single
-ngspice thread; `python3 scripts/bench_times.py build/signoff/sram/report.json`; a command
-bench's time runs from its start to its log):
+`.ci/run` prints this for its own run. From the run above (8 cores, 1,400 s for the whole of
+`.ci/run`: install, build, tests, the slice's run in 52 s and the macro's in 1,336 s; each
+run a single ngspice thread; `python3 scripts/bench_times.py build/signoff/sram/report.json`;
+a command bench's time runs from its start to its log):
 
 ```
 bench           runs  longest s   total s  longest run
-sa_resolve         5          5        20  ff
-separation         1          0         0  tt
-slice_precharge     5          2         5  fs
-slice_read         5         12        55  sf
-strike             5          5        23  tt
-wd_drive           5         59       291  ss
+clamp              5         10        46  ff
+dnu                5         17        84  sf
+header             5          1         4  fs
+leak               1         62        62  ff
+model              2        335       660  tt
+offset            50          2        96  ss_sample_1
+pattern            5       1160      5497  sf
+power              1        156       156  tt
+read               8         87       628  sf
+sa_resolve         5          4        18  ss
+seq                5         25       122  ss
+seq_flow           1         45        45  tt
+seq_sim            1          0         0  tt
+setup_hold         2        169       326  ff
+skew_disturb       4         19        71  sf
+skew_write         4         28        99  sf
+strike             5          4        21  tt
+strike_skew        3          4        13  sf
+wake               6        133       708  sf
+wd_drive           5         54       230  tt
+write              5         68       293  tt
 ```
 
 The pattern bench (sccs_sram16x16_live with the drawn core extracted, 66 clock edges) is the
-longest run, up to 21 minutes a corner with all eight cores busy. The bench times add up to
-9,963 s (166 core-minutes), of which the pattern takes 5,978 s.
+longest run, up to 19 minutes a corner with all eight cores busy. The bench times of both
+configurations add up to 9,488 s (158 core-minutes), of which the pattern takes 5,497 s.

@@ -94,8 +94,8 @@ read --corner tt` and reruns its deck for the waveforms). The access figures are
 
 Setup and hold are held by the setup_hold testbench (section 4), which drives A, D and WE
 through kit buffers, valid only in the 1 ns before and the 0.5 ns after each sampling edge.
-In CI's run at fbe9ae6 the window measured at the pins was a setup of 1.018 ns and a hold of
-0.562 ns at ss, and 1.017 and 0.519 ns at ff.
+In CI's run at 7280d30 the window measured at the pins was a setup of 1.011 ns and a hold of
+0.559 ns at ss, and 1.013 and 0.519 ns at ff.
 
 ### 3.2 Power-down and wake
 
@@ -165,7 +165,7 @@ benches/wake_seq_tb.sv checks the RTL against a reference written from the inter
 rules, and benches/seq_sim_tb.sv checks the macro's model through a reset from unknown
 flops, a wake whose sampling edge presents a write that must not land, a sleep in the
 middle of a pattern with the clock stopped, and 300 random cycles. Together they made 1,029
-checks with no failure in CI's run at fbe9ae6 (row logic_bench). The stock OpenROAD flow
+checks with no failure in CI's run at 7280d30 (row logic_bench). The stock OpenROAD flow
 routes wake_seq with no violation and 0.58 ns of setup and 0.264 ns of hold slack over the
 slow and fast corners with a 5% derate (section 4).
 
@@ -215,7 +215,7 @@ the tables name one.
 | fs | fs (slow NMOS, fast PMOS) | 1.98 | 105 | nominal |
 
 Every figure in this section comes from one run of CI's script (`.ci/run`) on a clean clone
-of commit fbe9ae6 on 2026-12-25, the run of the README's results. "worst" is the worst
+of commit 7280d30 on 2026-12-25, the run of the README's results. "worst" is the worst
 corner's figure. The source column gives signoff's label. A row reads "extracted" when
 every block of its testbench is simulated on its extracted layout (capacitance only), and
 "schematic" when any block is. The array testbenches are labelled schematic because ctrl,
@@ -231,27 +231,48 @@ Stretch rows are printed and gate nothing.
 
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
-| read_access | CLK rise to Q valid, 50% to 50% | <= 6 ns | 2.962 ns | ss | schematic | CI fbe9ae6 |
-| read_access_slow_hot | as read_access, ss at 105 C | <= 6 ns | 2.724 ns | ss 105 C | schematic | CI fbe9ae6 |
-| write_time | WL rise to the last storage node past 50%, both values | <= 3 ns | 0.7827 ns | ss | schematic | CI fbe9ae6 |
-| snu_recovery | 30 fC on one storage node to every node within 10% of its rail | <= 2 ns | 0.9325 ns | ss | extracted | CI fbe9ae6 |
-| pattern | checkerboard and inverse through the live row and column, 62 reads at 50 MHz | <= 0 bits | 0 bits | every corner | schematic | CI fbe9ae6 |
-| wake_time | edge that samples PD low to the first read's Q valid, VDDP from its sleep level | <= 30 ns | 23.1 ns | ss | schematic | CI fbe9ae6 |
-| wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 22.86 ns | ss 105 C | schematic | CI fbe9ae6 |
-| pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic | <= 10 uA | 0.3059 uA | ff | schematic | CI fbe9ae6 |
-| active_power | 50 MHz, alternating reads and writes | <= 0.35 mW | 0.4378 mW | tt | schematic | CI fbe9ae6 |
-| bitline_split | abs(V(BL) - V(BLN)) at SAE 50% | >= 60 mV | 514.8 mV | ss | schematic | CI fbe9ae6 |
-| sa_offset_sigma | sense amplifier offset, sigma of 50 samples (stretch) | none | 29.82 mV | ss | extracted | CI fbe9ae6 |
-| model_read_access | model against transistors, read access | <= 15 % | 3.644 % | tt | model, from block runs | CI fbe9ae6 |
-| logic_bench | self-checking bench around the model and the reset test | <= 0 checks | 0 checks | tt | RTL and model in Icarus | CI fbe9ae6 |
-| logic_route | routing DRC and antenna violations of wake_seq's flow | <= 0 violations | 0 violations | tt | stock flow, routed gates | CI fbe9ae6 |
-| logic_setup_slack | worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 0.58 ns | tt | stock flow, routed gates | CI fbe9ae6 |
-| logic_hold_slack | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.264 ns | tt | stock flow, routed gates | CI fbe9ae6 |
-| read_access_slow_stretch | read access at ss (stretch) | <= 4 ns | 2.962 ns | ss | schematic | CI fbe9ae6 |
-| dnu_pairs_stretch | node pairs of 15 that recover from 30 fC on both nodes, smaller count of the two values (stretch) | >= 9 pairs | 9 pairs | ss | extracted | CI fbe9ae6 |
+| read_access | CLK rise to Q valid, 50% to 50% | <= 6 ns | 2.086 ns | ss | schematic | CI 7280d30 |
+| read_access_slow_hot | as read_access, ss at 105 C | <= 6 ns | 1.994 ns | ss 105 C | schematic | CI 7280d30 |
+| write_time | WL rise to the last storage node past 50%, both values | <= 3 ns | 0.330 ns | ss | schematic | CI 7280d30 |
+| snu_recovery | 30 fC on one storage node to every node within 10% of its rail | <= 2 ns | 0.9325 ns | ss | extracted | CI 7280d30 |
+| pattern | checkerboard and inverse through the live row and column, 62 reads at 50 MHz | <= 0 bits | 0 bits | every corner | schematic | CI 7280d30 |
+| wake_time | edge that samples PD low to the first read's Q valid, VDDP from its sleep level | <= 30 ns | 22.21 ns | ss | schematic | CI 7280d30 |
+| wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 22.11 ns | ss 105 C | schematic | CI 7280d30 |
+| pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic | <= 10 uA | 0.3046 uA | ff | schematic | CI 7280d30 |
+| active_power | 50 MHz, alternating reads and writes | <= 0.35 mW | 0.4192 mW | tt | schematic | CI 7280d30 |
+| bitline_split | abs(V(BL) - V(BLN)) at SAE 50% | >= 60 mV | 378.0 mV | ss | schematic | CI 7280d30 |
+| sa_offset_sigma | sense amplifier offset, sigma of 50 samples (stretch) | none | 29.82 mV | ss | extracted | CI 7280d30 |
+| model_read_access | model against transistors, read access | <= 15 % | 3.755 % | tt | model, from block runs | CI 7280d30 |
+| logic_bench | self-checking bench around the model and the reset test | <= 0 checks | 0 checks | tt | RTL and model in Icarus | CI 7280d30 |
+| logic_route | routing DRC and antenna violations of wake_seq's flow | <= 0 violations | 0 violations | tt | stock flow, routed gates | CI 7280d30 |
+| logic_setup_slack | worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 0.58 ns | tt | stock flow, routed gates | CI 7280d30 |
+| logic_hold_slack | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.264 ns | tt | stock flow, routed gates | CI 7280d30 |
+| read_access_slow_stretch | read access at ss (stretch) | <= 4 ns | 2.086 ns | ss | schematic | CI 7280d30 |
+| dnu_pairs_stretch | node pairs of 15 that recover from 30 fC on both nodes, smaller count of the two values (stretch) | >= 9 pairs | 9 pairs | ss | extracted | CI 7280d30 |
 
-active_power is not met on the drawn core (0.344 mW on the schematic at commit 7a3a705).
-The design notes give its split by block and the attempts made.
+active_power is measured by the power testbench at tt over four writes and four reads of
+row 15, whose cell is a transistor cell in every column. The row starts at the complement
+of the first write, so every write flips all 16 bits, and the 15 stub columns carry a
+cell's full-swing bitline load (3.03 fF a cell, bench cell_loads). Each block's supply is on
+its own 0 V source, and the testbench prints each block's energy a write and a read. The
+row is not met on the drawn core after three recorded attempts. The table below gives the
+energy by block in CI's run, in pJ, against the architecture's aims (scaled to 15 columns
+for the stub columns' rows).
+
+| block | write | read | write aim | read aim |
+|---|---|---|---|---|
+| cells (16 columns, VDD) | 2.13 | 0.00 | 3.60 | 0.00 |
+| precharges, 15 stub columns | 3.01 | 1.31 | 2.63 | 0.61 |
+| write drivers, 15 stub columns | 2.45 | 0.02 | 2.81 | 0.09 |
+| sense amplifiers, 15 stub columns | 0.01 | 1.83 | 0.01 | 1.97 |
+| live column's slice (precharge, write driver, sense amplifier) | 0.36 | 0.22 | 0.36 | 0.18 |
+| ctrl | 2.10 | 0.94 | 1.70 | 1.60 |
+| row decoder | 0.74 | 0.63 | 0.60 | 0.60 |
+| replica (drives SAE) | 0.01 | 0.88 | 0.00 | 0.20 |
+| wake_seq | 0.06 | 0.06 | 0.06 | 0.06 |
+| total | 10.86 | 5.90 | 11.8 | 5.3 |
+
+The design notes give the attempts and what bounds each block.
 
 ### 4.2 Project rows of the macro (signoff/sram.toml)
 
@@ -260,24 +281,27 @@ answers to its design reviews.
 
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
-| bitline_split_all | split at SAE 50%, against the largest sense margin of the corners | >= 228 mV | 317.4 mV | ff | schematic | CI fbe9ae6 |
-| bitline_split_low_supply | split at SAE 50% at ff and fs with VDD at 1.62 V, 105 C | >= 228 mV | 264.1 mV | ff 1.62 V 105 C | schematic | CI fbe9ae6 |
-| bitline_droop | VDDP minus the higher bitline at SAE 50% | >= -60, <= 60 mV | -26.9 mV | fs | schematic | CI fbe9ae6 |
-| setup_hold | wrong bits with inputs valid only from 1 ns before to 0.5 ns after each edge, 34 checked | <= 0 bits | 0 bits | ss, ff | schematic | CI fbe9ae6 |
-| strike_skew_recovery | snu_recovery on a cell skewed 4 sigma against recovery (fs, sf, ss) | <= 2 ns | 0.9125 ns | ss | extracted | CI fbe9ae6 |
-| skew_write_time | write of a cell skewed 4 sigma against the write (sf, fs, ss, ff) | <= 3 ns | 0.9126 ns | ss | extracted | CI fbe9ae6 |
-| skew_write_cells | skewed cells that keep the written value, of 2 | >= 2 cells | 2 cells | sf, fs, ss, ff | extracted | CI fbe9ae6 |
-| skew_disturb_flips | skewed cells that flip with the wordline open 2 ns, of 2 | <= 0 cells | 0 cells | sf, fs, ss, ff | extracted | CI fbe9ae6 |
-| skew_disturb_peak | highest 0-node level in skew_disturb (stretch) | <= 450 mV | 854.4 mV | ff | extracted | CI fbe9ae6 |
-| dnu_exempt_lost | exempt pairs I1/I2, I3/I4, I5/I6 lost for either value | <= 0 pairs | 0 pairs | every corner | extracted | CI fbe9ae6 |
-| sa_offset_mean | sense amplifier offset, mean of 50 samples | >= -10, <= 10 mV | -5.098 mV | ss | extracted | CI fbe9ae6 |
-| sa_resolve | SAE to Q at a 100 mV split on loaded bitlines, 10 fF on Q | <= 500 ps | 757.4 ps | ss | extracted | CI fbe9ae6 |
-| wd_fall | WDEN to the pulled bitline at 10% of VDD, 16 real cells | <= 500 ps | 384.3 ps | ss | extracted | CI fbe9ae6 |
-| seq_transistors | wake_seq on transistors, 28 strobes of 4 outputs and 3 timing checks | <= 0 errors | 0 errors | every corner | schematic | CI fbe9ae6 |
-| header_ramp | SLEEP fall to VDDP at 95% from 0 V | <= 8 ns | 1.198 ns | ss | schematic | CI fbe9ae6 |
-| header_ir_drop | VDDP drop at 0.5 mA DC | <= 50 mV | 14.18 mV | sf | schematic | CI fbe9ae6 |
-| clamp_holds_wl | wordline with its clamp on against a driver that is on | <= 300 mV | 149.7 mV | fs | schematic | CI fbe9ae6 |
-| model_sense_margin | the model's split at SAE less abs(mean) + 4 sigma of the offset (tt, ss) | >= 60 mV | 395.5 mV | tt | model, from block runs | CI fbe9ae6 |
+| bitline_split_all | split at SAE 50%, against the largest sense margin of the corners | >= 228 mV | 342.6 mV | fs | schematic | CI 7280d30 |
+| bitline_split_low_supply | split at SAE 50% at ff and fs with VDD at 1.62 V, 105 C | >= 228 mV | 270.7 mV | fs 1.62 V 105 C | schematic | CI 7280d30 |
+| read_errors | wrong bits of the read testbench's two reads of the live row | <= 0 bits | 0 bits | every corner | schematic | CI 7280d30 |
+| write_readback | wrong bits of the write testbench's read-back of the word it wrote | <= 0 bits | 0 bits | every corner | schematic | CI 7280d30 |
+| wl_rise | the live row's wordline, 10% to 90%, in a write | <= 350 ps | 318.5 ps | sf | schematic | CI 7280d30 |
+| bitline_droop | VDDP minus the higher bitline at SAE 50% | >= -60, <= 60 mV | -38.5 mV | fs | schematic | CI 7280d30 |
+| setup_hold | wrong bits with inputs valid only from 1 ns before to 0.5 ns after each edge, 34 checked | <= 0 bits | 0 bits | ss, ff | schematic | CI 7280d30 |
+| strike_skew_recovery | snu_recovery on a cell skewed 4 sigma against recovery (fs, sf, ss) | <= 2 ns | 0.9125 ns | ss | extracted | CI 7280d30 |
+| skew_write_time | write of a cell skewed 4 sigma against the write (sf, fs, ss, ff) | <= 3 ns | 0.4783 ns | ss | extracted | CI 7280d30 |
+| skew_write_cells | skewed cells that keep the written value, of 2 | >= 2 cells | 2 cells | sf, fs, ss, ff | extracted | CI 7280d30 |
+| skew_disturb_flips | skewed cells that flip with the wordline open 2 ns, of 2 | <= 0 cells | 0 cells | sf, fs, ss, ff | extracted | CI 7280d30 |
+| skew_disturb_peak | highest 0-node level in skew_disturb (stretch) | <= 450 mV | 859.4 mV | ff | extracted | CI 7280d30 |
+| dnu_exempt_lost | exempt pairs I1/I2, I3/I4, I5/I6 lost for either value | <= 0 pairs | 0 pairs | every corner | extracted | CI 7280d30 |
+| sa_offset_mean | sense amplifier offset, mean of 50 samples | >= -10, <= 10 mV | -5.098 mV | ss | extracted | CI 7280d30 |
+| sa_resolve | SAE to Q at a 100 mV split on loaded bitlines, 10 fF on Q | <= 500 ps | 757.4 ps | ss | extracted | CI 7280d30 |
+| wd_fall | WDEN to the pulled bitline at 10% of VDD, 16 real cells | <= 500 ps | 384.3 ps | ss | extracted | CI 7280d30 |
+| seq_transistors | wake_seq on transistors, 28 strobes of 4 outputs and 3 timing checks | <= 0 errors | 0 errors | every corner | schematic | CI 7280d30 |
+| header_ramp | SLEEP fall to VDDP at 95% from 0 V | <= 8 ns | 1.198 ns | ss | schematic | CI 7280d30 |
+| header_ir_drop | VDDP drop at 0.5 mA DC | <= 50 mV | 14.18 mV | sf | schematic | CI 7280d30 |
+| clamp_holds_wl | wordline with its clamp on against the decoder's own row driving it | <= 300 mV | 191.4 mV | fs | schematic | CI 7280d30 |
+| model_sense_margin | the model's split at SAE less abs(mean) + 4 sigma of the offset (tt, ss) | >= 60 mV | 270.6 mV | ss | model, from block runs | CI 7280d30 |
 
 sa_resolve is not met on the drawn sense amplifier (467 ps at ss on the schematic). Its
 layout is balanced for the offset's mean at ss (-5.1 mV), where the specification sets the
@@ -285,8 +309,8 @@ sense margin; the mean is +12.6 mV at tt and +15.9 mV at ff (50 samples each, de
 notes), +14.3 mV at fs and +2.5 mV at sf (50 samples each at the corrected corners,
 `signoff sim` at commit c573e35). bitline_split_all's bound is the largest of abs(mean) + 4 sigma + 60 mV of the drawn
 sense amplifier over the corners (227.1 mV at ff). The project's goals subtract the offset
-from the split at ss, which gives 514.8 - 4 x 29.82 = 395.5 mV for sense_margin_mv and
-514.8 - (5.10 + 4 x 29.82) = 390.4 mV for sense_margin_with_mean_mv, each against a minimum
+from the split at ss, which gives 378.0 - 4 x 29.82 = 258.7 mV for sense_margin_mv and
+378.0 - (5.10 + 4 x 29.82) = 253.6 mV for sense_margin_with_mean_mv, each against a minimum
 of 60 mV.
 
 The histogram below shows the offset of the drawn sense amplifier at ss over the 50
@@ -303,13 +327,13 @@ to the rows below. DRC, LVS and extraction pass on all five cells in the same ru
 
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
-| separation_merged | non-exempt node pairs sharing a diffusion island | <= 0 pairs | 0 pairs | tt (geometric) | extracted | CI fbe9ae6 |
-| separation_distance | least distance between diffusions of non-exempt pairs | >= 1 um | 1.35 um | tt (geometric) | extracted | CI fbe9ae6 |
-| cell_strike_recovery | snu_recovery on the drawn cell alone | <= 2 ns | 0.9325 ns | ss | extracted | CI fbe9ae6 |
-| precharge_restore | PRE_B 50% to a written 60 fF bitline within 50 mV of VDDP | <= 2 ns | 1.657 ns | sf | extracted | CI fbe9ae6 |
-| wd_fall | WDEN to a 60 fF bitline at 10% of VDD against three cell pull-ups | <= 500 ps | 384.3 ps | ss | extracted | CI fbe9ae6 |
-| sa_resolve | SAE to Q at a 100 mV split, 10 fF on Q | <= 500 ps | 757.4 ps | ss | extracted | CI fbe9ae6 |
-| slice_wl_to_q | wordline to Q through the slice and twelve more cells, SAE 200 ps behind the wordline | <= 2 ns | 0.8473 ns | ss | extracted | CI fbe9ae6 |
+| separation_merged | non-exempt node pairs sharing a diffusion island | <= 0 pairs | 0 pairs | tt (geometric) | extracted | CI 7280d30 |
+| separation_distance | least distance between diffusions of non-exempt pairs | >= 1 um | 1.35 um | tt (geometric) | extracted | CI 7280d30 |
+| cell_strike_recovery | snu_recovery on the drawn cell alone | <= 2 ns | 0.9325 ns | ss | extracted | CI 7280d30 |
+| precharge_restore | PRE_B 50% to a written 60 fF bitline within 50 mV of VDDP | <= 2 ns | 1.657 ns | sf | extracted | CI 7280d30 |
+| wd_fall | WDEN to a 60 fF bitline at 10% of VDD against three cell pull-ups | <= 500 ps | 384.3 ps | ss | extracted | CI 7280d30 |
+| sa_resolve | SAE to Q at a 100 mV split, 10 fF on Q | <= 500 ps | 757.4 ps | ss | extracted | CI 7280d30 |
+| slice_wl_to_q | wordline to Q through the slice and twelve more cells, SAE 200 ps behind the wordline | <= 2 ns | 0.8473 ns | ss | extracted | CI 7280d30 |
 
 ## 5 Soft-error tolerance
 
@@ -448,24 +472,23 @@ cell's read current under that wordline, the live column's C_BL and wordline loa
 through the live column, the sense amplifier's resolve at 100 and 400 mV and its offset
 (nominal and 12 mismatch samples on C_BL), and the header with the always-on leakage. It
 then runs the model and the transistor read bench at the same corner. The figures of CI's
-run at fbe9ae6 are listed below. The model's defaults are the tt column.
+run at 7280d30 are listed below. The model's defaults are the tt column.
 
 | figure | tt | ss |
 |---|---|---|
-| t(CLK to WL at 10%), read (ns) | 0.696 | 1.084 |
-| t(CLK to SAE) (ns) | 1.360 | 2.206 |
-| I_cell over the wordline's rise (uA) | 47.4 | 32.7 |
+| t(CLK to WL at 10%), read (ns) | 0.655 | 1.013 |
+| t(CLK to SAE) (ns) | 0.872 | 1.345 |
+| I_cell over the wordline's rise (uA) | 110.8 | 71.2 |
 | C_BL (fF) | 59.9 | 61.7 |
 | t_sa at 100 mV (ns), tau (ns) | 0.518, 0.062 | 0.755, 0.087 |
 | offset mean, sigma (mV) | +12.1, 29.5 | -5.4, 26.9 |
-| split at SAE, model and transistors (mV) | 525, 446 | 595, 494 |
-| read access, model and transistors (ns) | 1.776, 1.843 | 2.805, 2.986 |
-| read_error_pct (limit 15% at tt) | 3.6 | 6.0 |
-| sense margin of the model (mV, row model_sense_margin) | 395 | 482 |
+| split at SAE, model and transistors (mV) | 402, 379 | 383, 371 |
+| read access, model and transistors (ns) | 1.305, 1.356 | 1.982, 2.088 |
+| read_error_pct (limit 15% at tt) | 3.8 | 5.1 |
+| sense margin of the model (mV, row model_sense_margin) | 272 | 271 |
 
-The model's split is 18-20% above the transistors', because the access-path block's
-wordline peaks about 50 mV higher than the full read's, so its margin is that much
-optimistic. Its power-down leakage is the sum of 256 cells, the off header and wake_seq
+The model's split is 3-6% above the transistors', because the access-path block's
+wordline peaks higher than the full read's, so its margin is that much optimistic. Its power-down leakage is the sum of 256 cells, the off header and wake_seq
 from block runs (4.9 nA at tt); the leak bench of the whole macro is the figure to use
 (pd_leakage, section 4).
 
@@ -476,8 +499,8 @@ rows are still run and printed.
 
 | item | state |
 |---|---|
-| active_power | 0.4378 mW at tt against 0.35 mW on the drawn core (CI fbe9ae6) |
-| sa_resolve | 757.4 ps at ss against 500 ps on the drawn sense amplifier (CI fbe9ae6); a larger latch pair in a taller cell is the next attempt |
+| active_power | 0.4192 mW at tt against 0.35 mW on the drawn core with every bit flipping (CI 7280d30), after three recorded attempts; out of reach without a write assist and lighter bitlines (design notes) |
+| sa_resolve | 757.4 ps at ss against 500 ps on the drawn sense amplifier (CI 7280d30); a larger latch pair in a taller cell is the next attempt |
 | wake from a partly collapsed VDDP | the wake testbench starts from VDDP at 0 V and drives a destructive write at the waking edge, and does not set ctrl's latches to their worst states |
 | full array layout | not drawn (section 6) |
 | clock frequency | only 50 MHz is simulated |
