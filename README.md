@@ -147,7 +147,7 @@ the flow.
 - Inputs are sampled at CLK rise: A[3:0], WE, D[15:0] and PD, with a setup time of 1 ns and
   a hold time of 0.5 ns. The setup_hold bench holds A, D and WE valid only in that window
   around each sampling edge, driven through kit buffers, and reads back 34 bits with no error
-  at ss and ff (row setup_hold; at the pins, setup 1.018 ns and hold 0.562 ns at ss, 1.017
+  at ss and ff (row setup_hold; at the pins, setup 1.011 ns and hold 0.559 ns at ss, 1.013
   and 0.519 ns at ff, in the run of the results above).
   At an edge where the macro is awake, WE = 1 writes D to word A, WE = 0 reads word A to
   Q[15:0], which holds until the next read (Q drives 10 fF). There is no chip select: every
