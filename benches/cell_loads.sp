@@ -3,8 +3,8 @@
 * bitline's coupling to the wordline. Charge drawn from the line's source over a ramp,
 * divided by the ramp: C = Q / dV. Bitlines: ramped from VDD to VDD - 0.3 V with the
 * wordline off (a read's swing), and from VDD to 0 (a write's swing, where the access
-* junction's capacitance is larger at the lower reverse bias). Wordline: ramped from 0 to VDD with the bitlines held at
-* VDD, whose sources then give each bitline's coupling. The coupling is taken on the
+* junction's capacitance is larger at the lower reverse bias). Wordline: ramped from 0 to
+* VDD with the bitlines held at VDD, whose sources then give each bitline's coupling. The coupling is taken on the
 * bitline whose node stores 1, so no read current flows into it: BL with a stored 1, BLN
 * with a stored 0.
 Vdd VDD 0 {vdd}

@@ -371,8 +371,8 @@ def holds(column: str, value: int, at: float) -> tuple[list[str], str]:
     return out, "*".join(terms)
 
 
-# the wordline's kit inverter: inv_6 has 6 um of pull-up, the nearest to the row driver's
-# 7 um PMOS, so WL rises at about its pace
+# the wordline's kit inverter: inv_6 has 6 um of pull-up, half the row driver's 12 um
+# PMOS, so WL rises slower than the row's, which lengthens the write time measured here
 WL_DRIVER = "inv_6"
 # write: precharge off, WDEN, then the wordline; WL held past the 3 ns limit
 W_PRE_OFF, W_WDEN_ON, W_WL_ON, W_WL_WIDTH = 1.0, 1.2, 1.3, 3.5

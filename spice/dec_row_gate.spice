@@ -19,9 +19,9 @@ XN4 n3 WLEN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd
 
 * taper: fan-out about 3 a stage into the driver's 18 um of gate. Driven straight from
 * the NAND, a 2 um driver took 0.87 ns 10-90% on the wordline. XN6 and XP7 are skewed for
-* the wordline's fall, which ends a read (WLEN to WL fall 191 ps at tt against 230 ps with
-* them at half their width and the 7 um driver), for 35 ps more on the rise, which the
-* replica tracks
+* the wordline's fall, which ends a read: with the 7 um driver, WLEN to WL fall took 191 ps
+* at tt with XN6 at 1.26 um and XP7 at 5 um against 230 ps at 0.64 and 3.36 um, for 35 ps
+* more on the rise, which the replica tracks
 XP6 x W VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XN6 x W VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XP7 WLB x VDDP VDDP sky130_fd_pr__pfet_01v8 L=0.15 W=6.72 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
