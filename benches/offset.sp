@@ -2,7 +2,7 @@
 * A read leaves the higher bitline at the precharge level and pulls the other down,
 * so the higher input sits at VDD and the lower at VDD - |split| (common mode
 * VDD - |split|/2). split = V(BL) - V(BLN); the offset is the split at which Q flips
-* (Q = 1 above it). Each input is a bitline: 30 fF for the cells and metal, and the
+* (Q = 1 above it). Each input is the drawn column's bitline: its 16 cells and metal, and the
 * column's own precharge (off) and write driver (WDEN low). The sources set the split
 * through switches that open 0.1 ns before SAE rises, so the bitlines float while the
 * latch resolves and its kickback counts in the figure. One run is one mismatch sample:
@@ -21,11 +21,15 @@ Sbl bl_set bl closed 0 setter
 Sbln bln_set bln closed 0 setter
 .model setter sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* bitline loads: the column's periphery on its own supply, so that it adds no current to
-* the sense amplifier's
+* bitline loads, the drawn column as the read sees it: its 16 cells (cell_loads' read-swing
+* share a cell, c_bl_read_cell, whose home is column_stub) and the column's own precharge
+* (off) and write driver (WDEN low), on their own supply so that they add no current to the
+* sense amplifier's. With the sense amplifier's input this is the live column's C_BL, about
+* 60 fF (the model bench's bitline block)
+.include ../spice/column_stub.spice
 Vload vload 0 {vdd}
-Cbl bl 0 30f
-Cbln bln 0 30f
+Cbl bl 0 {16*c_bl_read_cell}
+Cbln bln 0 {16*c_bl_read_cell}
 Xpre bl bln vload vload precharge
 Xwd bl bln 0 0 vload 0 write_driver
 

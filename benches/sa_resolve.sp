@@ -2,7 +2,7 @@
 * Three reads at a 100 mV split (higher bitline at VDD): 0, then 1, then 0, so Q
 * moves both ways from a known state. Resolve = SAE 50% to Q 50%, Q loaded by 10 fF.
 * Between reads the inputs swap while SAE is low: Q must not move. The inputs are
-* loaded bitlines (30 fF, the column's precharge and write driver), set through
+* the drawn column's bitlines (16 cells, precharge and write driver, about 60 fF), set through
 * switches that open 50 ps before each SAE rise, so the latch's kickback moves them.
 * A second instance sees VDDP ramp from 0 V with SAE low (as at wake); a third
 * one, SAE low throughout, gives the leakage from VDDP.
@@ -21,11 +21,15 @@ Sbl bl_set bl closed 0 setter
 Sbln bln_set bln closed 0 setter
 .model setter sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* bitline loads: the column's periphery on its own supply, so that it adds no current to
-* the sense amplifier's
+* bitline loads, the drawn column as the read sees it: its 16 cells (cell_loads' read-swing
+* share a cell, c_bl_read_cell, whose home is column_stub) and the column's own precharge
+* (off) and write driver (WDEN low), on their own supply so that they add no current to the
+* sense amplifier's. With the sense amplifier's input this is the live column's C_BL, about
+* 60 fF (the model bench's bitline block)
+.include ../spice/column_stub.spice
 Vload vload 0 {vdd}
-Cbl bl 0 30f
-Cbln bln 0 30f
+Cbl bl 0 {16*c_bl_read_cell}
+Cbln bln 0 {16*c_bl_read_cell}
 Xpre bl bln vload vload precharge
 Xwd bl bln 0 0 vload 0 write_driver
 
