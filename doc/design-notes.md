@@ -961,3 +961,33 @@ each point, commit 452852d). Every row held.
 | wordline rise, 10-90% (ps, row 350) | 210 | 193 | 199 | 256 | 212 | 156 | 215 |
 | clamp (mV, row 300) | 126 | 103 | 94 | 107 | 148 | 127 | 88 |
 | wake_seq errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+## The replica's wordline at its trip
+
+**Ending the replica's wordline at its trip does not keep RBL off ground.** The read of
+the power and read benches at tt (main at c23a410, a scratch copy of `signoff sim
+signoff/sram.toml read --corner tt` with measures added) shows RBL from its trip to ground
+in about 80 ps: RDONE rises at 65.92 ns, SAE at 65.97 ns, RBL is at 0.13 V at 66.00 ns and
+at -0.12 V when the replica's wordline falls (66.18 ns), and it reaches -0.24 V as that
+wordline's fall couples through the 16 access gates. RBL is about 30 fF, most of it the
+SAE driver's 15 um of gate, so its restore costs at most 0.11 pJ of the replica's 0.86 pJ a
+read. Two ways of ending the wordline sooner were run on the same scratch copy:
+
+| replica wordline | wordline 50% after RDONE | RBL lowest | split at SAE | replica a read |
+|---|---|---|---|---|
+| through the rows' gate from WLEN (as built) | 255 ps | -0.24 V | 379 mV | 0.86 pJ |
+| the gate's second select input on RDONE | 211 ps | -0.23 V | 378 mV | 0.88 pJ |
+| a NOR driver on RDONE (two 6 um PMOS in series, a 1.5 um NMOS to ground) | 112 ps | -0.16 V | 399 mV | 0.91 pJ |
+
+Neither was taken: each cost energy. The NOR driver's series pull-up slowed the replica's wordline, so SAE fired 9 ps later and the
+split grew by 20 mV. With a supply source on the SAE driver alone (same copy), the driver
+draws 0.47 pJ a read, charging the SAE line of the 16 sense amplifiers and its crowbar
+while RBL slews through its threshold, and the RDONE inverter 0.04 pJ. The replica now
+does what ctrl's SAE chain did, so the two are judged together: 1.82 pJ a read against
+the aims' 1.80 pJ. A lighter RBL (a small inverter on RBL and a two-stage SAE driver,
+fewer stacks) would cut the crowbar and about 0.06 pJ of RBL's restore, at two stages of
+delay that the stacks must win back; it is not built.
+
+RBL's own load moves the split little: at ff, RBL's capacitor from 4 fF to 0.01 fF took the
+split at SAE from 404 to 387 mV (scratch copy of `signoff sim signoff/sram.toml read
+--corner ff`).
