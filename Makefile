@@ -76,7 +76,7 @@ PLOTS := $(BUILD)/plots
 plots: build
 	@mkdir -p $(PLOTS) doc/img
 	signoff sim signoff/sram.toml wake --corner tt -j 1 >/dev/null
-	$(PYTHON) scripts/plot_wake_macro.py $(BUILD)/signoff/sram.sim.wake/spec/wake/tt/wake.txt benches/wake.json doc/img/wake_macro.png
+	$(PYTHON) scripts/plot_wake_macro.py $(BUILD)/signoff/sram.sim.wake/spec/wake/tt/wake_collapsed.txt benches/wake.json doc/img/wake_macro.png
 
 	-signoff sim signoff/sram.toml read --corner tt -j 1 --out $(PLOTS)/read >/dev/null
 	cd $(PLOTS)/read/spec/read/tt && echo 'set num_threads=1' >.spiceinit && ngspice -b -r $(abspath $(PLOTS))/read.raw run.sp >ngspice_raw.log 2>&1

@@ -1,8 +1,8 @@
 wake_seq: transistor-level self-check of the synthesised netlist through sleep and wake
 * The yosys netlist of kit cells (build/wake_seq/wake_seq.spice) at 50 MHz, with its
 * real loads: SLEEP drives pd_header (VDDP with 2.8 pF), CLAMP drives the macro's buf_8
-* and through it 16 wl_clamp gates, EN and READY 10 fF each. No reset: PD is high over
-* the first two edges.
+* and through it 16 wl_clamp gates, EN and READY 10 fF each. No reset pin: PD is high
+* over the first two edges, as the power-up sequence asks.
 * CLK rises at 10 + 20n ns (edges e1..e15), falls 10 ns later. PD (set 5 ns
 * after a fall): 1 to 35 ns; 0 (wake at e3 = 50 ns); 1 from 115 (sleep at e7 =
 * 130); 0 from 175 (wake at e10 = 190); 1 from 235 to 255 (one-cycle pulse: sleep
@@ -18,8 +18,10 @@ wake_seq: transistor-level self-check of the synthesised netlist through sleep a
 * before SLEEP, EN before the CLK fall, SLEEP fully up (90%) before the next CLK
 * rise. SLEEP drives ~0.35 pF of header gate from and2_1: slow on purpose (a softer
 * VDDP start, see pd_header), so its settling is checked, not its speed.
-* During each sleep a switch pulls VDDP to 0 V, the settled level's harsh bound
-* (design-review R5), so each wake ramps the periphery from 0 V.
+* The run starts asleep: the flops' latches and VDDP (0 V, the settled level's harsh
+* bound) are set by .ic, so SLEEP is high from the start and the wake at e3 ramps VDDP
+* from 0 V. Nothing else holds VDDP: in the later sleeps it falls through rleak, and
+* those wakes start from a partly collapsed rail.
 .param vdd=1.8
 .param tper=20n
 vsup vdd 0 {vdd}
@@ -36,10 +38,12 @@ cclamp clamp 0 10f
 xhdr vdd vddp sleep pd_header
 cper vddp 0 2.8p
 rleak vddp 0 100k
-vcol col 0 pwl(0 0 25n 0 25.1n 1 45n 1 45.1n 0 145n 0 145.1n 1 185n 1 185.1n 0
-+ 265n 0 265.1n 1 268n 1 268.1n 0)
-scol vddp 0 col 0 swcol
-.model swcol sw vt=0.5 vh=0.1 ron=10 roff=1e12
+* asleep at the start: p1 = 1 and READY = 0 in their flops' slave latches, CLAMP's flop
+* (clocked by !CLK) holding p1 = 1 in its master
+.ic v(xdut.x_6_.a_891_413#)={vdd} v(xdut.x_6_.a_1059_315#)=0
+.ic v(xdut.x_7_.a_891_413#)=0 v(xdut.x_7_.a_1059_315#)={vdd}
+.ic v(xdut.x_8_.a_634_159#)={vdd} v(xdut.x_8_.a_466_413#)=0
+.ic v(vddp)=0
 xcl1 wl1 clamp 0 wl_clamp
 xcl2 wl2 clamp 0 wl_clamp
 xcl3 wl3 clamp 0 wl_clamp
@@ -108,8 +112,8 @@ bsleep esleep 0 v=v(stb)*((v(sleep)>{vdd/2}) != (v(xsleep)>0.5) ? 1 : 0)
 .meas tran t_clk_to_sleep_ps param='(t_sleep_dn-190.025n)*1e12'
 .meas tran t_en_up when v(en)='vdd/2' rise=1 td=185n
 .meas tran t_en_margin_ns param='(200.025n-t_en_up)*1e9'
-* VDDP from 0 V: CLK edge e10 to 95 % of VDD, against the 8 ns budget
-.meas tran t_v95 when v(vddp)='0.95*vdd' rise=1 td=185n
-.meas tran t_wake_vddp95_ns param='(t_v95-190.025n)*1e9'
+* VDDP from 0 V: CLK edge e3 to 95 % of VDD, against the 8 ns budget
+.meas tran t_v95 when v(vddp)='0.95*vdd' rise=1 td=45n
+.meas tran t_wake_vddp95_ns param='(t_v95-50.025n)*1e9'
 .meas tran seq_errors param='ready_errors+en_errors+clamp_errors+sleep_errors+(t_clamp_to_sleep_ps<=0)+(t_en_margin_ns<=0)+(t_sleep_margin_ns<=0)'
 .end

@@ -10,7 +10,7 @@ a kit buffer (sky130_fd_sc_hd__buf_4) from its PWL source. The decks are committ
 
 Cycle k (k = 1, 2, ...) has its rising edge at T0 + (k - 1) * TPER. Edge 1 is the wake-up
 from a cold start (every node of the periphery at 0 V, wake_seq in a random state); the
-first access is at edge 2.
+first access is at edge 2. The wake and leak benches start asleep instead, from .ic.
 
 Usage: gen_benches.py [OUTDIR]   (default: benches/)
 """
@@ -373,49 +373,95 @@ def setup_hold_bench():
     return bench, tran(bench)
 
 
-WAKE_SLEEP_EDGE = 4     # samples PD = 1 (its own write still completes)
-WAKE_EDGE = 7           # edge k: samples PD = 0
-COLLAPSE = (edge(WAKE_SLEEP_EDGE) + 15e-9, edge(WAKE_EDGE) - 3e-9)
+# The wake bench starts asleep, with CLK low before edge k (edge 1) and the read at edge k+1.
+# Two starts of VDDP: 0 V, where no latch of the periphery holds a state, and 0.6 V, the
+# lowest level in 0.1 V steps at which ctrl_inv1 (the gate of ctrl's latches) still swings
+# within 3% of both rails with a gain of 6 or more at every corner (at 0.5 V its low output
+# sits at 0.34 V at fs). Above that level the latches hold the states set below, and there
+# is less charge for the header to bring up.
+WAKE_EDGE = 1
+WAKE_STARTS = (("collapsed", 0.0), ("partial", 0.6))
+
+# wake_seq asleep with CLK low (p1 = 1, READY = 0, CLAMP = 1): the slave latches of the p1 and
+# READY flops and the master latch of the CLAMP flop, which samples at the CLK fall. The
+# instance names are yosys's in build/wake_seq/wake_seq.spice; the sky130_fd_sc_hd__dfxtp_1
+# nodes are Q's (a_891_413#, a_1059_315#) and the master's (a_466_413# = !D, a_634_159# = D).
+ASLEEP_FLOPS = (("x_6_", "slave", 1), ("x_7_", "slave", 0), ("x_8_", "master", 1))
 
 
-def collapse_switch(start, stop):
-    """A bench element, not part of the macro: it holds VDDP at 0 V from start to stop, as the
-    leakage of a long sleep would leave it (design review R5: 0 V is the harsh bound)."""
-    return [f"Vcol col 0 pwl(0 0 {ns(start)} 0 {ns(start + 1e-10)} 1 {ns(stop)} 1 {ns(stop + 1e-10)} 0)",
-            "Scol VDDP 0 col 0 collapse",
-            ".model collapse sw vt=0.5 vh=0.1 ron=10 roff=1e12"]
+def asleep_sequencer():
+    """.ic cards that put wake_seq to sleep before the first edge, so SLEEP is high from the
+    start and the header holds VDDP at its own start level."""
+    cards = []
+    for flop, latch, q in ASLEEP_FLOPS:
+        pair = ("a_891_413#", "a_1059_315#") if latch == "slave" else ("a_634_159#", "a_466_413#")
+        levels = ("{vdd}", "0") if q else ("0", "{vdd}")
+        cards.append(".ic " + " ".join(f"v(xtop.xseq.{flop}.{node})={level}" for node, level in zip(pair, levels)))
+    return cards
+
+
+def worst_latches(data):
+    """.ic cards of ctrl's latches in the states that would start a write of `data` into the live
+    row at the waking edge, at the start level vddp_start: WE, A and D latched, the clock gate
+    enabled and DONEL clear. In ctrl_latch Q = !x."""
+    high, cards = "{vddp_start}", []
+    latched = [("xlwe", 1), *((f"xla{b}", (LIVE_ROW >> b) & 1) for b in range(4)),
+               *((f"xld{c}", (data >> c) & 1) for c in range(COLS))]
+    for name, q in latched:
+        cards.append(f".ic v(xtop.xctrl.{name}.x)={'0' if q else high} v(xtop.xctrl.{name}.xb)={high if q else '0'}")
+    cards.append(f".ic v(xtop.xctrl.ix)=0 v(xtop.xctrl.enl)={high} v(xtop.xctrl.ifb)=0")
+    cards.append(f".ic v(xtop.xctrl.donel)=0 v(xtop.xctrl.donelb)={high}")
+    return cards
+
+
+def output_latches(word):
+    """.ic cards of every column's Q latch (qi = Q, qbi = !Q in sense_amp) holding `word` at the
+    start level. The live column's is in its drawn slice, whose extraction flattens it."""
+    cards = []
+    for c in range(COLS):
+        prefix = f"xtop.xcol{c}.xslice.xsa_" if c == LIVE_COL else f"xtop.xcol{c}.xsa."
+        levels = ("{vddp_start}", "0") if (word >> c) & 1 else ("0", "{vddp_start}")
+        cards.append(f".ic v({prefix}qi)={levels[0]} v({prefix}qbi)={levels[1]}")
+    return cards
 
 
 def wake_bench():
-    """Write the inverse, read it (Q = inverse), write the word with PD = 1 sampled at that edge,
-    sleep with VDDP collapsed to 0 V, wake at edge k with a destructive write on the bus (a phantom
-    access during the ramp would corrupt the word), and read at edge k+1."""
+    """The live row holds the word and the macro sleeps, with Q holding its complement. Edge k
+    samples PD low with a write of the complement to that row on the bus, which a phantom
+    access during the ramp would land; edge k+1 reads the row. One tran for each start of
+    VDDP, each writing its own waveforms."""
     word = checkerboard(LIVE_ROW)
-    cells = {rc: 0 for rc in live_cells()}
-    asleep = Cycle(1, LIVE_ROW, 0xFFFF, pd=1, pd_blocks=True)   # bus held high while asleep
-    cycles = [Cycle(), Cycle(1, LIVE_ROW, word ^ 0xFFFF), Cycle(0, LIVE_ROW, check=True),
-              Cycle(1, LIVE_ROW, word, pd=1), asleep, asleep,
-              Cycle(1, LIVE_ROW, word ^ 0xFFFF, pd=0, pd_blocks=True), Cycle(0, LIVE_ROW), Cycle()]
-    assert cycles[WAKE_EDGE - 1].pd == 0 and cycles[WAKE_EDGE - 2].pd == 1
-    bench = Bench("wake", "* wake: CLK edge sampling PD low to the first correct read, from a collapsed periphery",
-                  cycles, cells, end=edge(len(cycles)), c_bl_cell=STUB_FULL_SWING)
-    bench.lines += collapse_switch(*COLLAPSE)
-    # No .meas param here: with `tran` run from .control, ngspice evaluates those cards a
-    # second time and fails them; wake_time.py makes the checks from the waveforms.
-    waves = ["v(CLK)", "v(xtop.sae)", "v(VDDP)", *(f"v(Q{c})" for c in range(COLS))]
+    cycles = [Cycle(1, LIVE_ROW, word ^ 0xFFFF, pd=0, pd_blocks=True), Cycle(0, LIVE_ROW)]
+    bench = Bench("wake", "* wake: CLK edge sampling PD low to the first correct read, from a free periphery rail",
+                  cycles, live_row_holding(word), end=edge(WAKE_EDGE + 2), clock_edges=2, c_bl_cell=STUB_FULL_SWING)
+
+    # sleep start state
+    first = WAKE_STARTS[0][1]
+    bench.lines += [f".param vddp_start={first:g}", ".ic v(VDDP)={vddp_start}",
+                    *asleep_sequencer(), *worst_latches(word ^ 0xFFFF), *output_latches(word ^ 0xFFFF)]
+
+    # No .meas here: with `tran` run from .control, ngspice evaluates those cards a second
+    # time and fails them; wake_time.py makes the checks from the waveforms. No uic: the
+    # operating point holds the .ic nodes and settles every other node of the periphery,
+    # the bitlines included, at the start level.
+    waves = ["v(CLK)", "v(xtop.sae)", "v(VDDP)", "v(READY)", *(f"v(Q{c})" for c in range(COLS))]
     bench.lines.append(".save " + " ".join(waves))
-    control = [".control", f"tran 100p {ns(bench.end)} uic", "wrdata wake.txt " + " ".join(waves), ".endc"]
+    control = [".control"]
+    for n, (name, level) in enumerate(WAKE_STARTS):
+        if n:
+            control += [f"alterparam vddp_start={level:g}", "reset"]
+        control += [f"tran 100p {ns(bench.end)}", f"wrdata wake_{name}.txt " + " ".join(waves)]
+    control.append(".endc")
     meta = {"t_edge_k": edge(WAKE_EDGE), "t_edge_k1": edge(WAKE_EDGE + 1), "expected": word,
-            "pre_sleep_checks": [[edge(3) + TPER - 1e-9, word ^ 0xFFFF]],
-            "columns": ["time", "clk", "sae", "vddp", *(f"q{c}" for c in range(COLS))]}
+            "starts": [{"name": name, "vddp": level, "waves": f"wake_{name}.txt"} for name, level in WAKE_STARTS],
+            "columns": ["time", "clk", "sae", "vddp", "ready", *(f"q{c}" for c in range(COLS))]}
     return bench, control, meta
 
 
 def leak_bench():
-    """PD high from the start, the bus held high: wake_seq enters sleep at edges 1-2, the clock then stops, the
-    collapse switch holds VDDP at 0 V until 40 ns and lets it go; the supply current is averaged
-    from 60 to 120 ns. With VDDP starting from 0 V the header sees its full drain voltage, so
-    its leakage is the upper bound of the settled one. One reference cell, stored 1, with its
+    """PD high and the macro asleep from the start, the clock stopped after two edges and the bus
+    held high. VDDP starts at 0 V and is free: the header sees its full drain voltage, so its
+    leakage is the upper bound of the settled one. One reference cell, stored 1, with its
     bitlines at 0 V (the collapsed level), stands for the 225 cells that the live netlist
     carries as capacitance."""
     cells = {rc: (rc[0] + rc[1]) % 2 for rc in live_cells()}
@@ -425,8 +471,12 @@ def leak_bench():
     cycles = [Cycle(1, LIVE_ROW, 0xFFFF, pd=1, pd_blocks=True) for _ in range(3)]
     bench = Bench("leak", "* leak: supply current with PD high, periphery collapsed, 256 cells",
                   cycles, cells, end=120e-9, clock_edges=2, probe_inputs=True)
-    bench.lines += collapse_switch(1e-9, 40e-9)
-    bench.lines += ["Vcell VCELL 0 {vdd}", "Vrbl RBL 0 0", "Vrbln RBLN 0 0",
+    bench.lines += ["* i_pd_ua is the supply's average from 60 to 120 ns of this transient, less the",
+                    "* inputs' current, with the reference cell's current for the 225 cells not simulated.",
+                    "* The start is set by .ic with no uic: VDDP at 0 V, wake_seq asleep, the cells",
+                    "* stored. The header's leakage charges VDDP from there, and is counted.",
+                    ".ic v(VDDP)=0", *asleep_sequencer(),
+                    "Vcell VCELL 0 {vdd}", "Vrbl RBL 0 0", "Vrbln RBLN 0 0",
                     "Xref RBL RBLN 0 VCELL 0 ref_i1 ref_i2 ref_i3 ref_i4 ref_i5 ref_i6 sccs_cell",
                     ".ic v(ref_i1)={vdd} v(ref_i2)=0 v(ref_i3)={vdd} v(ref_i4)=0 v(ref_i5)={vdd} v(ref_i6)=0",
                     ".meas tran i_top avg i(Vdd) from=60n to=120n",
@@ -438,7 +488,7 @@ def leak_bench():
                     ".meas tran i_cell_na param='-i_cell*1e9'",
                     ".meas tran v_vddp find v(VDDP) at=120n",
                     ".meas tran v_vddp_mv param='v_vddp*1000'"]
-    return bench, tran(bench)
+    return bench, [f".tran 100p {ns(bench.end)}"]
 
 
 # Each block's supply pin on its own 0 V source (sccs_sram16x16_live, column_stub): the block's

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet plot of the macro's wake: CLK, VDDP, SAE and Q[15:0] around the edge that samples
-PD low, from the wake bench's waveforms (wake.txt, ngspice wrdata) and benches/wake.json.
+"""Datasheet plot of the macro's wake: CLK, VDDP, SAE, READY and Q[15:0] around the edge that
+samples PD low, from one start's waveforms of the wake bench (wake_collapsed.txt, ngspice
+wrdata) and benches/wake.json.
 
 Usage: plot_wake_macro.py WAKE.txt benches/wake.json OUT.png
 """
@@ -23,6 +24,7 @@ def main(waves, meta_path, out):
     axes[0].plot(t[keep], named["clk"][keep], label="CLK")
     axes[0].plot(t[keep], named["vddp"][keep], label="VDDP")
     axes[1].plot(t[keep], named["sae"][keep], color="C2", label="SAE")
+    axes[1].plot(t[keep], named["ready"][keep], color="C4", label="READY")
     for bit in range(16):
         axes[2].plot(t[keep], named[f"q{bit}"][keep], lw=0.8, color="C3" if (meta["expected"] >> bit) & 1 else "C0")
     axes[2].plot([], [], color="C3", label="Q bits that read 1")

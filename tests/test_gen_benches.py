@@ -51,14 +51,67 @@ def test_every_checked_read_expects_what_was_written():
     assert f"(q{k_inv}_15 < vdd/2)" in text
 
 
-def test_wake_reads_after_the_edge_that_samples_pd_low():
-    bench, _, meta = gb.wake_bench()
+def test_wake_starts_asleep_and_reads_at_edge_k_plus_1():
+    bench, control, meta = gb.wake_bench()
     k = gb.WAKE_EDGE
-    assert bench.cycles[k - 2].pd == 1 and bench.cycles[k - 1].pd == 0
-    assert bench.cycles[k].we == 0 and bench.cycles[k].addr == gb.LIVE_ROW
+    waking, read = bench.cycles[k - 1], bench.cycles[k]
+    assert waking.pd == 0 and waking.we == 1 and waking.addr == gb.LIVE_ROW
+    assert read.we == 0 and read.addr == gb.LIVE_ROW
     assert abs(meta["t_edge_k1"] - meta["t_edge_k"] - gb.TPER) < 1e-15
-    # the word read after wake is the complement of the last Q before sleep
-    assert bench.cycles[1].data == meta["expected"] ^ 0xFFFF
+    assert abs(gb.edge(k) - meta["t_edge_k"]) < 1e-15 and bench.end == gb.edge(k + 2)
+    # the cells hold the word read after wake; the bus at edge k writes its complement
+    assert live_row_word(bench.cells) == meta["expected"]
+    assert waking.data == meta["expected"] ^ 0xFFFF
+
+
+def test_wake_runs_once_a_start_with_nothing_on_vddp():
+    bench, control, meta = gb.wake_bench()
+    text = gb.deck(bench, control)
+    assert not re.search(r"(?mi)^[svrei]\w* vddp ", text)
+    assert not re.search(r"(?mi)^\.model \w+ sw\b", text)
+    assert not re.search(r"(?m)^\.tran|^tran .*uic", text)
+    assert ".ic v(VDDP)={vddp_start}" in text
+    assert [s["vddp"] for s in meta["starts"]] == [0.0, 0.6]
+    runs = [line for line in control if line.startswith("tran ")]
+    files = [line.split()[1] for line in control if line.startswith("wrdata ")]
+    assert len(runs) == 2 and files == [s["waves"] for s in meta["starts"]]
+    assert "alterparam vddp_start=0.6" in control and "reset" in control
+    assert f".param vddp_start=0" in text
+
+
+def test_wake_sets_the_latches_to_the_write_that_must_not_land():
+    bench, control, meta = gb.wake_bench()
+    text = gb.deck(bench, control)
+    data = meta["expected"] ^ 0xFFFF
+    # WE and A latched high (Q = !x), the clock gate enabled and DONEL clear
+    for name in ("xlwe", "xla0", "xla1", "xla2", "xla3"):
+        assert f".ic v(xtop.xctrl.{name}.x)=0 v(xtop.xctrl.{name}.xb)={{vddp_start}}" in text, name
+    for c in range(16):
+        x = "0" if (data >> c) & 1 else "{vddp_start}"
+        assert f"v(xtop.xctrl.xld{c}.x)={x} " in text, c
+    assert ".ic v(xtop.xctrl.ix)=0 v(xtop.xctrl.enl)={vddp_start} v(xtop.xctrl.ifb)=0" in text
+    assert ".ic v(xtop.xctrl.donel)=0 v(xtop.xctrl.donelb)={vddp_start}" in text
+    # Q starts at the complement of the word the read returns
+    assert ".ic v(xtop.xcol0.xsa.qi)=0 v(xtop.xcol0.xsa.qbi)={vddp_start}" in text
+    assert ".ic v(xtop.xcol15.xslice.xsa_qi)={vddp_start} v(xtop.xcol15.xslice.xsa_qbi)=0" in text
+    # wake_seq asleep: p1 = 1, READY = 0, CLAMP's master holding 1
+    assert ".ic v(xtop.xseq.x_6_.a_891_413#)={vdd} v(xtop.xseq.x_6_.a_1059_315#)=0" in text
+    assert ".ic v(xtop.xseq.x_7_.a_891_413#)=0 v(xtop.xseq.x_7_.a_1059_315#)={vdd}" in text
+    assert ".ic v(xtop.xseq.x_8_.a_634_159#)={vdd} v(xtop.xseq.x_8_.a_466_413#)=0" in text
+
+
+def test_the_nodes_set_by_ic_are_in_the_netlists():
+    ctrl = (ROOT / "spice" / "ctrl.spice").read_text()
+    for name in ("XlWE", "XlA0", "XlA3", "XlD0", "XlD15"):
+        assert re.search(rf"(?m)^{name} \S+ \S+ \S+ \S+ VDDP VSS ctrl_latch$", ctrl), name
+    latch = ctrl[ctrl.index(".subckt ctrl_latch"):]
+    assert "Xi1 x xb VDDP VSS ctrl_inv1" in latch and "Xo x Q VDDP VSS ctrl_inv1" in latch
+    for card in ("Xenl ix CLAMP enl", "Xenf enl ifb", "Xdl1 gclkb donelb donel", "Xdl2 done donel donelb"):
+        assert card in ctrl, card
+    sense = (ROOT / "xschem" / "sense_amp.sch").read_text()
+    assert "lab=QI" in sense and "lab=QBI" in sense
+    live = (ROOT / "spice" / "sccs_sram16x16_live.spice").read_text()
+    assert re.search(r"(?m)^Xseq CLK PD READY en clamp_seq sleep vdd_seq VSS wake_seq$", live)
 
 
 def test_every_input_pin_is_driven_by_a_kit_buffer():
@@ -87,6 +140,9 @@ def test_setup_hold_moves_every_bus_input_at_both_limits():
 def test_leak_counts_the_inputs_at_the_pins():
     bench, analysis = gb.leak_bench()
     text = gb.deck(bench, analysis)
+    # VDDP free from its .ic start, from an operating point that holds it
+    assert ".ic v(VDDP)=0" in text and analysis == [f".tran 100p {gb.ns(bench.end)}"]
+    assert not re.search(r"(?mi)^[svrei]\w* vddp ", text)
     for name in gb.BUS:
         assert f"Vin_{name.lower()} {name.lower()}_drive {name} 0" in text
         assert f"avg i(Vin_{name.lower()})" in text
