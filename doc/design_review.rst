@@ -52,14 +52,15 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - CLAMP resets ctrl (clock gate closed, WLEN, WDEN, SAE low, precharge on); the
        clamp beats a driver that is on, at ff.
      - Row clamp_holds_wl; wake bench (a destructive write on the bus at the waking
-       edge, word read back). Latches set to their worst states by .ic: pending
-       (wake_latch_worst_state).
+       edge, word read back), from VDDP at 0 V and from 0.6 V with ctrl's latches set
+       to their worst states by .ic.
    * - R5
      - A bench-length sleep leaves VDDP warm, so the read after wake is an ordinary
        read and Q may already hold the expected word.
      - medium
-     - The sleep collapses VDDP to 0 V (the harsh bound); the read after wake returns
-       the complement of the last Q.
+     - The wake starts asleep from VDDP at 0 V (the harsh bound) and at 0.6 V, set by
+       .ic with nothing holding the rail, and Q starts at the complement of the word
+       that the read after wake returns.
      - Wake bench; leak bench from VDDP at 0 V.
    * - R6
      - SAE from an inverter chain fires before a slow-NMOS bitline has split at sf.

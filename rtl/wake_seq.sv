@@ -8,8 +8,8 @@
 //   held low, ctrl reset), then SLEEP rises (1 = header off, design-review R1).
 //   Wake: the edge k that samples PD=0 drops SLEEP at once (VDDP ramps); EN
 //   rises right after edge k, so the ICG latches it while CLK is low; CLAMP
-//   falls at the CLK fall of cycle k; READY rises at edge k+1, which is already
-//   an access. READY is low for one clock cycle after the edge that samples PD low.
+//   falls at the CLK fall of cycle k. READY is a status with a fixed one-cycle
+//   wake latency: low through cycle k, high from edge k+1, already an access.
 //
 // Registers: p1 (PD at CLK rise), READY (at CLK rise), CLAMP (p1 at CLK fall).
 //   EN    = !p1            (falls right after edge j, rises right after edge k)
@@ -24,7 +24,7 @@
 module wake_seq (
     input  logic CLK,
     input  logic PD,     // power-down request, sampled at CLK rise
-    output logic READY,  // 1: the macro accepts an access at this edge
+    output logic READY,  // status, high from edge k+1 on (edge k+1 is already an access)
     output logic EN,     // access enable to ctrl's ICG (latched while CLK low)
     output logic CLAMP,  // 1: wordlines clamped low, ctrl held in reset
     output logic SLEEP   // 1: periphery header off

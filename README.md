@@ -156,10 +156,13 @@ the flow.
   after it, CLAMP rises at the next CLK fall and SLEEP (header off) follows; CLK may stop.
   Q is invalid while asleep (it floats low) and while READY is low.
 - Wake: the edge k that samples PD = 0 turns the header on (VDDP ramps while ctrl is held in
-  reset by CLAMP until the CLK fall of that cycle). **Edge k+1 is already an access, although
-  READY rises only at that edge and a synchronous CPU samples it low there**: A, D and WE
-  must be valid at edge k+1, with WE low unless a write is meant (second review of the plan,
-  case 3). The first read's data is valid one period plus a read access after edge k.
+  reset by CLAMP until the CLK fall of that cycle). The wake latency is fixed at one cycle.
+  READY is low through cycle k and high from edge k+1, and the macro serves an access at
+  every awake edge from k+1 on. **READY is a status, not a handshake.** A host that samples
+  it at a rising edge sees it low at edge k+1, although that edge is already an access. A, D
+  and WE must be valid at edge k+1, with WE low unless a write is meant (second review of
+  the plan, case 3). The first read's data is valid one period plus a read access after
+  edge k.
 
 ## Set-up and commands
 
@@ -209,8 +212,8 @@ its severity and its fix, is in doc/design_review.rst.
 | R1 header gate polarity | row seq_transistors; leak bench (v_vddp_mv); wake bench | answered |
 | R2 cell sizing rule | rows snu_recovery, write_time, pattern (every corner) | answered |
 | R3 per-value double-node claim | dnu bench tables; stretch row dnu_pairs_stretch; rows dnu_exempt_lost, separation_merged, separation_distance | answered |
-| R4 reset of the gated domain at wake | row clamp_holds_wl; wake bench (destructive write on the bus at the waking edge) | answered, except the latches' worst states by .ic (pending wake_latch_worst_state) |
-| R5 warm periphery in the wake bench | wake bench (VDDP collapsed to 0 V), leak bench | answered |
+| R4 reset of the gated domain at wake | row clamp_holds_wl; wake bench (destructive write on the bus at the waking edge, ctrl's latches at their worst states by .ic from VDDP at 0.6 V) | answered |
+| R5 warm periphery in the wake bench | wake bench (starts from VDDP at 0 V and 0.6 V by .ic, Q at the complement of the word read), leak bench | answered |
 | R6 sense enable tracking the cell | replica column; rows bitline_split, bitline_split_all (every corner) | answered |
 | R7 systematic offset | row sa_offset_mean; goal sense_margin_with_mean_mv; fault sense_amp_pair | answered (mean -5.1 mV at ss on the drawn sense amplifier; the fault gives +38.9 mV and is caught) |
 | R8 read power at a small swing | read bench (split_mv, v_low_after_mv); row active_power | the read ends at a 0.34-0.45 V split; power unmet on the drawn core (pending) |
@@ -233,12 +236,12 @@ its severity and its fix, is in doc/design_review.rst.
 | G5 PH at VSS | PH is VDDP (no enable device); row bitline_droop | answered |
 | H1 active power on the drawn core | row active_power; the power bench's energy by block; three attempts in the design notes | open: pending after three attempts (0.419 mW), out of reach without the write assist and lighter bitlines |
 | H2 write fails at fs 1.98 V 105 C | rows write_time, read_access, pattern at fs (now a locked corner); skew_write_time | answered |
-| H3 READY low at the edge the wake counts | none yet | open |
+| H3 READY low at the edge the wake counts | READY as a status with a one-cycle wake latency (RTL comment, datasheet pins and interface); wake bench (ready_errors, both starts); row wake_ready (every corner) | answered |
 | H4 skewed rows without wire load | skewed rows on the extracted cell, devices named by role (scripts/skew_extracted.py) | answered |
 | H5 offset and resolve benches' input loads | none yet | open |
 | H6 BL and BLN unlike | redrawn cell; cell_loads prints both lines and their wordline coupling | answered |
 | H7 read errors and read-back gate nothing | rows read_errors, write_readback (every corner) | answered |
-| H8 ideal switch on VDDP | none yet | open |
+| H8 ideal switch on VDDP | wake bench from VDDP at 0 V and at 0.6 V with ctrl's latches set, no element on the rail; rows wake_time, wake_time_slow_hot, wake_ready; leak, seq and header benches with VDDP free from its .ic start | answered |
 | H9 power bench's stub loads and data | cell_loads' full-swing load on the stub columns; the power bench's start word | answered |
 | H10 `make setup pattern` on a fresh clone | `make build` under pattern, signoff, model, plots, crossings and in CI | answered |
 | J1 cells' energy and the pull-up | sizing table in the design notes; power bench | answered for the cell; the power row stays open |

@@ -45,7 +45,7 @@ The macro has the pins listed below. VDDP is internal and is not a pin.
 | A[3:0] | input | VDDP | word address |
 | D[15:0] | input | VDDP | write data |
 | Q[15:0] | output | VDDP | read data, held until the next read, characterised with 10 fF |
-| READY | output | VDD | high while the macro is awake, Q is invalid while it is low |
+| READY | output | VDD | awake status with a fixed one-cycle wake latency: low through the cycle of the edge that samples PD low, high from the next edge on, which is already an access. Q is invalid while it is low |
 | VDD | supply | | 1.62 to 1.98 V, always on |
 | VSS | ground | | |
 
@@ -106,11 +106,14 @@ stop while the macro sleeps. Q is invalid while the macro sleeps (it floats low)
 READY is low.
 
 An edge k that samples PD = 0 drops SLEEP at once, and VDDP ramps while CLAMP holds ctrl in
-reset and the precharge on. CLAMP falls at the CLK fall of cycle k. Note that edge k+1 is
-already an access, although READY rises only at that edge and a synchronous CPU samples it
-low there. A, D and WE must be valid at edge k+1, with WE low unless a write is meant. The
-first read's data is valid one clock period plus one read access after edge k. The
-diagram below shows a sleep and a wake, with a gap where CLK has stopped.
+reset and the precharge on. CLAMP falls at the CLK fall of cycle k. The wake latency is fixed
+at one cycle. READY is low through cycle k and high from edge k+1, and the macro serves an
+access at every awake edge from k+1 on. READY is therefore a status, not a handshake. A host
+that samples READY at a rising edge sees it low at edge k+1, although that edge is already an
+access, so the host must count the cycle from edge k. A, D and WE must be valid at edge k+1,
+with WE low unless a write is meant. The first read's data is valid one clock period plus
+one read access after edge k. The diagram below shows a sleep and a wake, with a gap where
+CLK has stopped.
 
 ```
             j                               k       k+1
@@ -134,10 +137,14 @@ PD high leave every flop known, with the macro asleep.
 | CLK fall of cycle k | CLAMP falls (ctrl leaves reset, the clock gate latches EN = 1) |
 | edge k+1 | READY rises, and the edge is an access |
 
-The macro's wake at tt is plotted below from the wake testbench, which collapses VDDP to
-0 V before the wake and reads back the word written before the sleep (`make plots`, from
-`signoff sim signoff/sram.toml wake --corner tt`). The worst wake time over the corners is
-in section 4.
+The macro's wake at tt is plotted below from the wake testbench (`make plots`, from
+`signoff sim signoff/sram.toml wake --corner tt`). The testbench starts asleep, with the word
+in the live row, its complement on Q and a write of the complement on the bus at edge k. It
+wakes once from VDDP at 0 V, the start plotted, and once from 0.6 V with ctrl's latches
+holding that write. Nothing holds VDDP in either start. The read at edge k+1 must return the
+word with READY already high, and the wake time is the worse of the two starts (section 4).
+In the start from 0 V, ctrl's chains come up for about a nanosecond before CLAMP's reset
+reaches them, so SAE pulses and Q goes high while the wordlines stay clamped.
 
 ![wake at tt](img/wake_macro.png)
 
@@ -148,17 +155,20 @@ wake_seq's outputs on transistors through sleeps and wakes at tt are plotted bel
 
 The wake path's blocks were characterised at every corner with `signoff sim
 signoff/sram.toml BENCH --corner C` (schematic, with ss held at -40 C and again at 105 C by
-`--at temp=105`). wake_seq's table below is from commit 7a31c68, where CLAMP reaches its
-16 clamps and ctrl through a kit buf_8 (bench seq, which carries the buffer).
+`--at temp=105`). wake_seq's table below is from the seq bench on branch wake-ready at
+commit d57e906, where CLAMP reaches its 16 clamps and ctrl through a kit buf_8. The bench
+starts asleep from .ic with VDDP at 0 V and nothing holding the rail, so its first wake (at
+50 ns) ramps VDDP from 0 V and the later sleeps let VDDP fall through the periphery's
+leakage.
 
 | figure | tt | ss -40 C | ss 105 C | ff | sf -40 C | fs 105 C |
 |---|---|---|---|---|---|---|
 | seq_errors (28 strobes x 4 outputs, 3 timing checks) | 0 | 0 | 0 | 0 | 0 | 0 |
-| CLK rise to SLEEP fall (ps) | 709 | 905 | 1083 | 664 | 743 | 829 |
+| CLK rise to SLEEP fall (ps) | 694 | 904 | 1074 | 638 | 740 | 817 |
 | CLAMP (buffered) rise to SLEEP rise (ps) | 1522 | 2531 | 2001 | 1352 | 2509 | 1111 |
-| SLEEP at 90% before the next CLK rise (ns of margin) | 6.7 | 4.3 | 5.5 | 6.9 | 4.2 | 7.2 |
+| SLEEP at 90% before the next CLK rise (ns of margin) | 6.7 | 4.8 | 5.5 | 6.9 | 4.7 | 7.2 |
 | EN rise before the CLK fall (ns of margin) | 9.7 | 9.6 | 9.6 | 9.8 | 9.6 | 9.8 |
-| wake edge to VDDP at 95%, from 0 V (ns) | 1.49 | 2.10 | 2.18 | 1.18 | 1.80 | 1.41 |
+| wake edge to VDDP at 95%, from 0 V (ns) | 1.49 | 2.11 | 2.18 | 1.18 | 1.80 | 1.41 |
 
 The logic's benches (`make seq-sim`, signoff's bench seq_sim) are two Icarus runs:
 benches/wake_seq_tb.sv checks the RTL against a reference written from the interface's
@@ -173,7 +183,9 @@ The header is 16 pfet_01v8 of W = 10 um and L = 0.18 um (160 um in all), loaded 
 periphery's 2.8 pF. Its ramp from 0 V at tt is plotted below (`make wake-plots`, bench
 header), and its figures follow in the table, from the netlists of commit a3cfbde on
 2026-12-24 and, for the sf and fs columns, of commit c573e35 at the corrected corners (the
-header has not changed since).
+header has not changed since). The off leakage is from the header bench on branch wake-ready
+at commit d57e906, which takes it with VDDP free from 0 V by .ic (1 to 5 ns, before SLEEP
+falls) instead of pinned by a switch. The other rows came out the same there.
 
 ![pd_header ramp](img/header.png)
 
@@ -183,7 +195,7 @@ header has not changed since).
 | IR drop at 0.5 mA DC (mV) | 10.7 | 13.9 | 14.0 | 9.2 | 14.2 | 9.4 |
 | IR drop at 3 mA DC (mV) | 67 | 90 | 89 | 57 | 92 | 58 |
 | inrush peak from VDD (mA) | 10.5 | 7.0 | 6.7 | 13.5 | 7.5 | 11.6 |
-| off leakage with VDDP at 0 V (nA) | 0.07 | 0.03 | 1.3 | 73 | 0.03 | 35 |
+| off leakage with VDDP at 0 V (nA) | 0.07 | 0.03 | 1.3 | 72 | 0.03 | 34 |
 
 0.5 mA is 2.5 times the average current of the active-power limit. 3 mA is an access
 peak held as DC, which overstates the drop because VDDP's 2.8 pF supplies a short peak.
@@ -215,7 +227,10 @@ the tables name one.
 | fs | fs (slow NMOS, fast PMOS) | 1.98 | 105 | nominal |
 
 Every figure in this section comes from one run of CI's script (`.ci/run`) on a clean clone
-of commit 7280d30 on 2026-12-25, the run of the README's results. "worst" is the worst
+of commit 7280d30 on 2026-12-25, the run of the README's results, except the rows whose run
+column names branch wake-ready. Those come from `signoff sim signoff/sram.toml BENCH --corner
+C -j 1` at the rows' corners on that branch (testbenches of commit d57e906), after the wake and
+leak testbenches lost their switch on VDDP. "worst" is the worst
 corner's figure. The source column gives signoff's label. A row reads "extracted" when
 every block of its testbench is simulated on its extracted layout (capacitance only), and
 "schematic" when any block is. The array testbenches are labelled schematic because ctrl,
@@ -236,9 +251,9 @@ Stretch rows are printed and gate nothing.
 | write_time | WL rise to the last storage node past 50%, both values | <= 3 ns | 0.330 ns | ss | schematic | CI 7280d30 |
 | snu_recovery | 30 fC on one storage node to every node within 10% of its rail | <= 2 ns | 0.9325 ns | ss | extracted | CI 7280d30 |
 | pattern | checkerboard and inverse through the live row and column, 62 reads at 50 MHz | <= 0 bits | 0 bits | every corner | schematic | CI 7280d30 |
-| wake_time | edge that samples PD low to the first read's Q valid, VDDP from its sleep level | <= 30 ns | 22.21 ns | ss | schematic | CI 7280d30 |
-| wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 22.11 ns | ss 105 C | schematic | CI 7280d30 |
-| pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic | <= 10 uA | 0.3046 uA | ff | schematic | CI 7280d30 |
+| wake_time | edge that samples PD low to the first read's Q valid, worse of the starts from VDDP at 0 V and at 0.6 V with ctrl's latches set | <= 30 ns | 22.21 ns | ss | schematic | wake-ready d57e906 |
+| wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 22.11 ns | ss 105 C | schematic | wake-ready d57e906 |
+| pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic, VDDP free from 0 V | <= 10 uA | 0.3193 uA | ff | schematic | wake-ready d57e906 |
 | active_power | 50 MHz, alternating reads and writes | <= 0.35 mW | 0.4192 mW | tt | schematic | CI 7280d30 |
 | bitline_split | abs(V(BL) - V(BLN)) at SAE 50% | >= 60 mV | 378.0 mV | ss | schematic | CI 7280d30 |
 | sa_offset_sigma | sense amplifier offset, sigma of 50 samples (stretch) | none | 29.82 mV | ss | extracted | CI 7280d30 |
@@ -297,6 +312,7 @@ answers to its design reviews.
 | sa_offset_mean | sense amplifier offset, mean of 50 samples | >= -10, <= 10 mV | -5.098 mV | ss | extracted | CI 7280d30 |
 | sa_resolve | SAE to Q at a 100 mV split on loaded bitlines, 10 fF on Q | <= 500 ps | 757.4 ps | ss | extracted | CI 7280d30 |
 | wd_fall | WDEN to the pulled bitline at 10% of VDD, 16 real cells | <= 500 ps | 384.3 ps | ss | extracted | CI 7280d30 |
+| wake_ready | READY high in cycle k, or not high from the first read's Q valid on, both starts of the wake testbench | <= 0 errors | 0 errors | every corner | schematic | wake-ready d57e906 |
 | seq_transistors | wake_seq on transistors, 28 strobes of 4 outputs and 3 timing checks | <= 0 errors | 0 errors | every corner | schematic | CI 7280d30 |
 | header_ramp | SLEEP fall to VDDP at 95% from 0 V | <= 8 ns | 1.198 ns | ss | schematic | CI 7280d30 |
 | header_ir_drop | VDDP drop at 0.5 mA DC | <= 50 mV | 14.18 mV | sf | schematic | CI 7280d30 |
@@ -501,6 +517,5 @@ rows are still run and printed.
 |---|---|
 | active_power | 0.4192 mW at tt against 0.35 mW on the drawn core with every bit flipping (CI 7280d30), after three recorded attempts; out of reach without a write assist and lighter bitlines (design notes) |
 | sa_resolve | 757.4 ps at ss against 500 ps on the drawn sense amplifier (CI 7280d30); a larger latch pair in a taller cell is the next attempt |
-| wake from a partly collapsed VDDP | the wake testbench starts from VDDP at 0 V and drives a destructive write at the waking edge, and does not set ctrl's latches to their worst states |
 | full array layout | not drawn (section 6) |
 | clock frequency | only 50 MHz is simulated |

@@ -961,3 +961,91 @@ each point, commit 452852d). Every row held.
 | wordline rise, 10-90% (ps, row 350) | 210 | 193 | 199 | 256 | 212 | 156 | 215 |
 | clamp (mV, row 300) | 126 | 103 | 94 | 107 | 148 | 127 | 88 |
 | wake_seq errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+## The wake from a free rail, and READY
+
+The wake, leak, seq and header testbenches used to hold VDDP at 0 V with an ideal switch
+during each sleep (design review H8). No element now touches the rail in any of them. The
+sleep's start state is set by .ic and the transient starts from an operating point without
+uic, which holds the .ic nodes and settles every other node at that state, with the header
+off and the periphery free.
+
+The wake testbench starts asleep. wake_seq's flops hold p1 = 1, READY = 0 and CLAMP = 1
+(.ic on the dfxtp_1 latch nodes of yosys's instances x_6_, x_7_ and x_8_), the live row holds
+0x5555 and every column's Q latch holds the complement. Edge k is the first edge (5 ns) and
+carries a write of 0xAAAA to row 15 on the bus, edge k+1 reads row 15, and the run ends at
+edge k+2 (45 ns). The deck runs tran twice from .control (alterparam of vddp_start, then
+reset), writing one waveform file for each start:
+
+- collapsed: VDDP and every node of the periphery at 0 V, where no latch holds a state.
+- partial: VDDP at 0.6 V, with ctrl's latches in the states that would start that write at
+  the waking edge (WE, A[3:0] = 15 and D[15:0] = 0xAAAA latched, the clock gate's latch
+  enabled with ENL high, DONEL clear). 0.6 V is the lowest level in 0.1 V steps at which
+  ctrl_inv1, the gate of ctrl's latches, swings within 3% of both rails with a peak gain of
+  6 or more at all five corners (scratch DC sweeps of the inverter). At 0.5 V its low output
+  stays at 0.34 V at fs, and at 0.4 V its gain there is 0.2, so below 0.6 V the latches hold
+  no clean state and the 0 V start stands for them.
+
+scripts/wake_time.py judges each start and prints t_wake_ns as the worse of the two. It also
+prints ready_errors, one count for READY high anywhere from edge k to edge k+1 and one for
+READY not high from the moment the read's Q is valid to the run's end. The project row
+wake_ready holds ready_errors at 0 at every corner (design review H3). A start whose VDDP
+moved by more than 0.1 V before edge k is not judged, and a run whose log shows an ignored
+.ic fails, because ngspice drops an .ic on a missing node with only a warning.
+
+The table below gives the wake time of each start (`signoff sim signoff/sram.toml wake
+--corner C -j 1`, branch wake-ready, deck of commit d57e906). ready_errors was 0 at every
+corner.
+
+| corner | from 0 V (ns) | from 0.6 V, latches set (ns) | t_wake_ns |
+|---|---|---|---|
+| tt | 21.438 | 21.446 | 21.446 |
+| ss, -40 C | 22.190 | 22.207 | 22.207 |
+| ss, 105 C (wake_time_slow_hot) | 22.107 | 22.111 | 22.111 |
+| ff | 21.081 | 21.113 | 21.113 |
+| sf | 21.884 | 21.937 | 21.937 |
+| fs | 21.291 | 21.293 | 21.293 |
+
+The switch-held bench gave 22.21 ns at ss and 22.11 ns at ss, 105 C (CI's run at 7280d30).
+The start from 0.6 V is the slower by 2 to 53 ps, because there every Q starts at the
+complement and must flip one way or the other, while the ramp from 0 V leaves all sixteen
+high (below) and only the bits that read 0 move. Each
+run took 96 to 117 s on one thread (199 s for one at sf while other runs shared the
+machine), against 118 s on average for the switch-held bench in CI.
+
+In the start from 0 V, ctrl's chains come up for about a nanosecond in the states their
+inputs at 0 V give, before CLAMP's reset reaches them through the clock gate. In a scratch
+rerun of the tt deck with those nodes saved, PRE_B rose to 1.70 V, WDEN to 0.67 V, ACT to
+0.63 V and SAE to 1.02 V while VDDP ramped, and every Q went high. The clamps held WL15 at
+3 mV, so the cells were not touched, and the read at edge k+1 returned the word. From
+0.6 V the same nodes stayed under 0.22 V. CLAMP pulled ENL from its set 0.6 V to ground
+within 50 ps, and the clock gate's latch kept ix = 0 until the ramp, because at 0.6 V its
+transmission gate cannot overwrite it before edge k. Once VDDP rose with CLK high, the latch
+took ix = 1 through its feedback from ENL. The start therefore holds the state it names up
+to the waking edge.
+
+The ready_early fault (READY released at the sampling edge) was checked on a patched copy
+of d57e906 with wake_seq synthesised again. The wake testbench at tt gave ready_errors = 1
+for each start and the row wake_ready missed, while wake_time still met (21.44 ns). Its
+[[fault]] entry stays on logic_bench, which signoff reruns without a netlist build and
+which failed 144 of 1,029 checks on the same copy.
+
+The leak testbench now starts from VDDP at 0 V by .ic with wake_seq asleep, and averages the
+supply from 60 to 120 ns while the header's leakage charges the free rail, so the header
+sees nearly its full drain voltage and its figure is the upper bound of the settled one.
+i_pd_ua at ff rose from 0.3046 uA (`signoff sim` at c23a410, switch released at 40 ns) to
+0.3193 uA (d57e906). In scratch reruns of both decks with each block's source measured, the
+header's VDD pin gave 70.5 nA against 62.3 nA, because VDDP now sits at 3-5 mV over the
+window against 31-40 mV after the switch let go, and the live cells gave 31.2 against
+27.9 nA. VDDP reached 4.7 mV at 120 ns.
+
+The seq testbench starts asleep by .ic with VDDP at 0 V, so its first wake (50 ns) ramps
+VDDP from 0 V, and the later sleeps let VDDP fall through its 100 kOhm load. Its figures
+moved only where the switch had acted: CLK rise to SLEEP fall is up to 26 ps shorter, as
+the wake at 190 ns now starts from a partly collapsed rail, and SLEEP reaches 90% 0.5 ns
+sooner at ss and sf, where the switch had pulled VDDP down against the header's gate while
+SLEEP rose. The header testbench takes its off leakage from 1 to 5 ns, before SLEEP falls,
+with VDDP free from 0 V (72 nA at ff against 73 nA with the switch).
+
+No design failure was met. Every row held at every corner on the first run of each
+testbench.
