@@ -212,6 +212,16 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - fs now sits at that point (1.98 V, 105 C), and the cell was re-sized inside the
        window: access 0.55/0.25, pull-downs 0.42/1.2, pull-ups 2.0/0.2.
      - Rows write_time, read_access and pattern at fs; skew_write_time at fs.
+   * - H3
+     - READY rose only at edge k+1, which the wake figure counts as the first access, so
+       a host that samples READY at the clock's rise first accessed at edge k+2, while
+       the RTL comment said READY high means an access at that edge.
+     - medium
+     - READY is a status with a fixed one-cycle wake latency, low through cycle k and high
+       from edge k+1, the first access. The RTL comment, the datasheet's pin table and
+       interface and the README say so. The RTL's behaviour is unchanged.
+     - Wake bench (ready_errors, from both starts); row wake_ready (every corner); fault
+       ready_early also fails wake_ready when wake_seq is synthesised again.
    * - H4
      - The skewed rows ran the cell's schematic, with no wire load, and their skew
        replaced the corner's own threshold shift.
@@ -233,6 +243,16 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
      - low
      - Rows on both at every corner.
      - Rows read_errors and write_readback.
+   * - H8
+     - An ideal switch held VDDP at 0 V during the sleep in the wake and leak benches, and
+       the latches' worst states at a partly collapsed VDDP were not built.
+     - low
+     - The start state is set by .ic with nothing on the rail. The wake bench runs from
+       VDDP at 0 V and from 0.6 V, the lowest level at which ctrl's latches hold a clean
+       state at every corner, with the latches set to the write that must not land. The
+       leak, seq and header benches lost their switches too.
+     - Rows wake_time, wake_time_slow_hot and wake_ready (each start's wake time printed);
+       row pd_leakage; tests/test_gen_benches.py.
    * - H9
      - The power bench's stub columns carried a 0.3 V swing's bitline load for full-swing
        writes, and its first measured write flipped 8 of 16 bits.
