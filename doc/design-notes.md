@@ -979,8 +979,8 @@ read. Two ways of ending the wordline sooner were run on the same scratch copy:
 | the gate's second select input on RDONE | 211 ps | -0.23 V | 378 mV | 0.88 pJ |
 | a NOR driver on RDONE (two 6 um PMOS in series, a 1.5 um NMOS to ground) | 112 ps | -0.16 V | 399 mV | 0.91 pJ |
 
-Neither was taken: each cost energy. The NOR driver's series pull-up slowed the replica's wordline, so SAE fired 9 ps later and the
-split grew by 20 mV. With a supply source on the SAE driver alone (same copy), the driver
+Neither was taken: each cost energy. The NOR driver's series pull-up slowed the replica's
+wordline, so SAE fired 9 ps later and the split grew by 20 mV. With a supply source on the SAE driver alone (same copy), the driver
 draws 0.47 pJ a read, charging the SAE line of the 16 sense amplifiers and its crowbar
 while RBL slews through its threshold, and the RDONE inverter 0.04 pJ. The replica now
 does what ctrl's SAE chain did, so the two are judged together: 1.82 pJ a read against
@@ -991,6 +991,7 @@ delay that the stacks must win back; it is not built.
 RBL's own load moves the split little: at ff, RBL's capacitor from 4 fF to 0.01 fF took the
 split at SAE from 404 to 387 mV (scratch copy of `signoff sim signoff/sram.toml read
 --corner ff`).
+
 ## The wake from a free rail, and READY
 
 The wake, leak, seq and header testbenches used to hold VDDP at 0 V with an ideal switch
