@@ -40,7 +40,7 @@ Cq q 0 10f
 Vid vddid 0 {vdd}
 Xid vddid vddid 0 qid vddid 0 sense_amp
 Cqid qid 0 10f
-.ic v(xid.qi)=0 v(xid.qbi)={vdd}
+.ic v(qid)=0 v(xid.qbi)={vdd}
 
 * power-up: VDDP from 0 V in 5 ns, bitlines following it (precharge on), SAE low
 Vpu vddpu 0 pwl(0 0 1n 0 6n {vdd})

@@ -9,9 +9,9 @@ source [file join [file dirname [info script]] devices.tcl]
 # Rows 1 and 3 are flipped about the horizontal axis, so each pair of rows
 # shares its BLN contacts and rows 1 and 2 share their BL contacts.
 set y_sa   0
-set y_wd   12.1
-set y_pre  23.1
-set y_cell 26.7
+set y_wd   13.65
+set y_pre  24.65
+set y_cell 28.25
 place sense_amp    xsa  0 $y_sa
 place write_driver xwd  0 $y_wd
 place precharge    xpre 0 $y_pre
@@ -100,13 +100,13 @@ set x_vdd  3.0
 set x_vss  4.0
 set x_vddp 5.0
 set vdd_rails {}
-set vss_rails [list 11.59 [expr {$y_wd + 0.49}]]
+set vss_rails [list 13.14 [expr {$y_wd + 0.49}]]
 for {set k 0} {$k < 4} {incr k} {
     lappend vdd_rails [row_y $k $vdd_y]
     lappend vss_rails {*}[lmap y $vss_y {row_y $k $y}]
 }
 set vss_rails [lsort -real $vss_rails]
-set vddp_rails [list 6.54 [expr {$y_wd + 10.54}] [expr {$y_pre + 0.49}]]
+set vddp_rails [list 8.09 [expr {$y_wd + 10.54}] [expr {$y_pre + 0.49}]]
 foreach {x rails} [list $x_vdd $vdd_rails $x_vss $vss_rails $x_vddp $vddp_rails] {
     foreach y $rails {
         stack $x $y
@@ -123,9 +123,9 @@ for {set k 0} {$k < 4} {incr k} {
 }
 pin PRE_B metal1 0 [expr {$y_pre + 2.9}] 0.3 [expr {$y_pre + 3.2}] 5
 pin WDEN  metal1 0 [expr {$y_wd + 5.355}] 0.3 [expr {$y_wd + 5.645}] 6
-pin SAE   metal1 0 1.55 0.3 1.85 7
+pin SAE   metal1 0 1.9 0.3 2.2 7
 pin D     metal2 0.95 0 1.25 0.3 8
-pin Q     metal2 6.52 0 6.82 0.3 9
+pin Q     metal3 3.85 0 4.15 0.3 9
 pin BL    metal2 [expr {$bl_x - $half}] [expr {$top - 0.3}] [expr {$bl_x + $half}] $top 10
 pin BLN   metal2 [expr {$bln_x - $half}] [expr {$top - 0.3}] [expr {$bln_x + $half}] $top 11
 pin VDD   metal1 0 [expr {$y_cell + $vdd_y - 0.14}] 0.3 [expr {$y_cell + $vdd_y + 0.14}] 12

@@ -138,14 +138,14 @@ C {lab_pin.sym} 240 -260 0 1 {name=l26 sig_type=std_logic lab=VDDP}
 T {precharge the pair's drain: no memory
 of the last decision; minimum W 0.42} 270 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -260 0 0 {name=M3
-L=0.3
-W=1.5
+L=0.15
+W=6
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=1.74
+pd=12.58
+as=1.74
+ps=12.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -163,14 +163,14 @@ T {latch NMOS: the largest offset term; W 1.5
 L 0.3 for sigma 23 mV at ss; W 1.2 saves
 4 fJ but gives 25.8 mV (4 sigma over 100)} 890 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -260 0 0 {name=M4
-L=0.3
-W=1.5
+L=0.15
+W=6
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=1.74
+pd=12.58
+as=1.74
+ps=12.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -210,13 +210,13 @@ C {lab_pin.sym} 2100 -260 0 1 {name=l38 sig_type=std_logic lab=VDDP}
 T {precharge DI2, twin of M9} 2130 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 0 {name=M1
 L=0.3
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -237,13 +237,13 @@ sigma < 1 mV); L 0.3: the kit NMOS
 mismatch grows ~1.4x at minimum L} 890 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M2
 L=0.3
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -262,13 +262,13 @@ precharge level: NMOS input suits a
 common mode at VDDP} 1510 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1130 260 0 0 {name=MT
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -424,8 +424,8 @@ spiceprefix=X
 }
 N 2800 334 2800 314 {lab=N1}
 C {lab_pin.sym} 2800 314 0 1 {name=l71 sig_type=std_logic lab=N1}
-N 2800 394 2800 414 {lab=QI}
-C {lab_pin.sym} 2800 414 0 1 {name=l72 sig_type=std_logic lab=QI}
+N 2800 394 2800 414 {lab=Q}
+C {lab_pin.sym} 2800 414 0 1 {name=l72 sig_type=std_logic lab=Q}
 N 2760 364 2740 364 {lab=QBI}
 C {lab_pin.sym} 2740 364 0 0 {name=l73 sig_type=std_logic lab=QBI}
 N 2800 364 2820 364 {lab=VDDP}
@@ -433,13 +433,13 @@ C {lab_pin.sym} 2820 364 0 1 {name=l74 sig_type=std_logic lab=VDDP}
 T {keeper stack, second PMOS} 2850 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 364 0 0 {name=M25
 L=0.18
-W=0.65
+W=1.26
 nf=1
 mult=1
-ad=0.1885
-pd=1.88
-as=0.1885
-ps=1.88
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -447,8 +447,8 @@ spiceprefix=X
 }
 N 3420 334 3420 314 {lab=VDDP}
 C {lab_pin.sym} 3420 314 0 1 {name=l75 sig_type=std_logic lab=VDDP}
-N 3420 394 3420 414 {lab=QI}
-C {lab_pin.sym} 3420 414 0 1 {name=l76 sig_type=std_logic lab=QI}
+N 3420 394 3420 414 {lab=Q}
+C {lab_pin.sym} 3420 414 0 1 {name=l76 sig_type=std_logic lab=Q}
 N 3380 364 3360 364 {lab=R1B}
 C {lab_pin.sym} 3360 364 0 0 {name=l77 sig_type=std_logic lab=R1B}
 N 3420 364 3440 364 {lab=VDDP}
@@ -458,20 +458,20 @@ stage ahead of S1; W 0.65 (W 0.42: +26 ps
 at ss 105 C; W 1.26: +7 fJ a read)} 3470 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 624 0 0 {name=M15
 L=0.15
-W=0.55
+W=0.84
 nf=1
 mult=1
-ad=0.1595
-pd=1.68
-as=0.1595
-ps=1.68
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2800 594 2800 574 {lab=QI}
-C {lab_pin.sym} 2800 574 0 1 {name=l79 sig_type=std_logic lab=QI}
+N 2800 594 2800 574 {lab=Q}
+C {lab_pin.sym} 2800 574 0 1 {name=l79 sig_type=std_logic lab=Q}
 N 2800 654 2800 674 {lab=VSS}
 C {lab_pin.sym} 2800 674 0 1 {name=l80 sig_type=std_logic lab=VSS}
 N 2760 624 2740 624 {lab=S0}
@@ -495,10 +495,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 3420 594 3420 574 {lab=QI}
-C {lab_pin.sym} 3420 574 0 1 {name=l83 sig_type=std_logic lab=QI}
-N 3420 654 3420 674 {lab=VSS}
-C {lab_pin.sym} 3420 674 0 1 {name=l84 sig_type=std_logic lab=VSS}
+N 3420 594 3420 574 {lab=Q}
+C {lab_pin.sym} 3420 574 0 1 {name=l83 sig_type=std_logic lab=Q}
+N 3420 654 3420 674 {lab=K1}
+C {lab_pin.sym} 3420 674 0 1 {name=l84 sig_type=std_logic lab=K1}
 N 3380 624 3360 624 {lab=QBI}
 C {lab_pin.sym} 3360 624 0 0 {name=l85 sig_type=std_logic lab=QBI}
 N 3420 624 3440 624 {lab=VSS}
@@ -545,20 +545,20 @@ N 4040 334 4040 314 {lab=N2}
 C {lab_pin.sym} 4040 314 0 1 {name=l91 sig_type=std_logic lab=N2}
 N 4040 394 4040 414 {lab=QBI}
 C {lab_pin.sym} 4040 414 0 1 {name=l92 sig_type=std_logic lab=QBI}
-N 4000 364 3980 364 {lab=QI}
-C {lab_pin.sym} 3980 364 0 0 {name=l93 sig_type=std_logic lab=QI}
+N 4000 364 3980 364 {lab=Q}
+C {lab_pin.sym} 3980 364 0 0 {name=l93 sig_type=std_logic lab=Q}
 N 4040 364 4060 364 {lab=VDDP}
 C {lab_pin.sym} 4060 364 0 1 {name=l94 sig_type=std_logic lab=VDDP}
 T {keeper stack, second PMOS} 4090 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4640 364 0 0 {name=M26
 L=0.18
-W=0.65
+W=1.26
 nf=1
 mult=1
-ad=0.1885
-pd=1.88
-as=0.1885
-ps=1.88
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -576,13 +576,13 @@ T {direct reset: R0B low pulls QBI high,
 twin of M25} 4710 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4020 624 0 0 {name=M19
 L=0.15
-W=0.55
+W=0.84
 nf=1
 mult=1
-ad=0.1595
-pd=1.68
-as=0.1595
-ps=1.68
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -614,59 +614,57 @@ spiceprefix=X
 }
 N 4660 594 4660 574 {lab=QBI}
 C {lab_pin.sym} 4660 574 0 1 {name=l103 sig_type=std_logic lab=QBI}
-N 4660 654 4660 674 {lab=VSS}
-C {lab_pin.sym} 4660 674 0 1 {name=l104 sig_type=std_logic lab=VSS}
-N 4620 624 4600 624 {lab=QI}
-C {lab_pin.sym} 4600 624 0 0 {name=l105 sig_type=std_logic lab=QI}
+N 4660 654 4660 674 {lab=K2}
+C {lab_pin.sym} 4660 674 0 1 {name=l104 sig_type=std_logic lab=K2}
+N 4620 624 4600 624 {lab=Q}
+C {lab_pin.sym} 4600 624 0 0 {name=l105 sig_type=std_logic lab=Q}
 N 4660 624 4680 624 {lab=VSS}
 C {lab_pin.sym} 4680 624 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {keeper NMOS, minimum size} 4710 599 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5260 104 0 0 {name=M24
-L=0.18
-W=1.26
-nf=1
-mult=1
-ad=0.3654
-pd=3.1
-as=0.3654
-ps=3.1
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 5280 74 5280 54 {lab=VDDP}
-C {lab_pin.sym} 5280 54 0 1 {name=l107 sig_type=std_logic lab=VDDP}
-N 5280 134 5280 154 {lab=Q}
-C {lab_pin.sym} 5280 154 0 1 {name=l108 sig_type=std_logic lab=Q}
-N 5240 104 5220 104 {lab=QBI}
-C {lab_pin.sym} 5220 104 0 0 {name=l109 sig_type=std_logic lab=QBI}
-N 5280 104 5300 104 {lab=VDDP}
-C {lab_pin.sym} 5300 104 0 1 {name=l110 sig_type=std_logic lab=VDDP}
-T {Q buffer: 10 fF in ~0.1 ns; P 1.26 L 0.18
-(W 1.0 leaks 5.8 nA at ff 105 C, W 1.26
-4.9: the kit bins), N 0.65 for the falling
-edge, the slower one at ss 105 C} 5330 79 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5260 364 0 0 {name=M23
+C {sky130_fd_pr/nfet_01v8.sym} 3400 884 0 0 {name=M27
 L=0.15
-W=0.65
+W=0.42
 nf=1
 mult=1
-ad=0.1885
-pd=1.88
-as=0.1885
-ps=1.88
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 5280 334 5280 314 {lab=Q}
-C {lab_pin.sym} 5280 314 0 1 {name=l111 sig_type=std_logic lab=Q}
-N 5280 394 5280 414 {lab=VSS}
-C {lab_pin.sym} 5280 414 0 1 {name=l112 sig_type=std_logic lab=VSS}
-N 5240 364 5220 364 {lab=QBI}
-C {lab_pin.sym} 5220 364 0 0 {name=l113 sig_type=std_logic lab=QBI}
-N 5280 364 5300 364 {lab=VSS}
-C {lab_pin.sym} 5300 364 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {Q buffer NMOS} 5330 339 0 0 0.2 0.2 {}
+N 3420 854 3420 834 {lab=K1}
+C {lab_pin.sym} 3420 834 0 1 {name=l115 sig_type=std_logic lab=K1}
+N 3420 914 3420 934 {lab=VSS}
+C {lab_pin.sym} 3420 934 0 1 {name=l116 sig_type=std_logic lab=VSS}
+N 3380 884 3360 884 {lab=R1B}
+C {lab_pin.sym} 3360 884 0 0 {name=l117 sig_type=std_logic lab=R1B}
+N 3420 884 3440 884 {lab=VSS}
+C {lab_pin.sym} 3440 884 0 1 {name=l118 sig_type=std_logic lab=VSS}
+T {release: R1B low opens the keeper M16, so M25
+raises Q without a fight; minimum size} 3470 859 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4640 884 0 0 {name=M28
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 4660 854 4660 834 {lab=K2}
+C {lab_pin.sym} 4660 834 0 1 {name=l119 sig_type=std_logic lab=K2}
+N 4660 914 4660 934 {lab=VSS}
+C {lab_pin.sym} 4660 934 0 1 {name=l120 sig_type=std_logic lab=VSS}
+N 4620 884 4600 884 {lab=R0B}
+C {lab_pin.sym} 4600 884 0 0 {name=l121 sig_type=std_logic lab=R0B}
+N 4660 884 4680 884 {lab=VSS}
+C {lab_pin.sym} 4680 884 0 1 {name=l122 sig_type=std_logic lab=VSS}
+T {release of M20, twin of M27} 4710 859 0 0 0.2 0.2 {}
