@@ -69,6 +69,21 @@ foreach x [list $in_tail1 $in_tail2 $in_tail3] {
 }
 rect metal1 [expr {$in_tail1 - 0.145}] 3.0 [expr {$in_tail3 + 0.145}] 3.3
 
+# Latch balance. A VSS shield keeps R1B's bar from TAIL's and runs close
+# beside it, which adds the VSS capacitance that R0B gets from Q's wiring in
+# the output latch. Each 0.1 fF between R1B and R0B moves the offset's mean by
+# about 2.5 mV at ss. Two VSS stubs on metal2 mirror the VSS strap and D over
+# R1B's gate contact, as they pass over R0B's.
+set y_shield 4.36
+set x_stub_strap [expr {$column_pitch - $x_strap}]
+set x_stub_d [expr {$column_pitch - $x_d}]
+rect metal1 $x_strap [expr {$y_shield - 0.1}] $x_stub_strap [expr {$y_shield + 0.1}]
+via1 $x_strap $y_shield
+foreach x [list $x_stub_strap $x_stub_d] {
+    rect metal2 [expr {$x - 0.15}] 0.49 [expr {$x + 0.15}] 8.0
+    via1 $x 0.49
+}
+
 # ---- StrongARM: latch NMOS ---------------------------------------------------
 # Matching: M3 and M4 are four 1.5 um fingers each, mirrored about the
 # column's centre. DI takes the three outer and middle contacts and the latch
@@ -253,16 +268,15 @@ via1 $x_r1b_riser $y_r1b
 # ---- output latch: Q and QBI on metal2, Q down on metal3 ---------------------
 set yp_via [expr {$y_ptop - 0.23}]
 set yn_via [expr {$y_nbot + 0.22}]
-set y_jog_low [expr {$y_q + 0.35}]
-set y_jog_high [expr {$y_q + 0.65}]
-foreach {xp xn} [list $lp_q $ln_q $lp_qbi $ln_qbi] {
+# Q's jog runs over the NMOS row, clear of R0B's metal1 line at y_r0b
+foreach {xp xn y_jog} [list $lp_q $ln_q $yn_via $lp_qbi $ln_qbi [expr {$y_q + 0.5}]] {
     mcon $xp $yp_via
     via1 $xp $yp_via
     mcon $xn $yn_via
     via1 $xn $yn_via
-    rect metal2 [expr {min($xp, $xn) - 0.15}] $y_jog_low [expr {max($xp, $xn) + 0.15}] $y_jog_high
-    rect metal2 [expr {$xp - 0.15}] $yp_via [expr {$xp + 0.15}] $y_jog_high
-    rect metal2 [expr {$xn - 0.15}] $y_jog_low [expr {$xn + 0.15}] $yn_via
+    rect metal2 [expr {min($xp, $xn) - 0.15}] [expr {$y_jog - 0.15}] [expr {max($xp, $xn) + 0.15}] [expr {$y_jog + 0.15}]
+    rect metal2 [expr {$xp - 0.15}] $yp_via [expr {$xp + 0.15}] [expr {$y_jog + 0.15}]
+    rect metal2 [expr {$xn - 0.15}] [expr {$y_jog - 0.15}] [expr {$xn + 0.15}] $yn_via
 }
 via1 $lp_q $y_q
 via1 $lp_qbi $y_qbi
