@@ -5,11 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {sense_amp: StrongARM latch on the bitlines, NOR SR output latch with direct set/reset pull-ups, Q buffer (VDDP domain)} -40 -1000 0 0 0.5 0.5 {}
+T {sense_amp: StrongARM latch on the bitlines, NOR SR output latch on Q with direct set/reset pull-ups and keeper release (VDDP domain)} -40 -1000 0 0 0.5 0.5 {}
 T {SAE low: R1B, R0B, DI1, DI2 precharged to VDDP, tail off, S1 = S0 = 0, the SR latch holds Q. SAE high: R1B falls if V(BL) > V(BLN), and Q = 1.} -40 -960 0 0 0.3 0.3 {}
-T {Sized for energy: the macro splits the bitlines by ~1 V at SAE, so the offset may reach 100 mV (|mean| + 4 sigma, ss).
-Every node of the latch swings rail to rail each read: energy follows gate area. Figures: offset bench (ss, 50 samples),
-sa_resolve (SAE 50% to Q 50%, 100 mV split, 10 fF; e_read_fj); see doc/design-notes.md.} -40 -930 0 0 0.3 0.3 {}
+T {Sized on the drawn column's bitlines (about 60 fF each). The latch NMOS has twice the old gate area, which halves the offset's
+sigma, at L 0.15 for speed. Every node of the latch swings rail to rail each read: energy follows gate area. Figures, extracted:
+sa_resolve (SAE 50% to Q 50%, 100 mV split, 10 fF; e_read_fj at tt), offset bench (50 samples); see doc/design-notes.md.} -40 -930 0 0 0.3 0.3 {}
 C {ipin.sym} 60 -860 0 0 {name=p1 lab=BL}
 C {ipin.sym} 60 -820 0 0 {name=p2 lab=BLN}
 C {ipin.sym} 60 -780 0 0 {name=p3 lab=SAE}
@@ -64,9 +64,8 @@ N 800 -520 780 -520 {lab=R0B}
 C {lab_pin.sym} 780 -520 0 0 {name=l13 sig_type=std_logic lab=R0B}
 N 840 -520 860 -520 {lab=VDDP}
 C {lab_pin.sym} 860 -520 0 1 {name=l14 sig_type=std_logic lab=VDDP}
-T {latch PMOS: W 0.42 L 0.15, minimum; against
-L 0.3: -1.4 fJ and -15 ps at ss 105 C for
-+0.8 mV of sigma (NMOS side dominates)} 890 -545 0 0 0.2 0.2 {}
+T {latch PMOS: W 0.42 L 0.15, minimum;
+W 0.84: +3 ps at ss and +2 fJ} 890 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -520 0 0 {name=M6
 L=0.15
 W=0.42
@@ -159,9 +158,10 @@ N 800 -260 780 -260 {lab=R0B}
 C {lab_pin.sym} 780 -260 0 0 {name=l29 sig_type=std_logic lab=R0B}
 N 840 -260 860 -260 {lab=VSS}
 C {lab_pin.sym} 860 -260 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {latch NMOS: the largest offset term; W 1.5
-L 0.3 for sigma 23 mV at ss; W 1.2 saves
-4 fJ but gives 25.8 mV (4 sigma over 100)} 890 -285 0 0 0.2 0.2 {}
+T {latch NMOS: the largest offset term; W 6 L 0.15,
+four 1.5 um fingers: sigma 15.3 mV at ss (W 1.5
+L 0.3: 29.8). W 4.8: 31 ps faster at ss, 9 fJ
+less, sigma 17.2; W 4: 43 ps faster, 15 fJ less} 890 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -260 0 0 {name=M4
 L=0.15
 W=6
@@ -230,11 +230,11 @@ N 800 0 780 0 {lab=BL}
 C {lab_pin.sym} 780 0 0 0 {name=l41 sig_type=std_logic lab=BL}
 N 840 0 860 0 {lab=VSS}
 C {lab_pin.sym} 860 0 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {input pair on the bitlines: W 1 L 0.3
-(0.93 fF per bitline); its term is small
-beside the latch NMOS (W 2 -> 1.5 moved
-sigma < 1 mV); L 0.3: the kit NMOS
-mismatch grows ~1.4x at minimum L} 890 -25 0 0 0.2 0.2 {}
+T {input pair on the bitlines: W 2 L 0.3, two
+1 um fingers; its gain ahead of the latch
+sets the resolve (W 1.5: +55 ps at ss, 4 fJ
+less); L 0.3: the kit NMOS mismatch grows
+~1.4x at minimum L} 890 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M2
 L=0.3
 W=2
@@ -282,10 +282,9 @@ N 1110 260 1090 260 {lab=SAE}
 C {lab_pin.sym} 1090 260 0 0 {name=l49 sig_type=std_logic lab=SAE}
 N 1150 260 1170 260 {lab=VSS}
 C {lab_pin.sym} 1170 260 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {tail: W 1, as the pair: W 1.26 is 10 ps
-faster at ss 105 C for +1 fJ and a higher
-pair overdrive (offset rises with it); min L} 1200 235 0 0 0.2 0.2 {}
-T {set / reset inverters, SR output latch, Q buffer} 2720 -640 0 0 0.4 0.4 {}
+T {tail: W 2, two 1 um fingers, as the pair
+(W 1.5: +16 ps at ss, 2.5 fJ less); min L} 1200 235 0 0 0.2 0.2 {}
+T {set / reset inverters, SR output latch on Q} 2720 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 -520 0 0 {name=M12
 L=0.18
 W=0.84
@@ -309,8 +308,8 @@ C {lab_pin.sym} 2740 -520 0 0 {name=l53 sig_type=std_logic lab=R1B}
 N 2800 -520 2820 -520 {lab=VDDP}
 C {lab_pin.sym} 2820 -520 0 1 {name=l54 sig_type=std_logic lab=VDDP}
 T {S1 = not R1B (set): P 0.84 for the rising
-edge into the set NMOS M19 (P 0.55: +8 ps,
-no energy saved);
+edge into the set NMOS M19 (P 0.65: +29 ps
+at ss, 1.3 fJ less);
 L 0.18 on every PMOS that is off while
 SAE is low (W 0.84 at ff 105 C: 5 nA, 76
 at L 0.15)} 2850 -545 0 0 0.2 0.2 {}
@@ -405,7 +404,7 @@ N 2760 104 2740 104 {lab=S0}
 C {lab_pin.sym} 2740 104 0 0 {name=l69 sig_type=std_logic lab=S0}
 N 2800 104 2820 104 {lab=VDDP}
 C {lab_pin.sym} 2820 104 0 1 {name=l70 sig_type=std_logic lab=VDDP}
-T {keeper QI = NOR(S0, QBI): minimum W;
+T {keeper Q = NOR(S0, QBI): minimum W;
 L 0.25: 0.14 nA off at ff 105 C (1.6 nA
 at L 0.18), speed not needed here} 2850 79 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 364 0 0 {name=M18
@@ -453,9 +452,10 @@ N 3380 364 3360 364 {lab=R1B}
 C {lab_pin.sym} 3360 364 0 0 {name=l77 sig_type=std_logic lab=R1B}
 N 3420 364 3440 364 {lab=VDDP}
 C {lab_pin.sym} 3440 364 0 1 {name=l78 sig_type=std_logic lab=VDDP}
-T {direct set: R1B low pulls QI high, one
-stage ahead of S1; W 0.65 (W 0.42: +26 ps
-at ss 105 C; W 1.26: +7 fJ a read)} 3470 339 0 0 0.2 0.2 {}
+T {direct set: R1B low pulls Q high, one stage
+from the latch, with no Q buffer (with the buffer
+612 ps at ss, schematic); W 1.26 for Q's 10 fF
+(W 0.84: +75 ps at ss, 2 fJ less)} 3470 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 624 0 0 {name=M15
 L=0.15
 W=0.84
@@ -478,9 +478,8 @@ N 2760 624 2740 624 {lab=S0}
 C {lab_pin.sym} 2740 624 0 0 {name=l81 sig_type=std_logic lab=S0}
 N 2800 624 2820 624 {lab=VSS}
 C {lab_pin.sym} 2820 624 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {reset: S0 pulls QI low on a read of 0;
-W 0.55 (W 0.84: +3 ps and +2 fJ, the
-load on S0 grows as fast as the drive)} 2850 599 0 0 0.2 0.2 {}
+T {reset: S0 pulls Q low on a read of 0;
+W 0.84 (W 0.55: +22 ps at ss, 2 fJ less)} 2850 599 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 624 0 0 {name=M16
 L=0.15
 W=0.42
@@ -503,7 +502,7 @@ N 3380 624 3360 624 {lab=QBI}
 C {lab_pin.sym} 3360 624 0 0 {name=l85 sig_type=std_logic lab=QBI}
 N 3420 624 3440 624 {lab=VSS}
 C {lab_pin.sym} 3440 624 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {keeper NMOS, minimum size} 3470 599 0 0 0.2 0.2 {}
+T {keeper NMOS, minimum size, released by M27} 3470 599 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4020 104 0 0 {name=M21
 L=0.25
 W=0.42
@@ -526,7 +525,7 @@ N 4000 104 3980 104 {lab=S1}
 C {lab_pin.sym} 3980 104 0 0 {name=l89 sig_type=std_logic lab=S1}
 N 4040 104 4060 104 {lab=VDDP}
 C {lab_pin.sym} 4060 104 0 1 {name=l90 sig_type=std_logic lab=VDDP}
-T {keeper QBI = NOR(S1, QI), minimum size} 4090 79 0 0 0.2 0.2 {}
+T {keeper QBI = NOR(S1, Q), minimum size} 4090 79 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4020 364 0 0 {name=M22
 L=0.25
 W=0.42
@@ -620,7 +619,7 @@ N 4620 624 4600 624 {lab=Q}
 C {lab_pin.sym} 4600 624 0 0 {name=l105 sig_type=std_logic lab=Q}
 N 4660 624 4680 624 {lab=VSS}
 C {lab_pin.sym} 4680 624 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {keeper NMOS, minimum size} 4710 599 0 0 0.2 0.2 {}
+T {keeper NMOS, minimum size, released by M28} 4710 599 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 884 0 0 {name=M27
 L=0.15
 W=0.42
