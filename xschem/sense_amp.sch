@@ -160,7 +160,7 @@ N 840 -260 860 -260 {lab=VSS}
 C {lab_pin.sym} 860 -260 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {latch NMOS: the largest offset term; W 6 L 0.15,
 four 1.5 um fingers: sigma 15.3 mV at ss (W 1.5
-L 0.3: 29.8). W 4.8: 31 ps faster at ss, 9 fJ
+L 0.3: 29.9). W 4.8: 31 ps faster at ss, 9 fJ
 less, sigma 17.2; W 4: 43 ps faster, 15 fJ less} 890 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -260 0 0 {name=M4
 L=0.15
@@ -454,7 +454,7 @@ N 3420 364 3440 364 {lab=VDDP}
 C {lab_pin.sym} 3440 364 0 1 {name=l78 sig_type=std_logic lab=VDDP}
 T {direct set: R1B low pulls Q high, one stage
 from the latch, with no Q buffer (with the buffer
-612 ps at ss, schematic); W 1.26 for Q's 10 fF
+612 ps at ss, scratch netlist); W 1.26 for Q's 10 fF
 (W 0.84: +75 ps at ss, 2 fJ less)} 3470 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 624 0 0 {name=M15
 L=0.15

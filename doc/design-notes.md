@@ -961,3 +961,79 @@ each point, commit 452852d). Every row held.
 | wordline rise, 10-90% (ps, row 350) | 210 | 193 | 199 | 256 | 212 | 156 | 215 |
 | clamp (mV, row 300) | 126 | 103 | 94 | 107 | 148 | 127 | 88 |
 | wake_seq errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+## The sense amplifier redrawn
+
+The latch NMOS M3 and M4 are now W 6 at L 0.15, four 1.5 um fingers a device, which doubles
+their gate area against the old W 1.5 at L 0.3. The input pair and the tail are W 2, two 1 um
+fingers each. Q is the output latch's own node: R1B pulls it up through M25 (W 1.26) and S0
+pulls it down through M15 (W 0.84). Each keeper NMOS stands in series with a release device
+gated by its side's latch node (M27 on R1B, M28 on R0B), so the direct pull-up never fights
+the keeper. The Q buffer is gone, which takes one stage out of both edges. The cell is
+8.0 x 13.65 um (109.2 um2, against 8.0 x 12.1 um), and the column slice grows by the same
+1.55 um. Q leaves the cell on metal3 at the column's centre, where it passes R1B and R0B
+alike, and the slice's Q port is now that metal3. The reasons for each size and the
+alternatives tried stand beside the devices in xschem/sense_amp.sch.
+
+The sizes were chosen on scratch copies of the sa_resolve and offset decks, with each finger
+a separate device and the old cell's wiring on the latch nodes. With the W 6 latch and the
+Q buffer kept, the resolve was still 612 ps at ss, so Q is taken from the latch node. The
+alternatives beside the devices were measured on the extracted cell of 6adad94 with one size
+changed in a copy of its netlist.
+
+### Figures of each attempt
+
+Every figure below comes from the extracted cell on the drawn column's load (the benches as
+of c23a410). The commands are `signoff sim signoff/sram.toml sa_resolve --corner C`
+(t_resolve_ps, e_read_fj), `signoff sim signoff/sram.toml offset --corner C --samples 50 -j 3`
+(mean and sigma of offset_mv) and `signoff sim signoff/slice.toml slice_read --corner C`
+(slice_wl_to_q), each run on the commit named in the column heading.
+
+| figure | before (c23a410) | first cut (68fc3fb) | balanced (6adad94) |
+|---|---|---|---|
+| resolve tt / ss / ff / sf / fs (ps) | 518 / 757 / 398 / 654 / 484 | 291 / 460 / 220 / 421 / 264 | 297 / 471 / 226 / 439 / 270 |
+| energy a read, tt / ss (fJ) | 146.7 / 112.6 | 194.5 / 152.3 | 196.0 / 153.5 |
+| offset mean, sigma at ss (mV) | -4.9, 29.9 | -13.5, 15.3 | -3.3, 15.3 |
+| offset mean, sigma at tt (mV) | +12.8, 34.0 | -14.9, 17.1 | +0.2, 17.1 |
+| offset mean, sigma at ff (mV) | +16.1, 38.0 | -20.4, 18.7 | -0.2, 18.8 |
+| offset mean, sigma at sf (mV) | +2.6, 32.6 | -15.0, 16.3 | -1.6, 16.3 |
+| offset mean, sigma at fs (mV) | +14.5, 36.0 | -15.1, 17.9 | +1.4, 17.9 |
+| abs(mean) + 4 sigma + 60 mV, tt / ss / ff / sf / fs | 209 / 185 / 228 / 193 / 218 | 143 / 135 / 155 / 140 / 147 | 129 / 125 / 135 / 127 / 133 |
+| slice_wl_to_q tt / ss / ff / sf / fs (ns) | 0.847 at ss (CI 7280d30) | 0.452 / 0.597 / 0.388 / 0.538 / 0.428 | 0.455 / 0.603 / 0.390 / 0.543 / 0.432 |
+
+**The first cut met the resolve and missed the offset's mean.** sa_resolve held 500 ps at
+every corner, but the mean was -13.5 mV at ss against +-10 (and -20.4 mV at ff). Cause: R0B
+carried 0.26 fF more than R1B, mostly from Q's wiring in the output latch (0.77 fF to R0B
+against 0.45 fF to R1B, where R0B's gate line and metal2 riser run beside Q's lines), and TAIL's
+metal1 bar coupled 0.11 fF to R1B's bar only. In copies of the extracted netlist, 0.3 fF
+added from R1B to VSS moved the mean by +8 mV at ss (24 samples), about 25 mV a fF. Moving
+Q's metal2 jog off R0B's line changed the coupling by 0.005 fF only. Fix (6adad94): a VSS
+metal1 shield 0.14 um below R1B's bar, which also stands between it and TAIL's bar, and two
+VSS metal2 stubs that mirror the VSS strap and D over R1B's gate contact. Extracted
+(`signoff extract signoff/sram.toml sense_amp`), R1B carries 5.86 fF and R0B 5.79 fF, and the
+mean lies within 3.3 mV of zero at every corner. The shield's capacitance costs 11 ps of the
+resolve at ss, which still meets 500 ps, so no third attempt was made.
+
+**The read costs a third more energy.** The amplifier draws 196 fJ a read at tt against
+147 fJ before, because every latch node swings rail to rail and the latch's gate area has
+doubled. At tt the precharge devices put back 56 fC after each read and the evaluation draws
+42 fC (read of 0) or 63 fC (read of 1, with Q's 10 fF). Scaled by that ratio, the power
+bench's 1.83 pJ for the sense amplifiers of 15 columns becomes about 2.6 pJ for 16, against the
+aim of 2.1 pJ. That is an estimate, because the power bench was not run. A W 4.8 latch would
+save 9 fJ and W 4 would save 15 fJ, with sigma 17.2 mV instead of 15.3 mV at ss for W 4.8.
+Neither reaches the aim.
+
+**Outside the locked corners** (commit 46f2bb2, the layout of 6adad94), the resolve is
+462 ps at ss 105 C, 316 ps at ff 1.62 V 105 C and 385 ps at fs 1.62 V 105 C. The offset's
+mean and sigma are -0.7 and 17.6 mV at ff 1.62 V 105 C, and +0.6 and 16.4 mV at fs 1.62 V
+105 C, so the sense margin there is 131 and 126 mV (`--at vdd=1.62 --at temp=105`).
+
+**The planted fault** (tests/faults/sense_amp_pair.patch, M2 at W 2.4 with its fingers
+1.2 um wide and its gates lengthened with them, against M1 at W 2.0) moves the mean at ss
+from -3.3 to +56.4 mV (50 samples, on a patched copy of 6adad94), so the own row
+sa_offset_mean catches it. The patched layout breaks poly.2 where the lengthened gates come
+within 0.14 um of the latch's, and still matches its patched schematic.
+
+`signoff run signoff/slice.toml -j 3` at 46f2bb2 passes (DRC and LVS of the five cells, every
+spec row, both faults). The array's benches, the model bench and the power bench were not
+run on the new cell, apart from the read at tt below.
