@@ -1035,5 +1035,7 @@ sa_offset_mean catches it. The patched layout breaks poly.2 where the lengthened
 within 0.14 um of the latch's, and still matches its patched schematic.
 
 `signoff run signoff/slice.toml -j 3` at 46f2bb2 passes (DRC and LVS of the five cells, every
-spec row, both faults). The array's benches, the model bench and the power bench were not
-run on the new cell, apart from the read at tt below.
+spec row, both faults). Of the array's benches only the read ran on the new cell
+(`signoff sim signoff/sram.toml read --corner tt -j 1` at c9a99d3): read access 1.21 ns
+(1.23 ns at 105 C), split at SAE 403 mV (359 mV at 1.62 V), no read errors and a bitline
+droop of -25 mV. The model bench, the power bench and the other array benches were not run.
