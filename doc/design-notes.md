@@ -1030,7 +1030,7 @@ mean and sigma are -0.7 and 17.6 mV at ff 1.62 V 105 C, and +0.6 and 16.4 mV at 
 
 **The planted fault** (tests/faults/sense_amp_pair.patch, M2 at W 2.4 with its fingers
 1.2 um wide and its gates lengthened with them, against M1 at W 2.0) moves the mean at ss
-from -3.3 to +56.4 mV (50 samples, on a patched copy of 6adad94), so the own row
+from -3.3 to +56.4 mV (50 samples, on patched copies of 6adad94 and 0cb18cb), so the own row
 sa_offset_mean catches it. The patched layout breaks poly.2 where the lengthened gates come
 within 0.14 um of the latch's, and still matches its patched schematic.
 
