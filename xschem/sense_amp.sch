@@ -5,11 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {sense_amp: StrongARM latch on the bitlines, NOR SR output latch with direct set/reset pull-ups, Q buffer (VDDP domain)} -40 -1000 0 0 0.5 0.5 {}
+T {sense_amp: StrongARM latch on the bitlines, NOR SR output latch on Q with direct set/reset pull-ups and keeper release (VDDP domain)} -40 -1000 0 0 0.5 0.5 {}
 T {SAE low: R1B, R0B, DI1, DI2 precharged to VDDP, tail off, S1 = S0 = 0, the SR latch holds Q. SAE high: R1B falls if V(BL) > V(BLN), and Q = 1.} -40 -960 0 0 0.3 0.3 {}
-T {Sized for energy: the macro splits the bitlines by ~1 V at SAE, so the offset may reach 100 mV (|mean| + 4 sigma, ss).
-Every node of the latch swings rail to rail each read: energy follows gate area. Figures: offset bench (ss, 50 samples),
-sa_resolve (SAE 50% to Q 50%, 100 mV split, 10 fF; e_read_fj); see doc/design-notes.md.} -40 -930 0 0 0.3 0.3 {}
+T {Sized on the drawn column's bitlines (about 60 fF each). The latch NMOS has twice the old gate area, which halves the offset's
+sigma, at L 0.15 for speed. Every node of the latch swings rail to rail each read: energy follows gate area. Figures, extracted:
+sa_resolve (SAE 50% to Q 50%, 100 mV split, 10 fF; e_read_fj at tt), offset bench (50 samples); see doc/design-notes.md.} -40 -930 0 0 0.3 0.3 {}
 C {ipin.sym} 60 -860 0 0 {name=p1 lab=BL}
 C {ipin.sym} 60 -820 0 0 {name=p2 lab=BLN}
 C {ipin.sym} 60 -780 0 0 {name=p3 lab=SAE}
@@ -64,9 +64,8 @@ N 800 -520 780 -520 {lab=R0B}
 C {lab_pin.sym} 780 -520 0 0 {name=l13 sig_type=std_logic lab=R0B}
 N 840 -520 860 -520 {lab=VDDP}
 C {lab_pin.sym} 860 -520 0 1 {name=l14 sig_type=std_logic lab=VDDP}
-T {latch PMOS: W 0.42 L 0.15, minimum; against
-L 0.3: -1.4 fJ and -15 ps at ss 105 C for
-+0.8 mV of sigma (NMOS side dominates)} 890 -545 0 0 0.2 0.2 {}
+T {latch PMOS: W 0.42 L 0.15, minimum;
+W 0.84: +3 ps at ss and +2 fJ} 890 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -520 0 0 {name=M6
 L=0.15
 W=0.42
@@ -138,14 +137,14 @@ C {lab_pin.sym} 240 -260 0 1 {name=l26 sig_type=std_logic lab=VDDP}
 T {precharge the pair's drain: no memory
 of the last decision; minimum W 0.42} 270 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -260 0 0 {name=M3
-L=0.3
-W=1.5
+L=0.15
+W=6
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=1.74
+pd=12.58
+as=1.74
+ps=12.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -159,18 +158,19 @@ N 800 -260 780 -260 {lab=R0B}
 C {lab_pin.sym} 780 -260 0 0 {name=l29 sig_type=std_logic lab=R0B}
 N 840 -260 860 -260 {lab=VSS}
 C {lab_pin.sym} 860 -260 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {latch NMOS: the largest offset term; W 1.5
-L 0.3 for sigma 23 mV at ss; W 1.2 saves
-4 fJ but gives 25.8 mV (4 sigma over 100)} 890 -285 0 0 0.2 0.2 {}
+T {latch NMOS: the largest offset term; W 6 L 0.15,
+four 1.5 um fingers: sigma 15.3 mV at ss (W 1.5
+L 0.3: 29.9). W 4.8: 31 ps faster at ss, 9 fJ
+less, sigma 17.2; W 4: 43 ps faster, 15 fJ less} 890 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -260 0 0 {name=M4
-L=0.3
-W=1.5
+L=0.15
+W=6
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=1.74
+pd=12.58
+as=1.74
+ps=12.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -210,13 +210,13 @@ C {lab_pin.sym} 2100 -260 0 1 {name=l38 sig_type=std_logic lab=VDDP}
 T {precharge DI2, twin of M9} 2130 -285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 0 {name=M1
 L=0.3
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -230,20 +230,20 @@ N 800 0 780 0 {lab=BL}
 C {lab_pin.sym} 780 0 0 0 {name=l41 sig_type=std_logic lab=BL}
 N 840 0 860 0 {lab=VSS}
 C {lab_pin.sym} 860 0 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {input pair on the bitlines: W 1 L 0.3
-(0.93 fF per bitline); its term is small
-beside the latch NMOS (W 2 -> 1.5 moved
-sigma < 1 mV); L 0.3: the kit NMOS
-mismatch grows ~1.4x at minimum L} 890 -25 0 0 0.2 0.2 {}
+T {input pair on the bitlines: W 2 L 0.3, two
+1 um fingers; its gain ahead of the latch
+sets the resolve (W 1.5: +55 ps at ss, 4 fJ
+less); L 0.3: the kit NMOS mismatch grows
+~1.4x at minimum L} 890 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=M2
 L=0.3
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -262,13 +262,13 @@ precharge level: NMOS input suits a
 common mode at VDDP} 1510 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1130 260 0 0 {name=MT
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -282,10 +282,9 @@ N 1110 260 1090 260 {lab=SAE}
 C {lab_pin.sym} 1090 260 0 0 {name=l49 sig_type=std_logic lab=SAE}
 N 1150 260 1170 260 {lab=VSS}
 C {lab_pin.sym} 1170 260 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {tail: W 1, as the pair: W 1.26 is 10 ps
-faster at ss 105 C for +1 fJ and a higher
-pair overdrive (offset rises with it); min L} 1200 235 0 0 0.2 0.2 {}
-T {set / reset inverters, SR output latch, Q buffer} 2720 -640 0 0 0.4 0.4 {}
+T {tail: W 2, two 1 um fingers, as the pair
+(W 1.5: +16 ps at ss, 2.5 fJ less); min L} 1200 235 0 0 0.2 0.2 {}
+T {set / reset inverters, SR output latch on Q} 2720 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 -520 0 0 {name=M12
 L=0.18
 W=0.84
@@ -309,8 +308,8 @@ C {lab_pin.sym} 2740 -520 0 0 {name=l53 sig_type=std_logic lab=R1B}
 N 2800 -520 2820 -520 {lab=VDDP}
 C {lab_pin.sym} 2820 -520 0 1 {name=l54 sig_type=std_logic lab=VDDP}
 T {S1 = not R1B (set): P 0.84 for the rising
-edge into the set NMOS M19 (P 0.55: +8 ps,
-no energy saved);
+edge into the set NMOS M19 (P 0.65: +29 ps
+at ss, 1.3 fJ less);
 L 0.18 on every PMOS that is off while
 SAE is low (W 0.84 at ff 105 C: 5 nA, 76
 at L 0.15)} 2850 -545 0 0 0.2 0.2 {}
@@ -405,7 +404,7 @@ N 2760 104 2740 104 {lab=S0}
 C {lab_pin.sym} 2740 104 0 0 {name=l69 sig_type=std_logic lab=S0}
 N 2800 104 2820 104 {lab=VDDP}
 C {lab_pin.sym} 2820 104 0 1 {name=l70 sig_type=std_logic lab=VDDP}
-T {keeper QI = NOR(S0, QBI): minimum W;
+T {keeper Q = NOR(S0, QBI): minimum W;
 L 0.25: 0.14 nA off at ff 105 C (1.6 nA
 at L 0.18), speed not needed here} 2850 79 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2780 364 0 0 {name=M18
@@ -424,8 +423,8 @@ spiceprefix=X
 }
 N 2800 334 2800 314 {lab=N1}
 C {lab_pin.sym} 2800 314 0 1 {name=l71 sig_type=std_logic lab=N1}
-N 2800 394 2800 414 {lab=QI}
-C {lab_pin.sym} 2800 414 0 1 {name=l72 sig_type=std_logic lab=QI}
+N 2800 394 2800 414 {lab=Q}
+C {lab_pin.sym} 2800 414 0 1 {name=l72 sig_type=std_logic lab=Q}
 N 2760 364 2740 364 {lab=QBI}
 C {lab_pin.sym} 2740 364 0 0 {name=l73 sig_type=std_logic lab=QBI}
 N 2800 364 2820 364 {lab=VDDP}
@@ -433,13 +432,13 @@ C {lab_pin.sym} 2820 364 0 1 {name=l74 sig_type=std_logic lab=VDDP}
 T {keeper stack, second PMOS} 2850 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 364 0 0 {name=M25
 L=0.18
-W=0.65
+W=1.26
 nf=1
 mult=1
-ad=0.1885
-pd=1.88
-as=0.1885
-ps=1.88
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -447,40 +446,40 @@ spiceprefix=X
 }
 N 3420 334 3420 314 {lab=VDDP}
 C {lab_pin.sym} 3420 314 0 1 {name=l75 sig_type=std_logic lab=VDDP}
-N 3420 394 3420 414 {lab=QI}
-C {lab_pin.sym} 3420 414 0 1 {name=l76 sig_type=std_logic lab=QI}
+N 3420 394 3420 414 {lab=Q}
+C {lab_pin.sym} 3420 414 0 1 {name=l76 sig_type=std_logic lab=Q}
 N 3380 364 3360 364 {lab=R1B}
 C {lab_pin.sym} 3360 364 0 0 {name=l77 sig_type=std_logic lab=R1B}
 N 3420 364 3440 364 {lab=VDDP}
 C {lab_pin.sym} 3440 364 0 1 {name=l78 sig_type=std_logic lab=VDDP}
-T {direct set: R1B low pulls QI high, one
-stage ahead of S1; W 0.65 (W 0.42: +26 ps
-at ss 105 C; W 1.26: +7 fJ a read)} 3470 339 0 0 0.2 0.2 {}
+T {direct set: R1B low pulls Q high, one stage
+from the latch, with no Q buffer (with the buffer
+612 ps at ss, scratch netlist); W 1.26 for Q's 10 fF
+(W 0.84: +75 ps at ss, 2 fJ less)} 3470 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 624 0 0 {name=M15
 L=0.15
-W=0.55
+W=0.84
 nf=1
 mult=1
-ad=0.1595
-pd=1.68
-as=0.1595
-ps=1.68
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2800 594 2800 574 {lab=QI}
-C {lab_pin.sym} 2800 574 0 1 {name=l79 sig_type=std_logic lab=QI}
+N 2800 594 2800 574 {lab=Q}
+C {lab_pin.sym} 2800 574 0 1 {name=l79 sig_type=std_logic lab=Q}
 N 2800 654 2800 674 {lab=VSS}
 C {lab_pin.sym} 2800 674 0 1 {name=l80 sig_type=std_logic lab=VSS}
 N 2760 624 2740 624 {lab=S0}
 C {lab_pin.sym} 2740 624 0 0 {name=l81 sig_type=std_logic lab=S0}
 N 2800 624 2820 624 {lab=VSS}
 C {lab_pin.sym} 2820 624 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {reset: S0 pulls QI low on a read of 0;
-W 0.55 (W 0.84: +3 ps and +2 fJ, the
-load on S0 grows as fast as the drive)} 2850 599 0 0 0.2 0.2 {}
+T {reset: S0 pulls Q low on a read of 0;
+W 0.84 (W 0.55: +22 ps at ss, 2 fJ less)} 2850 599 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 624 0 0 {name=M16
 L=0.15
 W=0.42
@@ -495,15 +494,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 3420 594 3420 574 {lab=QI}
-C {lab_pin.sym} 3420 574 0 1 {name=l83 sig_type=std_logic lab=QI}
-N 3420 654 3420 674 {lab=VSS}
-C {lab_pin.sym} 3420 674 0 1 {name=l84 sig_type=std_logic lab=VSS}
+N 3420 594 3420 574 {lab=Q}
+C {lab_pin.sym} 3420 574 0 1 {name=l83 sig_type=std_logic lab=Q}
+N 3420 654 3420 674 {lab=K1}
+C {lab_pin.sym} 3420 674 0 1 {name=l84 sig_type=std_logic lab=K1}
 N 3380 624 3360 624 {lab=QBI}
 C {lab_pin.sym} 3360 624 0 0 {name=l85 sig_type=std_logic lab=QBI}
 N 3420 624 3440 624 {lab=VSS}
 C {lab_pin.sym} 3440 624 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {keeper NMOS, minimum size} 3470 599 0 0 0.2 0.2 {}
+T {keeper NMOS, minimum size, released by M27} 3470 599 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4020 104 0 0 {name=M21
 L=0.25
 W=0.42
@@ -526,7 +525,7 @@ N 4000 104 3980 104 {lab=S1}
 C {lab_pin.sym} 3980 104 0 0 {name=l89 sig_type=std_logic lab=S1}
 N 4040 104 4060 104 {lab=VDDP}
 C {lab_pin.sym} 4060 104 0 1 {name=l90 sig_type=std_logic lab=VDDP}
-T {keeper QBI = NOR(S1, QI), minimum size} 4090 79 0 0 0.2 0.2 {}
+T {keeper QBI = NOR(S1, Q), minimum size} 4090 79 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4020 364 0 0 {name=M22
 L=0.25
 W=0.42
@@ -545,20 +544,20 @@ N 4040 334 4040 314 {lab=N2}
 C {lab_pin.sym} 4040 314 0 1 {name=l91 sig_type=std_logic lab=N2}
 N 4040 394 4040 414 {lab=QBI}
 C {lab_pin.sym} 4040 414 0 1 {name=l92 sig_type=std_logic lab=QBI}
-N 4000 364 3980 364 {lab=QI}
-C {lab_pin.sym} 3980 364 0 0 {name=l93 sig_type=std_logic lab=QI}
+N 4000 364 3980 364 {lab=Q}
+C {lab_pin.sym} 3980 364 0 0 {name=l93 sig_type=std_logic lab=Q}
 N 4040 364 4060 364 {lab=VDDP}
 C {lab_pin.sym} 4060 364 0 1 {name=l94 sig_type=std_logic lab=VDDP}
 T {keeper stack, second PMOS} 4090 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4640 364 0 0 {name=M26
 L=0.18
-W=0.65
+W=1.26
 nf=1
 mult=1
-ad=0.1885
-pd=1.88
-as=0.1885
-ps=1.88
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -576,13 +575,13 @@ T {direct reset: R0B low pulls QBI high,
 twin of M25} 4710 339 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4020 624 0 0 {name=M19
 L=0.15
-W=0.55
+W=0.84
 nf=1
 mult=1
-ad=0.1595
-pd=1.68
-as=0.1595
-ps=1.68
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -614,59 +613,57 @@ spiceprefix=X
 }
 N 4660 594 4660 574 {lab=QBI}
 C {lab_pin.sym} 4660 574 0 1 {name=l103 sig_type=std_logic lab=QBI}
-N 4660 654 4660 674 {lab=VSS}
-C {lab_pin.sym} 4660 674 0 1 {name=l104 sig_type=std_logic lab=VSS}
-N 4620 624 4600 624 {lab=QI}
-C {lab_pin.sym} 4600 624 0 0 {name=l105 sig_type=std_logic lab=QI}
+N 4660 654 4660 674 {lab=K2}
+C {lab_pin.sym} 4660 674 0 1 {name=l104 sig_type=std_logic lab=K2}
+N 4620 624 4600 624 {lab=Q}
+C {lab_pin.sym} 4600 624 0 0 {name=l105 sig_type=std_logic lab=Q}
 N 4660 624 4680 624 {lab=VSS}
 C {lab_pin.sym} 4680 624 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {keeper NMOS, minimum size} 4710 599 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5260 104 0 0 {name=M24
-L=0.18
-W=1.26
-nf=1
-mult=1
-ad=0.3654
-pd=3.1
-as=0.3654
-ps=3.1
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 5280 74 5280 54 {lab=VDDP}
-C {lab_pin.sym} 5280 54 0 1 {name=l107 sig_type=std_logic lab=VDDP}
-N 5280 134 5280 154 {lab=Q}
-C {lab_pin.sym} 5280 154 0 1 {name=l108 sig_type=std_logic lab=Q}
-N 5240 104 5220 104 {lab=QBI}
-C {lab_pin.sym} 5220 104 0 0 {name=l109 sig_type=std_logic lab=QBI}
-N 5280 104 5300 104 {lab=VDDP}
-C {lab_pin.sym} 5300 104 0 1 {name=l110 sig_type=std_logic lab=VDDP}
-T {Q buffer: 10 fF in ~0.1 ns; P 1.26 L 0.18
-(W 1.0 leaks 5.8 nA at ff 105 C, W 1.26
-4.9: the kit bins), N 0.65 for the falling
-edge, the slower one at ss 105 C} 5330 79 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5260 364 0 0 {name=M23
+T {keeper NMOS, minimum size, released by M28} 4710 599 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 884 0 0 {name=M27
 L=0.15
-W=0.65
+W=0.42
 nf=1
 mult=1
-ad=0.1885
-pd=1.88
-as=0.1885
-ps=1.88
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 5280 334 5280 314 {lab=Q}
-C {lab_pin.sym} 5280 314 0 1 {name=l111 sig_type=std_logic lab=Q}
-N 5280 394 5280 414 {lab=VSS}
-C {lab_pin.sym} 5280 414 0 1 {name=l112 sig_type=std_logic lab=VSS}
-N 5240 364 5220 364 {lab=QBI}
-C {lab_pin.sym} 5220 364 0 0 {name=l113 sig_type=std_logic lab=QBI}
-N 5280 364 5300 364 {lab=VSS}
-C {lab_pin.sym} 5300 364 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {Q buffer NMOS} 5330 339 0 0 0.2 0.2 {}
+N 3420 854 3420 834 {lab=K1}
+C {lab_pin.sym} 3420 834 0 1 {name=l115 sig_type=std_logic lab=K1}
+N 3420 914 3420 934 {lab=VSS}
+C {lab_pin.sym} 3420 934 0 1 {name=l116 sig_type=std_logic lab=VSS}
+N 3380 884 3360 884 {lab=R1B}
+C {lab_pin.sym} 3360 884 0 0 {name=l117 sig_type=std_logic lab=R1B}
+N 3420 884 3440 884 {lab=VSS}
+C {lab_pin.sym} 3440 884 0 1 {name=l118 sig_type=std_logic lab=VSS}
+T {release: R1B low opens the keeper M16, so M25
+raises Q without a fight; minimum size} 3470 859 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4640 884 0 0 {name=M28
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 4660 854 4660 834 {lab=K2}
+C {lab_pin.sym} 4660 834 0 1 {name=l119 sig_type=std_logic lab=K2}
+N 4660 914 4660 934 {lab=VSS}
+C {lab_pin.sym} 4660 934 0 1 {name=l120 sig_type=std_logic lab=VSS}
+N 4620 884 4600 884 {lab=R0B}
+C {lab_pin.sym} 4600 884 0 0 {name=l121 sig_type=std_logic lab=R0B}
+N 4660 884 4680 884 {lab=VSS}
+C {lab_pin.sym} 4680 884 0 1 {name=l122 sig_type=std_logic lab=VSS}
+T {release of M20, twin of M27} 4710 859 0 0 0.2 0.2 {}
