@@ -415,13 +415,13 @@ def worst_latches(data):
 
 
 def output_latches(word):
-    """.ic cards of every column's Q latch (qi = Q, qbi = !Q in sense_amp) holding `word` at the
-    start level. The live column's is in its drawn slice, whose extraction flattens it."""
+    """.ic cards of every column's Q latch (Q itself and qbi = !Q in sense_amp) holding `word` at
+    the start level. The live column's is in its drawn slice, whose extraction flattens it."""
     cards = []
     for c in range(COLS):
         prefix = f"xtop.xcol{c}.xslice.xsa_" if c == LIVE_COL else f"xtop.xcol{c}.xsa."
         levels = ("{vddp_start}", "0") if (word >> c) & 1 else ("0", "{vddp_start}")
-        cards.append(f".ic v({prefix}qi)={levels[0]} v({prefix}qbi)={levels[1]}")
+        cards.append(f".ic v(Q{c})={levels[0]} v({prefix}qbi)={levels[1]}")
     return cards
 
 

@@ -92,8 +92,8 @@ def test_wake_sets_the_latches_to_the_write_that_must_not_land():
     assert ".ic v(xtop.xctrl.ix)=0 v(xtop.xctrl.enl)={vddp_start} v(xtop.xctrl.ifb)=0" in text
     assert ".ic v(xtop.xctrl.donel)=0 v(xtop.xctrl.donelb)={vddp_start}" in text
     # Q starts at the complement of the word the read returns
-    assert ".ic v(xtop.xcol0.xsa.qi)=0 v(xtop.xcol0.xsa.qbi)={vddp_start}" in text
-    assert ".ic v(xtop.xcol15.xslice.xsa_qi)={vddp_start} v(xtop.xcol15.xslice.xsa_qbi)=0" in text
+    assert ".ic v(Q0)=0 v(xtop.xcol0.xsa.qbi)={vddp_start}" in text
+    assert ".ic v(Q15)={vddp_start} v(xtop.xcol15.xslice.xsa_qbi)=0" in text
     # wake_seq asleep: p1 = 1, READY = 0, CLAMP's master holding 1
     assert ".ic v(xtop.xseq.x_6_.a_891_413#)={vdd} v(xtop.xseq.x_6_.a_1059_315#)=0" in text
     assert ".ic v(xtop.xseq.x_7_.a_891_413#)=0 v(xtop.xseq.x_7_.a_1059_315#)={vdd}" in text
@@ -109,7 +109,7 @@ def test_the_nodes_set_by_ic_are_in_the_netlists():
     for card in ("Xenl ix CLAMP enl", "Xenf enl ifb", "Xdl1 gclkb donelb donel", "Xdl2 done donel donelb"):
         assert card in ctrl, card
     sense = (ROOT / "xschem" / "sense_amp.sch").read_text()
-    assert "lab=QI" in sense and "lab=QBI" in sense
+    assert "lab=Q}" in sense and "lab=QBI}" in sense
     live = (ROOT / "spice" / "sccs_sram16x16_live.spice").read_text()
     assert re.search(r"(?m)^Xseq CLK PD READY en clamp_seq sleep vdd_seq VSS wake_seq$", live)
 
