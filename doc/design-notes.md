@@ -1157,3 +1157,30 @@ spec row, both faults). Of the array's benches only the read ran on the new cell
 (`signoff sim signoff/sram.toml read --corner tt -j 1` at c9a99d3): read access 1.21 ns
 (1.23 ns at 105 C), split at SAE 403 mV (359 mV at 1.62 V), no read errors and a bitline
 droop of -25 mV. The model bench, the power bench and the other array benches were not run.
+
+## The read's split against the new sense margin
+
+The redrawn sense amplifier's largest sense margin is 135.4 mV (ff), so the rows
+bitline_split_all and bitline_split_low_supply now hold the split at 136 mV instead of 228.
+On the merged design (commit 8983c7d with the sense amplifier of 6adad94, `signoff sim
+signoff/sram.toml read --corner C`) the split at SAE is 403 mV at tt, 403 at ss, 434 at ff,
+481 at sf and 369 at fs, and 343 and 287 mV at ff and fs at 1.62 V. It grew by 24-34 mV
+against the old amplifier, because the tail at W 2 loads SAE more. The read access is
+1.21 ns at tt and 1.87 ns at ss.
+
+With 150 mV of room at its lowest point, the replica could fire SAE sooner and save the
+read's precharge some swing. Scratch copies of those read decks and of the power deck at tt
+tried two ways:
+
+| replica | split tt / ff / fs 1.62 V (mV) | precharge a read, 15 columns | replica a read | active power |
+|---|---|---|---|---|
+| 16 stacks, SAE one stage from RBL (as built) | 403 / 434 / 287 | 1.28 pJ | 0.98 pJ | 0.446 mW |
+| 32 stacks, the replica's wordline load less their gates | 326 / 355 / 225 | 1.20 pJ | 1.02 pJ | 0.445 mW |
+| 16 stacks, SAE through three inverters (2.52/0.63, 2/4, 24/6 um) | 374 / 398 / 263 | 1.20 pJ | 1.11 pJ | 0.447 mW |
+
+Neither was taken. The split falls slowly with the stacks, because RBL already falls from
+90% to 50% of VDD in 47 ps at tt and most of the 177 ps from the wordline's 50% point to
+SAE's is the SAE driver's edge into the 16 amplifiers. The three-inverter driver sharpens
+that edge (41 ps from 10% to 50% against 100 ps) but adds its two stages back. In both, the
+replica's own energy takes back what the precharge saves. Most of the read's precharge is
+spent after SAE, while the wordline closes through WLEN and the row's four stages.
