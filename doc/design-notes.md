@@ -1162,8 +1162,8 @@ droop of -25 mV. The model bench, the power bench and the other array benches we
 
 The redrawn sense amplifier's largest sense margin is 135.4 mV (ff), so the rows
 bitline_split_all and bitline_split_low_supply now hold the split at 136 mV instead of 228.
-On the merged design (commit 8983c7d with the sense amplifier of 6adad94, `signoff sim
-signoff/sram.toml read --corner C`) the split at SAE is 403 mV at tt, 403 at ss, 434 at ff,
+On the merged design (commit af723cb, `signoff sim signoff/sram.toml read --corner C`) the
+split at SAE is 403 mV at tt, 403 at ss, 434 at ff,
 481 at sf and 369 at fs, and 343 and 287 mV at ff and fs at 1.62 V. It grew by 24-34 mV
 against the old amplifier, because the tail at W 2 loads SAE more. The read access is
 1.21 ns at tt and 1.87 ns at ss.
