@@ -230,6 +230,18 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
        skew added to the corner's delvto.
      - Rows strike_skew_recovery, skew_write_time, skew_write_cells, skew_disturb_flips
        (marked extracted); tests/test_skew_extracted.py.
+   * - H5
+     - The sense amplifier's offset and resolve benches loaded each input with 30 fF,
+       where the drawn column is about 60 fF, so kickback moved the floating inputs
+       further than on the real line, and the offset set the bound of bitline_split_all.
+     - medium
+     - Each input carries the drawn column as the read sees it: 16 cells at cell_loads'
+       read-swing load and the column's own precharge and write driver. The offset at
+       every corner and at the two low-supply crossings sets the bound of
+       bitline_split_all and bitline_split_low_supply (136 mV).
+     - Offset bench (50 samples; rows sa_offset_mean and sa_offset_sigma at ss, the other
+       corners in the design notes); row sa_resolve (every corner, both
+       configurations).
    * - H6
      - BL coupled 0.76 fF a cell to the metal1 wordline and BLN 0.13 fF, so each
        wordline rise lifted BL about 19 mV more than BLN.
@@ -277,6 +289,17 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
        power row stays pending for its own work.
      - Sizing table in the design notes (each cell tried at the four walls, with its
        energy a flip); power bench.
+   * - J2
+     - The read's aims sat under the sense margin: a split of 228 mV at every corner put
+       tt near 350 mV, and a faster latch at W 3 and L 0.15 kept the old gate area and
+       offset.
+     - high
+     - The sense amplifier is redrawn with a latch pair of W 6 at L 0.15 and an input
+       pair and tail of W 2 in a 13.65 um cell, with Q taken from the output latch. Its
+       sigma halved, so the split's bound fell to 136 mV; its energy a read rose by a
+       third, which the power row carries.
+     - Rows sa_resolve, sa_offset_mean, bitline_split_all, bitline_split_low_supply;
+       power bench (energy by block); the sense amplifier's attempts in the design notes.
    * - J3
      - The BLN contact sat mid-cell and rows stacked by translation, so only BL's
        contact could be shared.

@@ -238,14 +238,14 @@ its severity and its fix, is in doc/design_review.rst.
 | H2 write fails at fs 1.98 V 105 C | rows write_time, read_access, pattern at fs (now a locked corner); skew_write_time | answered |
 | H3 READY low at the edge the wake counts | READY as a status with a one-cycle wake latency (RTL comment, datasheet pins and interface); wake bench (ready_errors, both starts); row wake_ready (every corner) | answered |
 | H4 skewed rows without wire load | skewed rows on the extracted cell, devices named by role (scripts/skew_extracted.py) | answered |
-| H5 offset and resolve benches' input loads | none yet | open |
+| H5 offset and resolve benches' input loads | offset and sa_resolve benches on the drawn column's bitlines (16 cells from cell_loads, precharge and write driver, about 60 fF); rows sa_offset_mean, sa_offset_sigma, sa_resolve; the bound of bitline_split_all from the offset at every corner | answered |
 | H6 BL and BLN unlike | redrawn cell; cell_loads prints both lines and their wordline coupling | answered |
 | H7 read errors and read-back gate nothing | rows read_errors, write_readback (every corner) | answered |
 | H8 ideal switch on VDDP | wake bench from VDDP at 0 V and at 0.6 V with ctrl's latches set, no element on the rail; rows wake_time, wake_time_slow_hot, wake_ready; leak, seq and header benches with VDDP free from its .ic start | answered |
 | H9 power bench's stub loads and data | cell_loads' full-swing load on the stub columns; the power bench's start word | answered |
 | H10 `make setup pattern` on a fresh clone | `make build` under pattern, signoff, model, plots, crossings and in CI | answered |
 | J1 cells' energy and the pull-up | sizing table in the design notes; power bench | answered for the cell; the power row stays open |
-| J2 read aims under the sense margin | none yet | open |
+| J2 read aims under the sense margin | sense amplifier redrawn with a latch pair of W 6 at L 0.15 (sigma 15-19 mV, resolve 471 ps at ss); rows sa_resolve, bitline_split_all at 136 mV; its read energy against the aim in the design notes and the power row | answered for the sense margin; the power row stays open |
 | J3 shared bitline contacts | redrawn cell with both contacts on its edges, mirrored rows in the slice; cell_loads; separation rows | answered |
 | J4 two-row wordlines and the replica | metal3 tracks in the cell, cell_loads on it; the replica's wordline through the rows' gate from WLEN, SAE one stage from RBL; rows bitline_split_all, bitline_split_low_supply | answered for the cell; the untapped track's load waits for the drawn array |
 | J5 power row at half-flipping data | power bench (16 of 16 bits flip in each write); tests/test_gen_benches.py | answered |
