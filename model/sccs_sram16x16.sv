@@ -3,25 +3,25 @@
 // sccs_sram16x16: real-number model of the SCCS 16 x 16 macro
 // -----------------------------------------------------------------------------
 // The defaults are the block figures at tt (1.8 V, 27 C) from the model bench at commit
-// 452852d (signoff sim); the bench overrides every one of them at the corner where it runs.
+// af723cb (signoff sim); the bench overrides every one of them at the corner where it runs.
 module sccs_sram16x16 #(
     parameter real VDD_V             = 1.8,
     // access path: CLK at the pin to the selected wordline (10% on a read, where the
     // cell starts to draw, and 50% on a write) and to sense enable
     parameter real T_CLK_WL_START_NS = 0.655,
-    parameter real T_CLK_SAE_NS      = 0.872,
+    parameter real T_CLK_SAE_NS      = 0.887,
     parameter real T_CLK_WL_WRITE_NS = 0.737,
     // bitline: one cell's mean read current over the wordline's rise into C_BL
-    parameter real I_CELL_UA         = 110.8,
-    parameter real C_BL_FF           = 59.93,
+    parameter real I_CELL_UA         = 113.1,
+    parameter real C_BL_FF           = 61.19,
     // sense amplifier: t_sa = T_SA_REF + TAU_SA * ln(SPLIT_REF / split)
-    parameter real T_SA_REF_NS       = 0.518,
-    parameter real TAU_SA_NS         = 0.0615,
+    parameter real T_SA_REF_NS       = 0.297,
+    parameter real TAU_SA_NS         = 0.0285,
     parameter real SPLIT_REF_MV      = 100.0,
-    parameter real OFFSET_MEAN_MV    = 12.15,
-    parameter real OFFSET_SIGMA_MV   = 29.46,
+    parameter real OFFSET_MEAN_MV    = 0.79,
+    parameter real OFFSET_SIGMA_MV   = 19.58,
     // write: wordline 50% to the last storage node past 50%
-    parameter real T_CELL_WRITE_NS   = 0.351,
+    parameter real T_CELL_WRITE_NS   = 0.352,
     // wake and sleep
     parameter real T_VDDP_NS         = 0.781,
     parameter real I_PD_UA           = 0.00498,
