@@ -26,9 +26,9 @@ periphery is schematic.
 ## Results
 
 Every figure below is from one run of CI's script (`.ci/run`) on a clean clone of commit
-7280d30 on 2026-12-25 with an empty HOME (SIGNOFF OPEN for both configurations, 23 minutes
-on 8 cores), written into this page by `python3 scripts/results_table.py CONFIG` from that run's
-reports. The cell, the precharge, the write driver, the sense amplifier and the column slice
+5278ef2 on 2026-12-25 with an empty HOME (SIGNOFF PASS for the drawn core and SIGNOFF OPEN
+for the macro, 34 minutes on 8 cores), written into this page by `python3
+scripts/results_table.py CONFIG` from that run's reports. The cell, the precharge, the write driver, the sense amplifier and the column slice
 are drawn and simulated extracted; ctrl, the row decoder, the replica, the header, the
 clamps and wake_seq are schematic. signoff labels a figure "schematic" when any block of its
 bench is, so the array rows (read, write, pattern, wake, leak, power) say schematic although
@@ -42,45 +42,47 @@ The macro, signoff/sram.toml:
 
 | row | limit | worst | corner | state |
 |---|---|---|---|---|
-| read_access | <= 6 ns | 2.086 ns | ss | met (schematic) |
-| read_access_slow_hot | <= 6 ns | 1.994 ns | ss temp=105 | met (schematic) |
-| write_time | <= 3 ns | 0.33 ns | ss | met (schematic) |
+| read_access | <= 6 ns | 1.867 ns | ss | met (schematic) |
+| read_access_slow_hot | <= 6 ns | 1.765 ns | ss temp=105 | met (schematic) |
+| write_time | <= 3 ns | 0.3302 ns | ss | met (schematic) |
 | snu_recovery | <= 2 ns | 0.9325 ns | ss | met (extracted) |
 | pattern | <= 0 bits | 0 bits | tt | met (schematic) |
-| wake_time | <= 30 ns | 22.21 ns | ss | met (schematic) |
-| wake_time_slow_hot | <= 30 ns | 22.11 ns | ss temp=105 | met (schematic) |
-| pd_leakage | <= 10 uA | 0.3046 uA | ff | met (schematic) |
-| active_power | <= 0.35 mW | 0.4192 mW | tt | pending: 0.419 mW at tt with every bit flipping on every write (signoff sim of power at tt, commit 452852d), 16.76 pJ a write-read pair against 14.0, after three recorded attempts on the drawn core (design notes, The power row's three attempts): 0.424 mW (sharp wordline, replica wordline through the rows' gate, SAE one stage from RBL), 0.424 mW (taper skewed for the wordline's fall), 0.419 mW (12 um wordline driver, D latches gated by WE, RBL 4 fF); 0.457 mW for the design before them on the same bench. By block, pJ a write / a read against the architecture's aims: cells 2.13 / 0 (3.6 / 0), precharges of the 15 stub columns 3.01 / 1.31 (2.63 / 0.61), their write drivers 2.45 / 0.02 (2.81 / 0.09), their sense amplifiers 0.01 / 1.83 (0.01 / 1.97), the live column's slice 0.36 / 0.22, ctrl 2.10 / 0.94 (1.7 / 1.6), row decoder 0.74 / 0.63 (0.6 / 0.6), replica 0.01 / 0.88 (0 / 0.2, it now drives SAE), wake_seq 0.06 / 0.06. Bounds: a write swings one ~62 fF bitline of every column fully (0.20 pJ a column); a read's low bitline ends ~0.85 V down (379 mV split held at 228 mV at fs 1.62 V 105 C, then the cells' discharge while the wordline closes through the row's four stages); ctrl's WDEN and PRE_B into the drawn column periphery; the aims themselves add up to 0.43 mW. The write assist and 50 fF bitlines, not built, would leave about 0.37 mW: out of reach on this cell and column |
-| bitline_split | >= 60 mV | 378 mV | ss | met (schematic) |
-| sa_offset_sigma | no limit (sigma of 50 samples) (stretch) | 29.82 mV | ss, sigma of 50 samples | stretch, measured |
-| model_read_access | <= 15 % | 3.755 % | tt | met (model, from block runs) |
+| wake_time | <= 30 ns | 21.99 ns | ss | met (schematic) |
+| wake_time_slow_hot | <= 30 ns | 21.88 ns | ss temp=105 | met (schematic) |
+| pd_leakage | <= 10 uA | 0.3194 uA | ff | met (schematic) |
+| active_power | <= 0.35 mW | 0.4459 mW | tt | pending: 0.446 mW at tt with every bit flipping on every write (signoff sim of power at tt, commit af723cb), 17.83 pJ a write-read pair against 14.0. Best figure 0.419 mW (commit 452852d) after three recorded attempts on the drawn core (design notes, The power row's three attempts): 0.424 mW (sharp wordline, replica wordline through the rows' gate, SAE one stage from RBL), 0.424 mW (taper skewed for the wordline's fall), 0.419 mW (12 um wordline driver, D latches gated by WE, RBL 4 fF); 0.457 mW for the design before them on the same bench. The redrawn sense amplifier, which meets sa_resolve, then added 0.88 pJ a read (its latch's doubled gate area and the rail-to-rail output latch; design notes, The sense amplifier redrawn). By block at af723cb, pJ a write / a read against the architecture's aims: cells 2.12 / 0 (3.6 / 0), precharges of the 15 stub columns 3.07 / 1.28 (2.63 / 0.61), their write drivers 2.45 / 0.04 (2.81 / 0.09), their sense amplifiers 0.02 / 2.71 (0.01 / 1.97), the live column's slice 0.36 / 0.27, ctrl 2.10 / 0.94 (1.7 / 1.6), row decoder 0.74 / 0.63 (0.6 / 0.6), replica 0.01 / 0.98 (0 / 0.2, it drives SAE), wake_seq 0.06 / 0.06. Bounds: a write swings one ~62 fF bitline of every column fully (0.20 pJ a column); a read's low bitline ends ~0.85 V down, most of it after SAE while the wordline closes through WLEN and the row's four stages (a replica firing SAE sooner saved 0.08 pJ of precharge and spent it in the replica; design notes, The read's split against the new sense margin); ctrl's WDEN and PRE_B into the drawn column periphery; the sense amplifiers' gate area, which their resolve needs; the aims themselves add up to 0.43 mW. The write assist and 50 fF bitlines, not built, would leave about 0.39 mW: out of reach on this cell and column |
+| bitline_split | >= 60 mV | 402.8 mV | ss | met (schematic) |
+| sa_offset_sigma | no limit (sigma of 50 samples) (stretch) | 15.34 mV | ss, sigma of 50 samples | stretch, measured |
+| model_read_access | <= 15 % | 5.453 % | tt | met (model, from block runs) |
 | logic_bench | <= 0 checks | 0 checks | tt | met (RTL and model in Icarus) |
 | logic_route | <= 0 violations | 0 violations | tt | met (stock flow, routed gates) |
 | logic_setup_slack | >= 0 ns | 0.58 ns | tt | met (stock flow, routed gates) |
 | logic_hold_slack | >= 0 ns | 0.264 ns | tt | met (stock flow, routed gates) |
-| read_access_slow_stretch | <= 4 ns (stretch) | 2.086 ns | ss | stretch, met on the schematic |
+| read_access_slow_stretch | <= 4 ns (stretch) | 1.867 ns | ss | stretch, met on the schematic |
 | dnu_pairs_stretch | >= 9 pairs (stretch) | 9 pairs | ss | stretch, met |
-| bitline_split_all | >= 228 mV | 342.6 mV | fs | met (schematic) |
-| bitline_split_low_supply | >= 228 mV | 270.7 mV | fs vdd=1.62 | met (schematic) |
+| bitline_split_all | >= 136 mV | 368.7 mV | fs | met (schematic) |
+| bitline_split_low_supply | >= 136 mV | 286.5 mV | fs vdd=1.62 | met (schematic) |
 | read_errors | <= 0 bits | 0 bits | tt | met (schematic) |
 | write_readback | <= 0 bits | 0 bits | tt | met (schematic) |
-| wl_rise | <= 350 ps | 318.5 ps | sf | met (schematic) |
-| bitline_droop | >= -60 and <= 60 mV | -38.53 mV | fs | met (schematic) |
+| wl_rise | <= 350 ps | 319.2 ps | sf | met (schematic) |
+| bitline_droop | >= -60 and <= 60 mV | -31.03 mV | fs | met (schematic) |
 | setup_hold | <= 0 bits | 0 bits | ss | met (schematic) |
 | strike_skew_recovery | <= 2 ns | 0.9125 ns | ss | met (extracted) |
-| skew_write_time | <= 3 ns | 0.4783 ns | ss | met (extracted) |
+| skew_write_time | <= 3 ns | 0.4784 ns | ss | met (extracted) |
 | skew_write_cells | >= 2 cells | 2 cells | sf | met (extracted) |
 | skew_disturb_flips | <= 0 cells | 0 cells | sf | met (extracted) |
 | skew_disturb_peak | <= 450 mV (stretch) | 859.4 mV | ff | stretch, missed |
 | dnu_exempt_lost | <= 0 pairs | 0 pairs | tt | met (extracted) |
-| sa_offset_mean | >= -10 and <= 10 mV (mean of 50 samples) | -5.098 mV | ss, mean of 50 samples | met (extracted) |
-| sa_resolve | <= 500 ps | 757.4 ps | ss | pending: 757 ps at ss, 518 at tt and 398 at ff (CI's run at d7aba8b), 654 at sf (1.62 V, -40 C) and 484 at fs (1.98 V, 105 C) (signoff sim of sa_resolve at the corrected corners) on the drawn sense amplifier (extracted, after the layout balance of R1B and R0B; 467 ps at ss on the schematic). R1B and R0B carry ~4.8 fF of wiring each and the matched pairs' fingers sit in other model bins than the schematic's single devices (design notes). Three recorded attempts: the sense amplifier resized for energy (467 ps at ss, schematic); the R0B bar and R1B riser moved (840 -> 800 ps at ss, extracted); Q taken from the latch node with keeper-release devices and the latch NMOS at L 0.15 (492 ps at ss extracted, but abs(mean) + 4 sigma of the offset rose to 130 mV at ss and 160 mV at ff on the schematic, so it was not taken). A latch pair of W 3 at L 0.15 in a taller cell is the next attempt, which would also cut the offset's 4 sigma |
-| wd_fall | <= 500 ps | 384.3 ps | ss | met (extracted) |
+| sa_offset_mean | >= -10 and <= 10 mV (mean of 50 samples) | -3.255 mV | ss, mean of 50 samples | met (extracted) |
+| sa_resolve | <= 500 ps | 471.2 ps | ss | met (extracted) |
+| wd_fall | <= 500 ps | 386.2 ps | ss | met (extracted) |
 | seq_transistors | <= 0 errors | 0 errors | tt | met (schematic) |
+| wake_ready | <= 0 errors | 0 errors | tt | met (schematic) |
+| leak_asleep | <= 100 mV | 4.542 mV | ff | met (schematic) |
 | header_ramp | <= 8 ns | 1.198 ns | ss | met (schematic) |
 | header_ir_drop | <= 50 mV | 14.18 mV | sf | met (schematic) |
 | clamp_holds_wl | <= 300 mV | 191.4 mV | fs | met (schematic) |
-| model_sense_margin | >= 60 mV | 270.6 mV | ss | met (model, from block runs) |
+| model_sense_margin | >= 60 mV | 333.5 mV | ss | met (model, from block runs) |
 
 The drawn core alone, signoff/slice.toml (DRC, LVS and extraction pass on all five cells;
 the merged-island fault is caught by separation_merged):
@@ -91,31 +93,33 @@ the merged-island fault is caught by separation_merged):
 | separation_distance | >= 1 um | 1.35 um | tt | met (extracted) |
 | cell_strike_recovery | <= 2 ns | 0.9325 ns | ss | met (extracted) |
 | precharge_restore | <= 2 ns | 1.657 ns | sf | met (extracted) |
-| wd_fall | <= 500 ps | 384.3 ps | ss | met (extracted) |
-| sa_resolve | <= 500 ps | 757.4 ps | ss | pending: as sram:spec:sa_resolve: 518-757 ps at tt-ss against 500 on the drawn sense amplifier alone |
-| slice_wl_to_q | <= 2 ns | 0.8473 ns | ss | met (extracted) |
+| wd_fall | <= 500 ps | 386.2 ps | ss | met (extracted) |
+| sa_resolve | <= 500 ps | 471.2 ps | ss | met (extracted) |
+| slice_wl_to_q | <= 2 ns | 0.6026 ns | ss | met (extracted) |
 
-Headline: a wake from the edge that samples PD low to a correct read takes 22.2 ns at worst
-(ss); the pattern reads all 62 checked bits right at all five corners; every strike of 30 fC
-on one node of the drawn cell recovers within 0.93 ns (ss; 0.82 ns at sf, 1.62 V, -40 C,
-where the first cell took 2.09 ns); nine node pairs of fifteen recover from double strikes
-at every corner, and the three exempt pairs are the only ones that share a diffusion
-island, with 1.35 um between the others. The row's wordline rises in 0.20 ns 10-90% at tt
-(0.32 ns at worst, sf), and the cell writes in 0.33 ns at worst (ss) without a write assist
-(0.48 ns with its devices skewed 4 sigma against the write). The replica bitline drives
-sense enable in one stage, and the read ends at a split of 343-447 mV at sense enable, above
-the drawn sense amplifier's sense margin at every corner and at ff and fs at 1.62 V; read
-access is 2.09 ns at ss. The real-number model's read access is within 3.8% of the
-transistors' at tt, and wake_seq passes its Icarus benches (1,029 checks) and the stock
-flow with 0.58 ns of setup and 0.264 ns of hold slack and no violation. All four planted
-faults are caught. Two rows are built and unmet, both pending with their reasons: active
-power on the drawn core (0.419 mW against 0.35 with every bit flipping, after three
-recorded attempts; the energy by block is in the datasheet) and the drawn sense amplifier's
-resolve (757 ps at ss against 500).
+Headline: a wake from the edge that samples PD low to a correct read takes 22.0 ns at worst
+(ss), from a periphery rail at 0 V and from one at 0.6 V with ctrl's latches set to start a
+write, with nothing holding the rail; READY is high from edge k+1, the first access, before
+that read's Q is valid. The pattern reads all 62 checked bits right at all five corners;
+every strike of 30 fC on one node of the drawn cell recovers within 0.93 ns (ss; 0.82 ns at
+sf, 1.62 V, -40 C, where the first cell took 2.09 ns); nine node pairs of fifteen recover
+from double strikes at every corner, and the three exempt pairs are the only ones that
+share a diffusion island, with 1.35 um between the others. The row's wordline rises in
+0.20 ns 10-90% at tt (0.32 ns at worst, sf), and the cell writes in 0.33 ns at worst (ss)
+without a write assist (0.48 ns with its devices skewed 4 sigma against the write). The
+redrawn sense amplifier resolves in 471 ps at ss on the drawn column's bitlines, with an
+offset sigma of 15.3 mV (ss, 50 samples), so the read's split of 369-481 mV at sense enable
+(287 mV at fs, 1.62 V) stands far above its 136 mV sense margin; read access is 1.87 ns at
+ss. The real-number model's read access is within 5.5% of the transistors' at tt, and
+wake_seq passes its Icarus benches (1,029 checks) and the stock flow with 0.58 ns of setup
+and 0.264 ns of hold slack and no violation. All four planted faults are caught. One row is
+built and unmet, pending with its reason: active power on the drawn core (0.446 mW against
+0.35 with every bit flipping; 0.419 mW before the sense amplifier was redrawn, after three
+recorded attempts; the energy by block is in the datasheet).
 
 ![column slice](doc/img/column_slice.png)
 
-The four-cell column slice (8 x 56.7 um): sense amplifier at the bottom, then write driver,
+The four-cell column slice (8 x 58.25 um): sense amplifier at the bottom, then write driver,
 precharge and four SCCS cells (8.00 x 7.44 um each at the pitch, rows 1 and 3 flipped, so
 that neighbours share their bitline contacts).
 
@@ -215,7 +219,7 @@ its severity and its fix, is in doc/design_review.rst.
 | R4 reset of the gated domain at wake | row clamp_holds_wl; wake bench (destructive write on the bus at the waking edge, ctrl's latches at their worst states by .ic from VDDP at 0.6 V) | answered |
 | R5 warm periphery in the wake bench | wake bench (starts from VDDP at 0 V and 0.6 V by .ic, Q at the complement of the word read), leak bench | answered |
 | R6 sense enable tracking the cell | replica column; rows bitline_split, bitline_split_all (every corner) | answered |
-| R7 systematic offset | row sa_offset_mean; goal sense_margin_with_mean_mv; fault sense_amp_pair | answered (mean -5.1 mV at ss on the drawn sense amplifier; the fault gives +38.9 mV and is caught) |
+| R7 systematic offset | row sa_offset_mean; goal sense_margin_with_mean_mv; fault sense_amp_pair | answered (mean -3.3 mV at ss on the redrawn sense amplifier; the fault gives +56.4 mV and is caught) |
 | R8 read power at a small swing | read bench (split_mv, v_low_after_mv); row active_power | the read ends at a 0.34-0.45 V split; power unmet on the drawn core (pending) |
 | R9 model's read mechanism | model bench: t(CLK to SAE) and t_sa from block runs; rows model_read_access, model_sense_margin | answered (3.6% at tt) |
 | R10 CI time | live row and column as transistors; each bench's time below | answered |
@@ -262,36 +266,41 @@ its severity and its fix, is in doc/design_review.rst.
 
 ## Benches and run time
 
-`.ci/run` prints this for its own run. From the run above (8 cores, 1,400 s for the whole of
-`.ci/run`: install, build, tests, the slice's run in 52 s and the macro's in 1,336 s; each
+`.ci/run` prints this for its own run. From the run above (8 cores, 2,028 s for the whole of
+`.ci/run`: install, build, tests, the slice's run in 76 s and the macro's in 1,941 s; each
 run a single ngspice thread; `python3 scripts/bench_times.py build/signoff/sram/report.json`;
 a command bench's time runs from its start to its log):
 
 ```
 bench           runs  longest s   total s  longest run
-clamp              5         10        46  ff
-dnu                5         17        84  sf
-header             5          1         4  fs
-leak               1         62        62  ff
-model              2        335       660  tt
-offset            50          2        96  ss_sample_1
-pattern            5       1160      5497  sf
-power              1        156       156  tt
-read               8         87       628  sf
-sa_resolve         5          4        18  ss
-seq                5         25       122  ss
-seq_flow           1         45        45  tt
+clamp              5         16        75  tt
+dnu                5         33       128  ff
+header             5          1         5  ss
+leak               1        102       102  ff
+model              2        540      1021  ss
+offset            50          3       112  ss_sample_18
+pattern            5       1742      8043  ss
+power              1        194       194  tt
+read               8        116       835  sf
+sa_resolve         5          6        28  ss
+seq                5         35       163  ss
+seq_flow           1         51        51  tt
 seq_sim            1          0         0  tt
-setup_hold         2        169       326  ff
-skew_disturb       4         19        71  sf
-skew_write         4         28        99  sf
-strike             5          4        21  tt
-strike_skew        3          4        13  sf
-wake               6        133       708  sf
-wd_drive           5         54       230  tt
-write              5         68       293  tt
+setup_hold         2        261       515  ss
+skew_disturb       4         39       140  ss
+skew_write         4         53       166  ss
+strike             5          6        25  sf
+strike_skew        3          7        17  ss
+wake               6        184       862  ss
+wd_drive           5         80       369  ss
+write              5         88       384  ss
 ```
 
 The pattern bench (sccs_sram16x16_live with the drawn core extracted, 66 clock edges) is the
-longest run, up to 19 minutes a corner with all eight cores busy. The bench times of both
-configurations add up to 9,488 s (158 core-minutes), of which the pattern takes 5,497 s.
+longest run, up to 29 minutes a corner with all eight cores busy. The bench times of both
+configurations add up to 13,665 s (228 core-minutes), of which the pattern takes 8,043 s.
+This is over the 180 core-minutes that CI may take. The machine ran this CI about 1.6 times
+slower than the run at 7280d30: the benches whose decks and blocks did not change (dnu,
+skew_write, skew_disturb, strike, strike_skew, clamp, seq_flow) took 602 s against 379 s
+there, and dnu at sf alone took 28 s afterwards against 17 s in that run. Scaled by that
+ratio, the total is about 143 core-minutes, against 158 at 7280d30.
