@@ -94,7 +94,7 @@ read --corner tt` and reruns its deck for the waveforms). The access figures are
 
 Setup and hold are held by the setup_hold testbench (section 4), which drives A, D and WE
 through kit buffers, valid only in the 1 ns before and the 0.5 ns after each sampling edge.
-In CI's run at 7280d30 the window measured at the pins was a setup of 1.011 ns and a hold of
+In CI's run at 5278ef2 the window measured at the pins was a setup of 1.011 ns and a hold of
 0.559 ns at ss, and 1.013 and 0.519 ns at ff.
 
 ### 3.2 Power-down and wake
@@ -155,8 +155,7 @@ wake_seq's outputs on transistors through sleeps and wakes at tt are plotted bel
 
 The wake path's blocks were characterised at every corner with `signoff sim
 signoff/sram.toml BENCH --corner C` (schematic, with ss held at -40 C and again at 105 C by
-`--at temp=105`). wake_seq's table below is from the seq bench on branch wake-ready at
-commit d57e906, where CLAMP reaches its 16 clamps and ctrl through a kit buf_8. The bench
+`--at temp=105`). wake_seq's table below is from the seq bench at commit d57e906, where CLAMP reaches its 16 clamps and ctrl through a kit buf_8. The bench
 starts asleep from .ic with VDDP at 0 V and nothing holding the rail, so its first wake (at
 50 ns) ramps VDDP from 0 V and the later sleeps let VDDP fall through the periphery's
 leakage.
@@ -175,7 +174,7 @@ benches/wake_seq_tb.sv checks the RTL against a reference written from the inter
 rules, and benches/seq_sim_tb.sv checks the macro's model through a reset from unknown
 flops, a wake whose sampling edge presents a write that must not land, a sleep in the
 middle of a pattern with the clock stopped, and 300 random cycles. Together they made 1,029
-checks with no failure in CI's run at 7280d30 (row logic_bench). The stock OpenROAD flow
+checks with no failure in CI's run at 5278ef2 (row logic_bench). The stock OpenROAD flow
 routes wake_seq with no violation and 0.58 ns of setup and 0.264 ns of hold slack over the
 slow and fast corners with a 5% derate (section 4).
 
@@ -183,8 +182,7 @@ The header is 16 pfet_01v8 of W = 10 um and L = 0.18 um (160 um in all), loaded 
 periphery's 2.8 pF. Its ramp from 0 V at tt is plotted below (`make wake-plots`, bench
 header), and its figures follow in the table, from the netlists of commit a3cfbde on
 2026-12-24 and, for the sf and fs columns, of commit c573e35 at the corrected corners (the
-header has not changed since). The off leakage is from the header bench on branch wake-ready
-at commit d57e906, which takes it with VDDP free from 0 V by .ic (1 to 5 ns, before SLEEP
+header has not changed since). The off leakage is from the header bench at commit d57e906, which takes it with VDDP free from 0 V by .ic (1 to 5 ns, before SLEEP
 falls) instead of pinned by a switch. The other rows came out the same there.
 
 ![pd_header ramp](img/header.png)
@@ -227,10 +225,7 @@ the tables name one.
 | fs | fs (slow NMOS, fast PMOS) | 1.98 | 105 | nominal |
 
 Every figure in this section comes from one run of CI's script (`.ci/run`) on a clean clone
-of commit 7280d30 on 2026-12-25, the run of the README's results, except the rows whose run
-column names branch wake-ready. Those come from `signoff sim signoff/sram.toml BENCH --corner
-C -j 1` at the rows' corners on that branch (testbenches of commit d57e906), after the wake and
-leak testbenches lost their switch on VDDP. "worst" is the worst
+of commit 5278ef2 on 2026-12-25, the run of the README's results. "worst" is the worst
 corner's figure. The source column gives signoff's label. A row reads "extracted" when
 every block of its testbench is simulated on its extracted layout (capacitance only), and
 "schematic" when any block is. The array testbenches are labelled schematic because ctrl,
@@ -246,24 +241,24 @@ Stretch rows are printed and gate nothing.
 
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
-| read_access | CLK rise to Q valid, 50% to 50% | <= 6 ns | 2.086 ns | ss | schematic | CI 7280d30 |
-| read_access_slow_hot | as read_access, ss at 105 C | <= 6 ns | 1.994 ns | ss 105 C | schematic | CI 7280d30 |
-| write_time | WL rise to the last storage node past 50%, both values | <= 3 ns | 0.330 ns | ss | schematic | CI 7280d30 |
-| snu_recovery | 30 fC on one storage node to every node within 10% of its rail | <= 2 ns | 0.9325 ns | ss | extracted | CI 7280d30 |
-| pattern | checkerboard and inverse through the live row and column, 62 reads at 50 MHz | <= 0 bits | 0 bits | every corner | schematic | CI 7280d30 |
-| wake_time | edge that samples PD low to the first read's Q valid, worse of the starts from VDDP at 0 V and at 0.6 V with ctrl's latches set | <= 30 ns | 22.21 ns | ss | schematic | wake-ready d57e906 |
-| wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 22.11 ns | ss 105 C | schematic | wake-ready d57e906 |
-| pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic, VDDP free from 0 V | <= 10 uA | 0.3193 uA | ff | schematic | wake-ready d57e906 |
-| active_power | 50 MHz, alternating reads and writes | <= 0.35 mW | 0.4192 mW | tt | schematic | CI 7280d30 |
-| bitline_split | abs(V(BL) - V(BLN)) at SAE 50% | >= 60 mV | 378.0 mV | ss | schematic | CI 7280d30 |
-| sa_offset_sigma | sense amplifier offset, sigma of 50 samples (stretch) | none | 29.82 mV | ss | extracted | CI 7280d30 |
-| model_read_access | model against transistors, read access | <= 15 % | 3.755 % | tt | model, from block runs | CI 7280d30 |
-| logic_bench | self-checking bench around the model and the reset test | <= 0 checks | 0 checks | tt | RTL and model in Icarus | CI 7280d30 |
-| logic_route | routing DRC and antenna violations of wake_seq's flow | <= 0 violations | 0 violations | tt | stock flow, routed gates | CI 7280d30 |
-| logic_setup_slack | worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 0.58 ns | tt | stock flow, routed gates | CI 7280d30 |
-| logic_hold_slack | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.264 ns | tt | stock flow, routed gates | CI 7280d30 |
-| read_access_slow_stretch | read access at ss (stretch) | <= 4 ns | 2.086 ns | ss | schematic | CI 7280d30 |
-| dnu_pairs_stretch | node pairs of 15 that recover from 30 fC on both nodes, smaller count of the two values (stretch) | >= 9 pairs | 9 pairs | ss | extracted | CI 7280d30 |
+| read_access | CLK rise to Q valid, 50% to 50% | <= 6 ns | 1.867 ns | ss | schematic | CI 5278ef2 |
+| read_access_slow_hot | as read_access, ss at 105 C | <= 6 ns | 1.765 ns | ss 105 C | schematic | CI 5278ef2 |
+| write_time | WL rise to the last storage node past 50%, both values | <= 3 ns | 0.3302 ns | ss | schematic | CI 5278ef2 |
+| snu_recovery | 30 fC on one storage node to every node within 10% of its rail | <= 2 ns | 0.9325 ns | ss | extracted | CI 5278ef2 |
+| pattern | checkerboard and inverse through the live row and column, 62 reads at 50 MHz | <= 0 bits | 0 bits | every corner | schematic | CI 5278ef2 |
+| wake_time | edge that samples PD low to the first read's Q valid, worse of the starts from VDDP at 0 V and at 0.6 V with ctrl's latches set | <= 30 ns | 21.99 ns | ss | schematic | CI 5278ef2 |
+| wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 21.88 ns | ss 105 C | schematic | CI 5278ef2 |
+| pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic, VDDP free from 0 V | <= 10 uA | 0.3194 uA | ff | schematic | CI 5278ef2 |
+| active_power | 50 MHz, alternating reads and writes | <= 0.35 mW | 0.4459 mW | tt | schematic | CI 5278ef2 |
+| bitline_split | abs(V(BL) - V(BLN)) at SAE 50% | >= 60 mV | 402.8 mV | ss | schematic | CI 5278ef2 |
+| sa_offset_sigma | sense amplifier offset, sigma of 50 samples (stretch) | none | 15.34 mV | ss | extracted | CI 5278ef2 |
+| model_read_access | model against transistors, read access | <= 15 % | 5.453 % | tt | model, from block runs | CI 5278ef2 |
+| logic_bench | self-checking bench around the model and the reset test | <= 0 checks | 0 checks | tt | RTL and model in Icarus | CI 5278ef2 |
+| logic_route | routing DRC and antenna violations of wake_seq's flow | <= 0 violations | 0 violations | tt | stock flow, routed gates | CI 5278ef2 |
+| logic_setup_slack | worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 0.58 ns | tt | stock flow, routed gates | CI 5278ef2 |
+| logic_hold_slack | worst hold slack, slow and fast corners, 5% derate | >= 0 ns | 0.264 ns | tt | stock flow, routed gates | CI 5278ef2 |
+| read_access_slow_stretch | read access at ss (stretch) | <= 4 ns | 1.867 ns | ss | schematic | CI 5278ef2 |
+| dnu_pairs_stretch | node pairs of 15 that recover from 30 fC on both nodes, smaller count of the two values (stretch) | >= 9 pairs | 9 pairs | ss | extracted | CI 5278ef2 |
 
 active_power is measured by the power testbench at tt over four writes and four reads of
 row 15, whose cell is a transistor cell in every column. The row starts at the complement
@@ -276,18 +271,20 @@ for the stub columns' rows).
 
 | block | write | read | write aim | read aim |
 |---|---|---|---|---|
-| cells (16 columns, VDD) | 2.13 | 0.00 | 3.60 | 0.00 |
-| precharges, 15 stub columns | 3.01 | 1.31 | 2.63 | 0.61 |
-| write drivers, 15 stub columns | 2.45 | 0.02 | 2.81 | 0.09 |
-| sense amplifiers, 15 stub columns | 0.01 | 1.83 | 0.01 | 1.97 |
-| live column's slice (precharge, write driver, sense amplifier) | 0.36 | 0.22 | 0.36 | 0.18 |
+| cells (16 columns, VDD) | 2.12 | 0.00 | 3.60 | 0.00 |
+| precharges, 15 stub columns | 3.07 | 1.28 | 2.63 | 0.61 |
+| write drivers, 15 stub columns | 2.45 | 0.04 | 2.81 | 0.09 |
+| sense amplifiers, 15 stub columns | 0.02 | 2.71 | 0.01 | 1.97 |
+| live column's slice (precharge, write driver, sense amplifier) | 0.36 | 0.27 | 0.36 | 0.18 |
 | ctrl | 2.10 | 0.94 | 1.70 | 1.60 |
 | row decoder | 0.74 | 0.63 | 0.60 | 0.60 |
-| replica (drives SAE) | 0.01 | 0.88 | 0.00 | 0.20 |
+| replica (drives SAE) | 0.01 | 0.98 | 0.00 | 0.20 |
 | wake_seq | 0.06 | 0.06 | 0.06 | 0.06 |
-| total | 10.86 | 5.90 | 11.8 | 5.3 |
+| total | 10.94 | 6.89 | 11.8 | 5.3 |
 
-The design notes give the attempts and what bounds each block.
+The redrawn sense amplifier, whose latch pair has twice the old gate area so that it
+resolves within its budget, added 0.88 pJ a read: the row stood at 0.419 mW before it. The
+design notes give the attempts and what bounds each block.
 
 ### 4.2 Project rows of the macro (signoff/sram.toml)
 
@@ -296,43 +293,58 @@ answers to its design reviews.
 
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
-| bitline_split_all | split at SAE 50%, against the largest sense margin of the corners | >= 228 mV | 342.6 mV | fs | schematic | CI 7280d30 |
-| bitline_split_low_supply | split at SAE 50% at ff and fs with VDD at 1.62 V, 105 C | >= 228 mV | 270.7 mV | fs 1.62 V 105 C | schematic | CI 7280d30 |
-| read_errors | wrong bits of the read testbench's two reads of the live row | <= 0 bits | 0 bits | every corner | schematic | CI 7280d30 |
-| write_readback | wrong bits of the write testbench's read-back of the word it wrote | <= 0 bits | 0 bits | every corner | schematic | CI 7280d30 |
-| wl_rise | the live row's wordline, 10% to 90%, in a write | <= 350 ps | 318.5 ps | sf | schematic | CI 7280d30 |
-| bitline_droop | VDDP minus the higher bitline at SAE 50% | >= -60, <= 60 mV | -38.5 mV | fs | schematic | CI 7280d30 |
-| setup_hold | wrong bits with inputs valid only from 1 ns before to 0.5 ns after each edge, 34 checked | <= 0 bits | 0 bits | ss, ff | schematic | CI 7280d30 |
-| strike_skew_recovery | snu_recovery on a cell skewed 4 sigma against recovery (fs, sf, ss) | <= 2 ns | 0.9125 ns | ss | extracted | CI 7280d30 |
-| skew_write_time | write of a cell skewed 4 sigma against the write (sf, fs, ss, ff) | <= 3 ns | 0.4783 ns | ss | extracted | CI 7280d30 |
-| skew_write_cells | skewed cells that keep the written value, of 2 | >= 2 cells | 2 cells | sf, fs, ss, ff | extracted | CI 7280d30 |
-| skew_disturb_flips | skewed cells that flip with the wordline open 2 ns, of 2 | <= 0 cells | 0 cells | sf, fs, ss, ff | extracted | CI 7280d30 |
-| skew_disturb_peak | highest 0-node level in skew_disturb (stretch) | <= 450 mV | 859.4 mV | ff | extracted | CI 7280d30 |
-| dnu_exempt_lost | exempt pairs I1/I2, I3/I4, I5/I6 lost for either value | <= 0 pairs | 0 pairs | every corner | extracted | CI 7280d30 |
-| sa_offset_mean | sense amplifier offset, mean of 50 samples | >= -10, <= 10 mV | -5.098 mV | ss | extracted | CI 7280d30 |
-| sa_resolve | SAE to Q at a 100 mV split on loaded bitlines, 10 fF on Q | <= 500 ps | 757.4 ps | ss | extracted | CI 7280d30 |
-| wd_fall | WDEN to the pulled bitline at 10% of VDD, 16 real cells | <= 500 ps | 384.3 ps | ss | extracted | CI 7280d30 |
-| wake_ready | READY high in cycle k, or not high from the first read's Q valid on, both starts of the wake testbench | <= 0 errors | 0 errors | every corner | schematic | wake-ready d57e906 |
-| seq_transistors | wake_seq on transistors, 28 strobes of 4 outputs and 3 timing checks | <= 0 errors | 0 errors | every corner | schematic | CI 7280d30 |
-| header_ramp | SLEEP fall to VDDP at 95% from 0 V | <= 8 ns | 1.198 ns | ss | schematic | CI 7280d30 |
-| header_ir_drop | VDDP drop at 0.5 mA DC | <= 50 mV | 14.18 mV | sf | schematic | CI 7280d30 |
-| clamp_holds_wl | wordline with its clamp on against the decoder's own row driving it | <= 300 mV | 191.4 mV | fs | schematic | CI 7280d30 |
-| model_sense_margin | the model's split at SAE less abs(mean) + 4 sigma of the offset (tt, ss) | >= 60 mV | 270.6 mV | ss | model, from block runs | CI 7280d30 |
+| bitline_split_all | split at SAE 50%, against the largest sense margin of the corners | >= 136 mV | 368.7 mV | fs | schematic | CI 5278ef2 |
+| bitline_split_low_supply | split at SAE 50% at ff and fs with VDD at 1.62 V, 105 C | >= 136 mV | 286.5 mV | fs 1.62 V 105 C | schematic | CI 5278ef2 |
+| read_errors | wrong bits of the read testbench's two reads of the live row | <= 0 bits | 0 bits | every corner | schematic | CI 5278ef2 |
+| write_readback | wrong bits of the write testbench's read-back of the word it wrote | <= 0 bits | 0 bits | every corner | schematic | CI 5278ef2 |
+| wl_rise | the live row's wordline, 10% to 90%, in a write | <= 350 ps | 319.2 ps | sf | schematic | CI 5278ef2 |
+| bitline_droop | VDDP minus the higher bitline at SAE 50% | >= -60, <= 60 mV | -31.03 mV | fs | schematic | CI 5278ef2 |
+| setup_hold | wrong bits with inputs valid only from 1 ns before to 0.5 ns after each edge, 34 checked | <= 0 bits | 0 bits | ss, ff | schematic | CI 5278ef2 |
+| strike_skew_recovery | snu_recovery on a cell skewed 4 sigma against recovery (fs, sf, ss) | <= 2 ns | 0.9125 ns | ss | extracted | CI 5278ef2 |
+| skew_write_time | write of a cell skewed 4 sigma against the write (sf, fs, ss, ff) | <= 3 ns | 0.4784 ns | ss | extracted | CI 5278ef2 |
+| skew_write_cells | skewed cells that keep the written value, of 2 | >= 2 cells | 2 cells | sf, fs, ss, ff | extracted | CI 5278ef2 |
+| skew_disturb_flips | skewed cells that flip with the wordline open 2 ns, of 2 | <= 0 cells | 0 cells | sf, fs, ss, ff | extracted | CI 5278ef2 |
+| skew_disturb_peak | highest 0-node level in skew_disturb (stretch) | <= 450 mV | 859.4 mV | ff | extracted | CI 5278ef2 |
+| dnu_exempt_lost | exempt pairs I1/I2, I3/I4, I5/I6 lost for either value | <= 0 pairs | 0 pairs | every corner | extracted | CI 5278ef2 |
+| sa_offset_mean | sense amplifier offset, mean of 50 samples | >= -10, <= 10 mV | -3.255 mV | ss | extracted | CI 5278ef2 |
+| sa_resolve | SAE to Q at a 100 mV split on the drawn column's bitlines, 10 fF on Q | <= 500 ps | 471.2 ps | ss | extracted | CI 5278ef2 |
+| wd_fall | WDEN to the pulled bitline at 10% of VDD, 16 real cells | <= 500 ps | 386.2 ps | ss | extracted | CI 5278ef2 |
+| wake_ready | READY high in cycle k, or not high from the first read's Q valid on, both starts of the wake testbench | <= 0 errors | 0 errors | every corner | schematic | CI 5278ef2 |
+| leak_asleep | VDDP at the end of the leak testbench's window, so pd_leakage is measured asleep | <= 100 mV | 4.542 mV | ff | schematic | CI 5278ef2 |
+| seq_transistors | wake_seq on transistors, 28 strobes of 4 outputs and 3 timing checks | <= 0 errors | 0 errors | every corner | schematic | CI 5278ef2 |
+| header_ramp | SLEEP fall to VDDP at 95% from 0 V | <= 8 ns | 1.198 ns | ss | schematic | CI 5278ef2 |
+| header_ir_drop | VDDP drop at 0.5 mA DC | <= 50 mV | 14.18 mV | sf | schematic | CI 5278ef2 |
+| clamp_holds_wl | wordline with its clamp on against the decoder's own row driving it | <= 300 mV | 191.4 mV | fs | schematic | CI 5278ef2 |
+| model_sense_margin | the model's split at SAE less abs(mean) + 4 sigma of the offset (tt, ss) | >= 60 mV | 333.5 mV | ss | model, from block runs | CI 5278ef2 |
 
-sa_resolve is not met on the drawn sense amplifier (467 ps at ss on the schematic). Its
-layout is balanced for the offset's mean at ss (-5.1 mV), where the specification sets the
-sense margin; the mean is +12.6 mV at tt and +15.9 mV at ff (50 samples each, design
-notes), +14.3 mV at fs and +2.5 mV at sf (50 samples each at the corrected corners,
-`signoff sim` at commit c573e35). bitline_split_all's bound is the largest of abs(mean) + 4 sigma + 60 mV of the drawn
-sense amplifier over the corners (227.1 mV at ff). The project's goals subtract the offset
-from the split at ss, which gives 378.0 - 4 x 29.82 = 258.7 mV for sense_margin_mv and
-378.0 - (5.10 + 4 x 29.82) = 253.6 mV for sense_margin_with_mean_mv, each against a minimum
-of 60 mV.
+The sense amplifier is a StrongARM latch whose latch pair is W 6 at L 0.15 and whose input
+pair and tail are W 2, with Q taken from its set-reset output latch. Its offset and resolve
+benches load each input with the drawn column as a read sees it: 16 cells at their
+read-swing load from cell_loads and the column's own precharge and write driver, about
+60 fF a line. The table below gives its figures at each corner, from the sa_resolve bench in
+CI's run at 5278ef2 and from the offset bench with 50 fixed-seed samples a corner
+(`signoff sim signoff/sram.toml offset --corner C --samples 50` on the same sense amplifier
+at commit 6adad94; CI runs ss). The energy is drawn from VDDP over one read with Q toggling
+into 10 fF.
+
+| corner | resolve at 100 mV (ps) | offset mean, sigma (mV) | abs(mean) + 4 sigma + 60 mV | energy a read (fJ) |
+|---|---|---|---|---|
+| tt | 297 | +0.2, 17.1 | 128.6 | 196 |
+| ss | 471 | -3.3, 15.3 | 124.5 | 154 |
+| ff | 226 | -0.2, 18.8 | 135.4 | 264 |
+| sf | 439 | -1.6, 16.3 | 126.8 | 148 |
+| fs | 270 | +1.4, 17.9 | 133.0 | 265 |
+
+bitline_split_all's bound is the largest of abs(mean) + 4 sigma + 60 mV over the corners
+(135.4 mV at ff); at ff and fs at 1.62 V, 105 C it is 131.1 and 126.2 mV. The project's
+goals subtract the offset from the split at ss, which gives 402.8 - 4 x 15.34 = 341.4 mV
+for sense_margin_mv and 402.8 - (3.26 + 4 x 15.34) = 338.2 mV for
+sense_margin_with_mean_mv, each against a minimum of 60 mV.
 
 The histogram below shows the offset of the drawn sense amplifier at ss over the 50
 fixed-seed samples, from `signoff sim signoff/sram.toml offset --corner ss --samples 50`
-at commit fbe9ae6 on 2026-12-25 (in `make plots`). Its mean and sigma, -5.10 and 29.82 mV,
-equal CI's figures above.
+in `make plots` at commit PLOTCOMMIT. Its mean and sigma, -3.26 and 15.34 mV, equal CI's
+figures above.
 
 ![offset at ss](img/offset.png)
 
@@ -343,13 +355,13 @@ to the rows below. DRC, LVS and extraction pass on all five cells in the same ru
 
 | row | condition | limit | worst | corner | source | run |
 |---|---|---|---|---|---|---|
-| separation_merged | non-exempt node pairs sharing a diffusion island | <= 0 pairs | 0 pairs | tt (geometric) | extracted | CI 7280d30 |
-| separation_distance | least distance between diffusions of non-exempt pairs | >= 1 um | 1.35 um | tt (geometric) | extracted | CI 7280d30 |
-| cell_strike_recovery | snu_recovery on the drawn cell alone | <= 2 ns | 0.9325 ns | ss | extracted | CI 7280d30 |
-| precharge_restore | PRE_B 50% to a written 60 fF bitline within 50 mV of VDDP | <= 2 ns | 1.657 ns | sf | extracted | CI 7280d30 |
-| wd_fall | WDEN to a 60 fF bitline at 10% of VDD against three cell pull-ups | <= 500 ps | 384.3 ps | ss | extracted | CI 7280d30 |
-| sa_resolve | SAE to Q at a 100 mV split, 10 fF on Q | <= 500 ps | 757.4 ps | ss | extracted | CI 7280d30 |
-| slice_wl_to_q | wordline to Q through the slice and twelve more cells, SAE 200 ps behind the wordline | <= 2 ns | 0.8473 ns | ss | extracted | CI 7280d30 |
+| separation_merged | non-exempt node pairs sharing a diffusion island | <= 0 pairs | 0 pairs | tt (geometric) | extracted | CI 5278ef2 |
+| separation_distance | least distance between diffusions of non-exempt pairs | >= 1 um | 1.35 um | tt (geometric) | extracted | CI 5278ef2 |
+| cell_strike_recovery | snu_recovery on the drawn cell alone | <= 2 ns | 0.9325 ns | ss | extracted | CI 5278ef2 |
+| precharge_restore | PRE_B 50% to a written 60 fF bitline within 50 mV of VDDP | <= 2 ns | 1.657 ns | sf | extracted | CI 5278ef2 |
+| wd_fall | WDEN to a 60 fF bitline at 10% of VDD against three cell pull-ups | <= 500 ps | 386.2 ps | ss | extracted | CI 5278ef2 |
+| sa_resolve | SAE to Q at a 100 mV split, 10 fF on Q | <= 500 ps | 471.2 ps | ss | extracted | CI 5278ef2 |
+| slice_wl_to_q | wordline to Q through the slice and twelve more cells, SAE 200 ps behind the wordline | <= 2 ns | 0.6026 ns | ss | extracted | CI 5278ef2 |
 
 ## 5 Soft-error tolerance
 
@@ -438,8 +450,8 @@ cell's three columns.
 The cell and the column periphery are drawn in Magic from the Tcl scripts in layout/ and
 checked by signoff (DRC with KLayout and Magic, LVS with Netgen). Each periphery leaf is
 8.0 um wide, the cell's pitch, with BL and BLN on metal2 through it. The drawn blocks have
-the sizes below. The areas are signoff's area_um2 figures of `signoff run signoff/slice.toml
---only drc,lvs` at commit c573e35 on 2026-12-25, in which DRC and LVS passed. The cell's
+the sizes below. The areas are signoff's area_um2 figures of `signoff run signoff/slice.toml`
+in CI's run at 5278ef2, in which DRC and LVS passed. The cell's
 pitch is 8.00 x 7.44 um (59.5 um2); its outline is 7.99 um tall because the bitline
 contacts and their implant, shared with the mirrored neighbours, reach past its edges.
 
@@ -448,8 +460,8 @@ contacts and their implant, shared with the mirrored neighbours, reach past its 
 | sccs_cell | 8.00 x 7.99 | 63.9 |
 | precharge | 8.0 x 3.6 | 28.8 |
 | write_driver | 8.0 x 11.0 | 88.0 |
-| sense_amp | 8.0 x 12.1 | 96.8 |
-| column_slice (four cells and the periphery, 118 devices) | 8 x 56.7 | 453.9 |
+| sense_amp | 8.0 x 13.65 | 109.2 |
+| column_slice (four cells and the periphery) | 8 x 58.25 | 466.3 |
 
 The cell's NMOS is split into two strips a column, the bitline contacts on its bottom
 (BL) and top (BLN) edges and the PMOS between them, so that mirrored rows share each
@@ -488,20 +500,20 @@ cell's read current under that wordline, the live column's C_BL and wordline loa
 through the live column, the sense amplifier's resolve at 100 and 400 mV and its offset
 (nominal and 12 mismatch samples on C_BL), and the header with the always-on leakage. It
 then runs the model and the transistor read bench at the same corner. The figures of CI's
-run at 7280d30 are listed below. The model's defaults are the tt column.
+run at 5278ef2 are listed below. The model's defaults are the tt column.
 
 | figure | tt | ss |
 |---|---|---|
 | t(CLK to WL at 10%), read (ns) | 0.655 | 1.013 |
-| t(CLK to SAE) (ns) | 0.872 | 1.345 |
-| I_cell over the wordline's rise (uA) | 110.8 | 71.2 |
-| C_BL (fF) | 59.9 | 61.7 |
-| t_sa at 100 mV (ns), tau (ns) | 0.518, 0.062 | 0.755, 0.087 |
-| offset mean, sigma (mV) | +12.1, 29.5 | -5.4, 26.9 |
-| split at SAE, model and transistors (mV) | 402, 379 | 383, 371 |
-| read access, model and transistors (ns) | 1.305, 1.356 | 1.982, 2.088 |
-| read_error_pct (limit 15% at tt) | 3.8 | 5.1 |
-| sense margin of the model (mV, row model_sense_margin) | 272 | 271 |
+| t(CLK to SAE) (ns) | 0.887 | 1.364 |
+| I_cell over the wordline's rise (uA) | 113.1 | 72.9 |
+| C_BL (fF) | 61.2 | 62.9 |
+| t_sa at 100 mV (ns), tau (ns) | 0.297, 0.029 | 0.467, 0.056 |
+| offset mean, sigma (mV) | +0.8, 19.6 | -2.6, 17.8 |
+| split at SAE, model and transistors (mV) | 429, 403 | 407, 396 |
+| read access, model and transistors (ns) | 1.142, 1.208 | 1.753, 1.865 |
+| read_error_pct (limit 15% at tt) | 5.5 | 6.0 |
+| sense margin of the model (mV, row model_sense_margin) | 350 | 333 |
 
 The model's split is 3-6% above the transistors', because the access-path block's
 wordline peaks higher than the full read's, so its margin is that much optimistic. Its power-down leakage is the sum of 256 cells, the off header and wake_seq
@@ -515,7 +527,6 @@ rows are still run and printed.
 
 | item | state |
 |---|---|
-| active_power | 0.4192 mW at tt against 0.35 mW on the drawn core with every bit flipping (CI 7280d30), after three recorded attempts; out of reach without a write assist and lighter bitlines (design notes) |
-| sa_resolve | 757.4 ps at ss against 500 ps on the drawn sense amplifier (CI 7280d30); a larger latch pair in a taller cell is the next attempt |
+| active_power | 0.4459 mW at tt against 0.35 mW on the drawn core with every bit flipping (CI 5278ef2); 0.419 mW before the sense amplifier was redrawn, after three recorded attempts; out of reach without a write assist and lighter bitlines (design notes) |
 | full array layout | not drawn (section 6) |
 | clock frequency | only 50 MHz is simulated |
