@@ -343,7 +343,7 @@ sense_margin_with_mean_mv, each against a minimum of 60 mV.
 
 The histogram below shows the offset of the drawn sense amplifier at ss over the 50
 fixed-seed samples, from `signoff sim signoff/sram.toml offset --corner ss --samples 50`
-in `make plots` at commit PLOTCOMMIT. Its mean and sigma, -3.26 and 15.34 mV, equal CI's
+in `make plots` at commit ce37cee. Its mean and sigma, -3.26 and 15.34 mV, equal CI's
 figures above.
 
 ![offset at ss](img/offset.png)
