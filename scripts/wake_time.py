@@ -93,7 +93,10 @@ def main(meta_path, folder=None):
 
     # ngspice drops an .ic on a node that is not there with only a warning
     log = folder / "run.log"
-    if log.exists() and IGNORED_IC in log.read_text(errors="replace"):
+    if not log.exists():
+        print(f"wake: no {log}, so the start state cannot be checked", file=sys.stderr)
+        return 1
+    if IGNORED_IC in log.read_text(errors="replace"):
         print(f"wake: {log} has an ignored .ic, so the start state is not the one named", file=sys.stderr)
         return 1
     for start in meta["starts"]:

@@ -69,8 +69,11 @@ def test_ready_after_q_valid_or_without_a_read_is_an_error():
     assert wake_time.ready_errors(t, np.zeros_like(t), 22.6e-9, meta, 1.8) == 1
 
 
-def test_command_prints_figures():
-    out = subprocess.run([sys.executable, str(ROOT / "scripts" / "wake_time.py"), str(META), str(CASES)],
+def test_command_prints_figures(tmp_path):
+    for name in ("wake_collapsed.txt", "wake_partial.txt"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    out = subprocess.run([sys.executable, str(ROOT / "scripts" / "wake_time.py"), str(META), str(tmp_path)],
                          capture_output=True, text=True, env={"SIGNOFF_VDD": "1.8"})
     assert out.returncode == 0, out.stderr
     lines = out.stdout.splitlines()
@@ -93,6 +96,15 @@ def test_an_ignored_initial_condition_fails(tmp_path):
     for name in ("wake_collapsed.txt", "wake_partial.txt"):
         (tmp_path / name).write_text((CASES / name).read_text())
     (tmp_path / "run.log").write_text("Warning : IC on non-existent node - xtop.xctrl.xlwe.x, ignored\n")
+    out = subprocess.run([sys.executable, str(ROOT / "scripts" / "wake_time.py"), str(META), str(tmp_path)],
+                         capture_output=True, text=True, env={"SIGNOFF_VDD": "1.8"})
+    assert out.returncode != 0
+    assert "t_wake_ns" not in out.stdout
+
+
+def test_a_run_without_its_log_fails(tmp_path):
+    for name in ("wake_collapsed.txt", "wake_partial.txt"):
+        (tmp_path / name).write_text((CASES / name).read_text())
     out = subprocess.run([sys.executable, str(ROOT / "scripts" / "wake_time.py"), str(META), str(tmp_path)],
                          capture_output=True, text=True, env={"SIGNOFF_VDD": "1.8"})
     assert out.returncode != 0
