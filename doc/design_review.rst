@@ -5,7 +5,8 @@ The plan was reviewed three times by reading it against the specification: once 
 design work (findings R1 to R12), once more for three cases that the first round missed
 (cases 1 to 3), and after the first cut was built and simulated (F1 to F5), with a last
 reading of the revised read timing and layout plan (G1 to G5). The drawn core and the
-corrected skewed corners were read again (H1 to N3); the findings answered so far are in
+corrected skewed corners were read again (H1 to N3), and the documents against the
+shipped column (P1); the findings answered so far are in
 the table, and the README lists the ones still open. Each finding is listed
 below with its failing case, its severity, the fix or the reason for none, and the bench,
 row or test that covers it. Rows are those of ``signoff/sram.toml`` and
@@ -399,3 +400,9 @@ row or test that covers it. Rows are those of ``signoff/sram.toml`` and
        write driver, nominal and skewed. The chosen access W 0.55 keeps a step of
        margin: W 0.45 still writes there (0.67 ns on the sizing proxy).
      - Rows write_time and skew_write_time at fs.
+   * - P1
+     - Split and wordline-rise figures come from testbenches whose stub columns load the
+       live row with the leaf cell, lighter than the shipped column's rows.
+     - medium
+     - The documents name that load and its shipped-load runs.
+     - Datasheet section 4; pending wl_rise_shipped_load.

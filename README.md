@@ -25,18 +25,23 @@ periphery is schematic.
 
 ## Results
 
-Every figure below is from one run of CI's script (`.ci/run`) on a clean clone of commit
-5278ef2 on 2026-12-25 with an empty HOME (SIGNOFF PASS for the drawn core and SIGNOFF OPEN
-for the macro, 34 minutes on 8 cores), written into this page by `python3
-scripts/results_table.py CONFIG` from that run's reports. The cell, the precharge, the write driver, the sense amplifier and the column slice
-are drawn and simulated extracted; ctrl, the row decoder, the replica, the header, the
-clamps and wake_seq are schematic. signoff labels a figure "schematic" when any block of its
-bench is, so the array rows (read, write, pattern, wake, leak, power) say schematic although
-their live column is the extracted slice plus twelve extracted cells, and their other
-columns the extracted leaves. The model's rows come from its bench (block runs at the
-corner, then the model in Icarus against the transistor read), the logic's from Icarus and
-the stock OpenROAD flow. "worst" is the worst corner's figure; the rows below the
-specification's own are the project's (budgets of the plan and answers to its reviews).
+Every figure below, except those marked as runs outside CI, is from one run of CI's script
+(`.ci/run`) on a clean clone of commit 5278ef2 on 2026-12-25 with an empty HOME (SIGNOFF
+PASS for the drawn core and SIGNOFF OPEN for the macro, 34 minutes on 8 cores), written into
+this page by `python3 scripts/results_table.py CONFIG` from that run's reports. The cell,
+the precharge, the write driver, the sense amplifier and the column slice are drawn and
+simulated extracted; ctrl, the row decoder, the replica, the header, the clamps and wake_seq
+are schematic. signoff labels a figure "schematic" when any block of its bench is, so the
+array rows (read, write, pattern, wake, leak, power) say schematic although their live
+column is the extracted slice plus twelve extracted cells, and their other columns the
+extracted leaves. Those columns carry the live row's cell as the leaf cell, whose wordline
+is lighter than the shipped column's drawn rows, so wl_rise and the split rows are figures
+of that lighter row; the datasheet (section 4) sets them against runs outside CI on the
+shipped column's load, where wl_rise misses at ss and sf. The model's rows come from its
+bench (block runs at the corner, then the model in Icarus against the transistor read), the
+logic's from Icarus and the stock OpenROAD flow. "worst" is the worst corner's figure; the
+rows below the specification's own are the project's (budgets of the plan and answers to its
+reviews).
 
 The macro, signoff/sram.toml:
 
@@ -103,19 +108,23 @@ write, with nothing holding the rail; READY is high from edge k+1, the first acc
 that read's Q is valid. The pattern reads all 62 checked bits right at all five corners;
 every strike of 30 fC on one node of the drawn cell recovers within 0.93 ns (ss; 0.82 ns at
 sf, 1.62 V, -40 C, where the first cell took 2.09 ns); nine node pairs of fifteen recover
-from double strikes at every corner, and the three exempt pairs are the only ones that
-share a diffusion island, with 1.35 um between the others. The row's wordline rises in
-0.20 ns 10-90% at tt (0.32 ns at worst, sf), and the cell writes in 0.33 ns at worst (ss)
-without a write assist (0.48 ns with its devices skewed 4 sigma against the write). The
-redrawn sense amplifier resolves in 471 ps at ss on the drawn column's bitlines, with an
-offset sigma of 15.3 mV (ss, 50 samples), so the read's split of 369-481 mV at sense enable
-(287 mV at fs, 1.62 V) stands far above its 136 mV sense margin; read access is 1.87 ns at
-ss. The real-number model's read access is within 5.5% of the transistors' at tt, and
-wake_seq passes its Icarus benches (1,029 checks) and the stock flow with 0.58 ns of setup
-and 0.264 ns of hold slack and no violation. All four planted faults are caught. One row is
-built and unmet, pending with its reason: active power on the drawn core (0.446 mW against
-0.35 with every bit flipping; 0.419 mW before the sense amplifier was redrawn, after three
-recorded attempts; the energy by block is in the datasheet).
+from double strikes for each stored value at every corner, at 1.62 V not the same nine for
+both values, and the three exempt pairs are the only ones that share a diffusion island,
+with 1.35 um between the others. The row's wordline rises in 0.20 ns 10-90% at tt (0.32 ns
+at worst, sf; 0.39 ns there, over wl_rise's 0.35 ns, with the shipped column's rows in every
+column, in a run outside CI), and the cell writes in 0.33 ns at worst (ss) without a write
+assist (0.48 ns with its devices skewed 4 sigma against the write). The redrawn sense
+amplifier resolves in 471 ps at ss on the drawn column's bitlines, with an offset sigma of
+15.3 mV (ss, 50 samples), so the read's split of 369-481 mV at sense enable (287 mV at fs,
+1.62 V) stands far above its 136 mV sense margin (in testbenches whose stub columns carry
+the live row as the leaf cell, a lighter wordline than the shipped column's, so the shipped
+netlist splits less: 304 mV at ss and 232 mV at fs, 1.62 V, in runs outside CI); read access
+is 1.87 ns at ss. The real-number model's read access is within 5.5% of the transistors' at
+tt, and wake_seq passes its Icarus benches (1,029 checks) and the stock flow with 0.58 ns of
+setup and 0.264 ns of hold slack and no violation. All four planted faults are caught. One
+row is built and unmet, pending with its reason: active power on the drawn core (0.446 mW
+against 0.35 with every bit flipping; 0.419 mW before the sense amplifier was redrawn, after
+three recorded attempts; the energy by block is in the datasheet).
 
 ![column slice](doc/img/column_slice.png)
 
@@ -263,6 +272,7 @@ its severity and its fix, is in doc/design_review.rst.
 | N1 replica after the cell | replica's stacks at the cell's sizes, RWL and RBL from cell_loads; bitline_split_all | answered |
 | N2 clamp's worst case at fs hot | row clamp_holds_wl at every corner on the decoder's own row; CLAMP's buf_8 in the seq and wake benches | answered |
 | N3 write margin in the live column | write column of the sizing table in the live column; rows write_time, skew_write_time at fs | answered |
+| P1 split and wordline rise on the leaf-cell live row | datasheet sections 4 and 8 (runs outside CI on the shipped column's load); pending wl_rise_shipped_load | open: wl_rise misses at ss and sf on the shipped load |
 
 ## Benches and run time
 

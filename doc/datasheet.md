@@ -65,13 +65,13 @@ run the macro at 50 MHz, and no other clock frequency is characterised.
 
 Within a cycle, the rising edge closes ctrl's input latches and clock gate and turns the
 precharge off. WLEN then opens the selected wordline through the row's gate, a taper and a
-12 um driver (0.2 ns 10-90% at tt), and a replica wordline through a copy of the same gate.
-A replica bitline, discharged by the same stacks as a cell, falls with it and drives SAE
-in one stage, and the wordline ends from the same bitline, so a read splits the bitlines
-by a few hundred millivolts only. A write holds WDEN and the wordline for a self-timed
-pulse. The precharge restores the bitlines before CLK falls. ctrl's D latches are
-transparent only while CLK is low and WE is high, so a read leaves the write drivers'
-inputs still. The diagram below shows one read, not to scale.
+12 um driver (0.2 ns 10-90% at tt on the testbenches' lighter live row, section 4), and a
+replica wordline through a copy of the same gate. A replica bitline, discharged by the same
+stacks as a cell, falls with it and drives SAE in one stage, and the wordline ends from the
+same bitline, so a read splits the bitlines by a few hundred millivolts only. A write holds
+WDEN and the wordline for a self-timed pulse. The precharge restores the bitlines before
+CLK falls. ctrl's D latches are transparent only while CLK is low and WE is high, so a read
+leaves the write drivers' inputs still. The diagram below shows one read, not to scale.
 
 ```
                   edge n (read of A)              edge n+1
@@ -224,15 +224,42 @@ the tables name one.
 | sf | sf (fast NMOS, slow PMOS) | 1.62 | -40 | nominal |
 | fs | fs (slow NMOS, fast PMOS) | 1.98 | 105 | nominal |
 
-Every figure in this section comes from one run of CI's script (`.ci/run`) on a clean clone
-of commit 5278ef2 on 2026-12-25, the run of the README's results. "worst" is the worst
-corner's figure. The source column gives signoff's label. A row reads "extracted" when
-every block of its testbench is simulated on its extracted layout (capacitance only), and
-"schematic" when any block is. The array testbenches are labelled schematic because ctrl,
-the decoder, the replica and the wake path are, although their live column is the
-extracted slice plus twelve extracted cells and their other columns are the extracted
-leaves. To refresh the tables after a later run, replace the worst, corner and run
-columns with the figures of `python3 scripts/results_table.py CONFIG` from that run.
+Every figure in this section, except the runs outside CI named below, comes from one run of
+CI's script (`.ci/run`) on a clean clone of commit 5278ef2 on 2026-12-25, the run of the
+README's results. "worst" is the worst corner's figure. The source column gives signoff's
+label. A row reads "extracted" when every block of its testbench is simulated on its
+extracted layout (capacitance only), and "schematic" when any block is. The array
+testbenches are labelled schematic because ctrl, the decoder, the replica and the wake path
+are, although their live column is the extracted slice plus twelve extracted cells and
+their other columns are the extracted leaves. Those other columns (column_stub) carry the
+live row's cell as the drawn leaf cell sccs_cell, whose wordline is lighter than that of
+the shipped column's rows 12-15: there, in the drawn column slice, each wordline also runs
+on its partner row's second metal3 track through the metal4 jumpers. No testbench in CI
+loads the live row's wordline as the shipped netlist does, so its rise (wl_rise) and the
+split at sense enable (bitline_split, bitline_split_all, bitline_split_low_supply and the
+sense margins drawn from them) are lighter-load figures. The table below sets them against
+runs outside CI at commit 6b122fd (`signoff sim signoff/sram.toml read --corner ss` and
+`--corner fs`, `write --corner ss` and `--corner sf`) on a copy in which column_stub
+carries rows 12-15 and its periphery as the drawn column slice, with 12 cells' load on its
+bitlines, as the shipped column does, and the read and write testbenches' .ic names follow
+the moved cell. The splits still hold their rows; the wordline's rise misses wl_rise at ss
+and sf.
+
+| figure | testbenches as built | shipped column's rows in all 16 columns |
+|---|---|---|
+| bitline_split at ss | 402.8 mV | 303.9 mV |
+| bitline_split_all at fs | 368.7 mV | 296.6 mV |
+| bitline_split_low_supply (fs, 1.62 V, 105 C) | 286.5 mV | 232.0 mV |
+| read_access at ss | 1.867 ns | 1.872 ns |
+| write_time at ss | 0.3302 ns | 0.3567 ns |
+| wl_rise at ss (limit 350 ps) | 294.7 ps | 372.3 ps |
+| wl_rise at sf (limit 350 ps) | 319.2 ps | 391.7 ps |
+
+The figures as built are CI's at 5278ef2, except wl_rise at ss, which is from
+`signoff sim signoff/sram.toml write --corner ss` at 6b122fd on the testbenches as built
+(its write_time, 0.3302 ns, is CI's). To refresh the tables of sections 4.1 to 4.3 after
+a later run, replace the worst, corner and run columns with the figures of `python3
+scripts/results_table.py CONFIG` from that run.
 
 ### 4.1 Specification rows (signoff/sram.limits.toml)
 
@@ -250,7 +277,7 @@ Stretch rows are printed and gate nothing.
 | wake_time_slow_hot | as wake_time, ss at 105 C | <= 30 ns | 21.88 ns | ss 105 C | schematic | CI 5278ef2 |
 | pd_leakage | VDD current with PD high, 256 cells, gated periphery and always-on logic, VDDP free from 0 V | <= 10 uA | 0.3194 uA | ff | schematic | CI 5278ef2 |
 | active_power | 50 MHz, alternating reads and writes | <= 0.35 mW | 0.4459 mW | tt | schematic | CI 5278ef2 |
-| bitline_split | abs(V(BL) - V(BLN)) at SAE 50% | >= 60 mV | 402.8 mV | ss | schematic | CI 5278ef2 |
+| bitline_split | abs(V(BL) - V(BLN)) at SAE 50%, the stub columns' live-row cell the leaf cell, lighter than the shipped column's (section 4) | >= 60 mV | 402.8 mV | ss | schematic | CI 5278ef2 |
 | sa_offset_sigma | sense amplifier offset, sigma of 50 samples (stretch) | none | 15.34 mV | ss | extracted | CI 5278ef2 |
 | model_read_access | model against transistors, read access | <= 15 % | 5.453 % | tt | model, from block runs | CI 5278ef2 |
 | logic_bench | self-checking bench around the model and the reset test | <= 0 checks | 0 checks | tt | RTL and model in Icarus | CI 5278ef2 |
@@ -297,7 +324,7 @@ answers to its design reviews.
 | bitline_split_low_supply | split at SAE 50% at ff and fs with VDD at 1.62 V, 105 C | >= 136 mV | 286.5 mV | fs 1.62 V 105 C | schematic | CI 5278ef2 |
 | read_errors | wrong bits of the read testbench's two reads of the live row | <= 0 bits | 0 bits | every corner | schematic | CI 5278ef2 |
 | write_readback | wrong bits of the write testbench's read-back of the word it wrote | <= 0 bits | 0 bits | every corner | schematic | CI 5278ef2 |
-| wl_rise | the live row's wordline, 10% to 90%, in a write | <= 350 ps | 319.2 ps | sf | schematic | CI 5278ef2 |
+| wl_rise | the live row's wordline, 10% to 90%, in a write, the stub columns' live-row cell the leaf cell (section 4) | <= 350 ps | 319.2 ps | sf | schematic | CI 5278ef2 |
 | bitline_droop | VDDP minus the higher bitline at SAE 50% | >= -60, <= 60 mV | -31.03 mV | fs | schematic | CI 5278ef2 |
 | setup_hold | wrong bits with inputs valid only from 1 ns before to 0.5 ns after each edge, 34 checked | <= 0 bits | 0 bits | ss, ff | schematic | CI 5278ef2 |
 | strike_skew_recovery | snu_recovery on a cell skewed 4 sigma against recovery (fs, sf, ss) | <= 2 ns | 0.9125 ns | ss | extracted | CI 5278ef2 |
@@ -516,9 +543,12 @@ run at 5278ef2 are listed below. The model's defaults are the tt column.
 | sense margin of the model (mV, row model_sense_margin) | 350 | 333 |
 
 The model's split is 3-6% above the transistors', because the access-path block's
-wordline peaks higher than the full read's, so its margin is that much optimistic. Its power-down leakage is the sum of 256 cells, the off header and wake_seq
-from block runs (4.9 nA at tt); the leak bench of the whole macro is the figure to use
-(pd_leakage, section 4).
+wordline peaks higher than the full read's, so its margin is that much optimistic. Both
+splits load the live row's wordline with leaf cells (the access-path block's selected row
+is 16 of them, and the transistors' figure is the read testbench's, section 4), so both
+stand above the shipped netlist's. The model's power-down leakage is the sum of 256 cells,
+the off header and wake_seq from block runs (4.9 nA at tt); the leak bench of the whole
+macro is the figure to use (pd_leakage, section 4).
 
 ## 8 Not yet characterised
 
@@ -528,5 +558,6 @@ rows are still run and printed.
 | item | state |
 |---|---|
 | active_power | 0.4459 mW at tt against 0.35 mW on the drawn core with every bit flipping (CI 5278ef2); 0.419 mW before the sense amplifier was redrawn, after three recorded attempts; out of reach without a write assist and lighter bitlines (design notes) |
+| wl_rise on the shipped column's load | 391.7 ps at sf and 372.3 ps at ss against 350 ps with the shipped column's rows in all 16 columns, in runs outside CI at 6b122fd; the array testbenches load the live row with the leaf cell (section 4) |
 | full array layout | not drawn (section 6) |
 | clock frequency | only 50 MHz is simulated |

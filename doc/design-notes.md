@@ -1184,3 +1184,18 @@ SAE's is the SAE driver's edge into the 16 amplifiers. The three-inverter driver
 that edge (41 ps from 10% to 50% against 100 ps) but adds its two stages back. In both, the
 replica's own energy takes back what the precharge saves. Most of the read's precharge is
 spent after SAE, while the wordline closes through WLEN and the row's four stages.
+
+## The live row on the shipped column's load
+
+**wl_rise misses at ss and sf on the shipped column's wordline load.** The array
+testbenches' stub columns (column_stub) carry the live row's cell as the leaf cell. The
+shipped column puts rows 12-15 in the drawn column slice, where each wordline also runs on
+its partner row's second metal3 track through the metal4 jumpers, so its live row is
+heavier. A copy of commit 6b122fd with column_stub made like the shipped column's slice
+gave the figures in the datasheet (section 4): the wordline's rise missed wl_rise's 350 ps
+at ss and sf, and the split at sense enable fell by a fifth to a quarter but kept its rows.
+Cause: cell_loads and column_stub take the wordline's load from the leaf cell, whose
+wordline carries neither the partner track nor the jumpers (design review J4 left the
+untapped track's load to the drawn array). Fix: not made yet; the stub columns are to load the live
+row as shipped, then the row driver or the slice's wordline wiring is to take the rise back
+under 350 ps (pending, wl_rise_shipped_load).
