@@ -111,20 +111,19 @@ sf, 1.62 V, -40 C, where the first cell took 2.09 ns); nine node pairs of fiftee
 from double strikes for each stored value at every corner, at 1.62 V not the same nine for
 both values, and the three exempt pairs are the only ones that share a diffusion island,
 with 1.35 um between the others. The row's wordline rises in 0.20 ns 10-90% at tt (0.32 ns
-at worst, sf; 0.39 ns there, over wl_rise's 0.35 ns, with the shipped column's rows in every
-column, in a run outside CI), and the cell writes in 0.33 ns at worst (ss) without a write
-assist (0.48 ns with its devices skewed 4 sigma against the write). The redrawn sense
-amplifier resolves in 471 ps at ss on the drawn column's bitlines, with an offset sigma of
-15.3 mV (ss, 50 samples), so the read's split of 369-481 mV at sense enable (287 mV at fs,
-1.62 V) stands far above its 136 mV sense margin (in testbenches whose stub columns carry
-the live row as the leaf cell, a lighter wordline than the shipped column's, so the shipped
-netlist splits less: 304 mV at ss and 232 mV at fs, 1.62 V, in runs outside CI); read access
-is 1.87 ns at ss. The real-number model's read access is within 5.5% of the transistors' at
-tt, and wake_seq passes its Icarus benches (1,029 checks) and the stock flow with 0.58 ns of
-setup and 0.264 ns of hold slack and no violation. All four planted faults are caught. One
-row is built and unmet, pending with its reason: active power on the drawn core (0.446 mW
-against 0.35 with every bit flipping; 0.419 mW before the sense amplifier was redrawn, after
-three recorded attempts; the energy by block is in the datasheet).
+at worst, sf, on the testbenches' lighter live row; 0.39 ns there on the shipped column's
+load, over wl_rise's 0.35 ns, outside CI), and the cell writes in 0.33 ns at worst (ss)
+without a write assist (0.48 ns with its devices skewed 4 sigma against the write). The
+redrawn sense amplifier resolves in 471 ps at ss on the drawn column's bitlines, with an
+offset sigma of 15.3 mV (ss, 50 samples), so the read's split at sense enable, 369-481 mV on
+the testbenches' lighter live row (287 mV at fs, 1.62 V; 304 mV at ss and 232 mV at fs, 1.62
+V, on the shipped column's load, outside CI), stands far above its 136 mV sense margin; read
+access is 1.87 ns at ss. The real-number model's read access is within 5.5% of the
+transistors' at tt, and wake_seq passes its Icarus benches (1,029 checks) and the stock flow
+with 0.58 ns of setup and 0.264 ns of hold slack and no violation. All four planted faults
+are caught. One row is built and unmet, pending with its reason: active power on the drawn
+core (0.446 mW against 0.35 with every bit flipping; 0.419 mW before the sense amplifier was
+redrawn, after three recorded attempts; the energy by block is in the datasheet).
 
 ![column slice](doc/img/column_slice.png)
 

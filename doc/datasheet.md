@@ -558,6 +558,6 @@ rows are still run and printed.
 | item | state |
 |---|---|
 | active_power | 0.4459 mW at tt against 0.35 mW on the drawn core with every bit flipping (CI 5278ef2); 0.419 mW before the sense amplifier was redrawn, after three recorded attempts; out of reach without a write assist and lighter bitlines (design notes) |
-| wl_rise on the shipped column's load | 391.7 ps at sf and 372.3 ps at ss against 350 ps with the shipped column's rows in all 16 columns, in runs outside CI at 6b122fd; the array testbenches load the live row with the leaf cell (section 4) |
+| wl_rise on the shipped column's load | misses 350 ps at ss and sf with the shipped column's rows in all 16 columns, in runs outside CI (figures in section 4); the array testbenches load the live row with the leaf cell |
 | full array layout | not drawn (section 6) |
 | clock frequency | only 50 MHz is simulated |

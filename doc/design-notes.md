@@ -1196,6 +1196,6 @@ gave the figures in the datasheet (section 4): the wordline's rise missed wl_ris
 at ss and sf, and the split at sense enable fell by a fifth to a quarter but kept its rows.
 Cause: cell_loads and column_stub take the wordline's load from the leaf cell, whose
 wordline carries neither the partner track nor the jumpers (design review J4 left the
-untapped track's load to the drawn array). Fix: not made yet; the stub columns are to load the live
-row as shipped, then the row driver or the slice's wordline wiring is to take the rise back
-under 350 ps (pending, wl_rise_shipped_load).
+untapped track's load to the drawn array). Fix: not made yet; the stub columns are to load
+the live row as shipped, then the row driver or the slice's wordline wiring is to take the
+rise back under 350 ps (pending, wl_rise_shipped_load).
